@@ -1,0 +1,55 @@
+# Bias network
+block genfold_bias {VDD VSS IREF RATE VBN VBNC VBP VBPF VCMB}
+note "Every current scales with the master leg, 10 uA at RATE = 1 and 2.5 uA at RATE = 0, so the OTA runs at a quarter of its current at 1.25 MS/s."
+
+# reference and master leg
+fet MR0 nfet_01v8 {IREF IREF VSS VSS} {W 4 L 2} "takes the 10 uA reference"
+fet MR1 nfet_01v8 {vbpm IREF VSS VSS} {W 1 L 2} "2.5 uA, always on"
+fet MR2 nfet_01v8 {nsw IREF VSS VSS} {W 3 L 2 nf 1} "7.5 uA more at RATE = 1"
+fet MRS nfet_01v8 {vbpm RATE nsw VSS} {W 2 L 0.15} "series switch of the RATE leg, Ron small against the mirror"
+fet MP0 pfet_01v8 {vbpm vbpm VDD VDD} {W 4 L 2} "master PMOS diode"
+
+# fixed leg, not scaled by RATE
+fet MR3 nfet_01v8 {vbpk IREF VSS VSS} {W 1 L 2} "2.5 uA in both modes"
+fet MP1 pfet_01v8 {vbpk vbpk VDD VDD} {W 1 L 2} "fixed PMOS diode"
+
+# sink bias VBN
+fet MPN pfet_01v8 {VBN vbpm VDD VDD} {W 3.5 L 2} "8.75 uA"
+fet MNB nfet_01v8 {VBN VBN VSS VSS} {W 4 L 1} "density of the tail M11, 2.2 uA/um"
+
+# replica of the PMOS cascode gate
+fet MX14 pfet_01v8_lvt {xr xr VDD VDD} {W 0.5 L 4} "copy of M14 at the sense current, so xr sits at the OTA cascode gate"
+fet MXS nfet_01v8 {xr VBN VSS VSS} {W 0.42 L 1.2} "0.8 uA from the VBN density"
+
+# source bias VBP, low-voltage cascode so the diode sees the Vsd of M5
+fet MNP nfet_01v8 {VBP VBN VSS VSS} {W 3.2 L 1} "7 uA from the VBN density"
+fet MPC3 pfet_01v8_lvt {VBP xr vbpd VDD} {W 24 L 1 nf 4} "M3 density, holds the diode drain where n3 sits"
+fet MPB pfet_01v8 {vbpd VBP VDD VDD} {W 30 L 1.5 nf 6} "density of M5, 0.23 uA/um"
+
+# CMFB reference VCMB from an eighth of one OTA half
+# Every device is a copy of OTA fingers at their Vds in the OTA. The replica output drives the gate of
+# the M9b copy, so VCMB settles at the CMC that balances a half.
+fet MCR5 pfet_01v8 {vcr5 VBP VDD VDD} {W 37.5 L 1.5 nf 4} "4 fingers of M5"
+fet MCR3 pfet_01v8_lvt {VCMB xr vcr5 VDD} {W 15 L 1 nf 3} "3 fingers of M3"
+fet MCR7 nfet_01v8 {VCMB VBNC vcr1 VSS} {W 2 L 1} "1 finger of M7"
+fet MCR1L nfet_01v8_lvt {vcr5 VBNC vct VSS} {W 2 L 0.5} "stands for M1, draws on the fold node"
+fet MCR1 nfet_01v8 {vct VBN VSS VSS} {W 2 L 1} "1 finger of M11, the input device's share"
+fet MCR9A nfet_01v8 {vcr1 VBN VSS VSS} {W 2 L 2} "1 finger of M9a"
+fet MCR9B nfet_01v8 {vcr1 VCMB VSS VSS} {W 2 L 2} "1 finger of M9b, its gate closes the replica loop"
+mim CCR {VCMB VSS} {W 10 L 10} "0.2 pF holds VCMB while the CMFB draws on it in PH1"
+
+# cascode bias VBNC
+fet MPK pfet_01v8 {VBNC vbpk VDD VDD} {W 1 L 2} "2.5 uA in both modes, so n1 keeps its room at 1.25 MS/s"
+fet MNK nfet_01v8 {VBNC VBNC VSS VSS} {W 0.42 L 4} "weak diode puts VBNC near 1.05 V, so n1 sits near 0.32 V"
+
+# sense bias VBPF from a replica of n1
+fet MPF pfet_01v8 {VBPF vbpm VDD VDD} {W 0.42 L 2.6} "0.8 uA, the sense current of M12"
+fet MF12 nfet_01v8 {VBPF VBPF n1r VSS} {W 1 L 2} "replica of M12, diode"
+fet MF7 nfet_01v8 {VDD VBNC n1r VSS} {W 1.7 L 1} "replica of M7 at its density"
+fet MF9 nfet_01v8 {n1r VBN VSS VSS} {W 4 L 2} "replica of the sinks at a tenth of one side"
+
+# wire loads
+wire_cap CWN {VBN VSS} 10f "routing to the core"
+wire_cap CWK {VBNC VSS} 10f "routing to the core"
+wire_cap CWP {VBP VSS} 10f "routing to the core"
+wire_cap CWF {VBPF VSS} 5f "routing to the core"
