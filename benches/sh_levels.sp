@@ -1,5 +1,5 @@
 * sh_levels: nine-level staircase at 5 MS/s
-.param period=200n rate=1
+.param period=200n rate=1 start=1 ramp=1n
 
 * eight periods of warm-up at mid-scale, then -FS to +FS in 0.2 V steps of the differential input
 .param d0=0 d1=-0.8 d2=-0.6 d3=-0.4 d4=-0.2 d5=0 d6=0.2 d7=0.4 d8=0.6 d9=0.8

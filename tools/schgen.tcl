@@ -171,6 +171,9 @@ proc schgen::schematic_text {} {
             if {![dict exists $offsets $pin]} {
                 error "$name: symbol $symbol has no pin $pin"
             }
+            if {$net eq ""} {
+                error "$name: pin $pin has no net"
+            }
             lassign [dict get $offsets $pin] dx dy
             set flip [expr {$dx > 0 ? 1 : 0}]
             append out "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y0 + $dy}] 0 $flip {name=l_${name}_$pin lab=$net}\n"

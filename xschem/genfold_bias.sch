@@ -180,7 +180,7 @@ C {lab_pin.sym} 1120 990 0 1 {name=l_MCR5_D lab=vcr5}
 C {lab_pin.sym} 1080 960 0 0 {name=l_MCR5_G lab=VBP}
 C {lab_pin.sym} 1120 930 0 1 {name=l_MCR5_S lab=VDD}
 C {lab_pin.sym} 1120 960 0 1 {name=l_MCR5_B lab=VDD}
-T {4 fingers of M5} 1060 1020 0 0 0.2 0.2 {}
+T {4 of the 48 fingers of M5} 1060 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1550 960 0 0 {name=MCR3
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -191,7 +191,7 @@ C {lab_pin.sym} 1570 990 0 1 {name=l_MCR3_D lab=VCMB}
 C {lab_pin.sym} 1530 960 0 0 {name=l_MCR3_G lab=xr}
 C {lab_pin.sym} 1570 930 0 1 {name=l_MCR3_S lab=vcr5}
 C {lab_pin.sym} 1570 960 0 1 {name=l_MCR3_B lab=VDD}
-T {3 fingers of M3} 1510 1020 0 0 0.2 0.2 {}
+T {3 of the 36 fingers of M3} 1510 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1280 0 0 {name=MCR7
 model=nfet_01v8
 spiceprefix=X
@@ -202,7 +202,7 @@ C {lab_pin.sym} 220 1250 0 1 {name=l_MCR7_D lab=VCMB}
 C {lab_pin.sym} 180 1280 0 0 {name=l_MCR7_G lab=VBNC}
 C {lab_pin.sym} 220 1310 0 1 {name=l_MCR7_S lab=vcr1}
 C {lab_pin.sym} 220 1280 0 1 {name=l_MCR7_B lab=VSS}
-T {1 finger of M7} 160 1340 0 0 0.2 0.2 {}
+T {1 of the 12 fingers of M7} 160 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 650 1280 0 0 {name=MCR1L
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -224,7 +224,7 @@ C {lab_pin.sym} 1120 1250 0 1 {name=l_MCR1_D lab=vct}
 C {lab_pin.sym} 1080 1280 0 0 {name=l_MCR1_G lab=VBN}
 C {lab_pin.sym} 1120 1310 0 1 {name=l_MCR1_S lab=VSS}
 C {lab_pin.sym} 1120 1280 0 1 {name=l_MCR1_B lab=VSS}
-T {1 finger of M11, the input device's share} 1060 1340 0 0 0.2 0.2 {}
+T {1 of the 24 fingers of M11, the input device's share} 1060 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 1280 0 0 {name=MCR9A
 model=nfet_01v8
 spiceprefix=X
@@ -235,7 +235,7 @@ C {lab_pin.sym} 1570 1250 0 1 {name=l_MCR9A_D lab=vcr1}
 C {lab_pin.sym} 1530 1280 0 0 {name=l_MCR9A_G lab=VBN}
 C {lab_pin.sym} 1570 1310 0 1 {name=l_MCR9A_S lab=VSS}
 C {lab_pin.sym} 1570 1280 0 1 {name=l_MCR9A_B lab=VSS}
-T {1 finger of M9a} 1510 1340 0 0 0.2 0.2 {}
+T {1 of the 12 fingers of M9a} 1510 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1600 0 0 {name=MCR9B
 model=nfet_01v8
 spiceprefix=X
@@ -246,7 +246,7 @@ C {lab_pin.sym} 220 1570 0 1 {name=l_MCR9B_D lab=vcr1}
 C {lab_pin.sym} 180 1600 0 0 {name=l_MCR9B_G lab=VCMB}
 C {lab_pin.sym} 220 1630 0 1 {name=l_MCR9B_S lab=VSS}
 C {lab_pin.sym} 220 1600 0 1 {name=l_MCR9B_B lab=VSS}
-T {1 finger of M9b, its gate closes the replica loop} 160 1660 0 0 0.2 0.2 {}
+T {1 of the 12 fingers of M9b, its gate closes the replica loop} 160 1660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 650 1600 0 0 {name=CCR
 model=cap_mim_m3_1
 spiceprefix=X

@@ -6,7 +6,7 @@ S {}
 E {}
 T {genfold_ota} 0 -200 0 0 0.6 0.6 {}
 T {Written by tools/schgen.tcl from xschem/src/genfold_ota.tcl. Edit that file, then run make schematics.} 0 -160 0 0 0.25 0.25 {}
-T {Currents at 5 MS/s (RATE = 1): tail 70 uA, each fold 35 uA, each sense leg about 0.8 uA. All scale by 1/4 at 1.25 MS/s.} 0 -130 0 0 0.25 0.25 {}
+T {Currents at 5 MS/s (RATE = 1) and tt: tail 95 uA, each PMOS source 88 uA, each cascode 40 uA, each sense leg 1.3 uA. All scale by 1/4 at 1.25 MS/s.} 0 -130 0 0 0.25 0.25 {}
 T {PFP and PFN sense OUTP and OUTN. The top cell joins PFP to CGN and PFN to CGP, which is positive feedback for the differential mode.} 0 -105 0 0 0.25 0.25 {}
 C {iopin.sym} -200 0 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p_VSS lab=VSS}
@@ -27,31 +27,31 @@ C {iopin.sym} -200 600 0 0 {name=p_CGN lab=CGN}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M11
 model=nfet_01v8
 spiceprefix=X
-W=32
+W=48
 L=1
-nf=16}
+nf=24}
 C {lab_pin.sym} 220 -30 0 1 {name=l_M11_D lab=tail}
 C {lab_pin.sym} 180 0 0 0 {name=l_M11_G lab=VBN}
 C {lab_pin.sym} 220 30 0 1 {name=l_M11_S lab=VSS}
 C {lab_pin.sym} 220 0 0 1 {name=l_M11_B lab=VSS}
-T {70 uA, Vdsat 0.13 V leaves tail room at 0.8 V input CM} 160 60 0 0 0.2 0.2 {}
+T {tail near 95 uA, Vdsat 0.13 V leaves room at 0.8 V input CM} 160 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 650 0 0 0 {name=M1
 model=nfet_01v8_lvt
 spiceprefix=X
-W=16
+W=24
 L=0.5
-nf=4}
+nf=6}
 C {lab_pin.sym} 670 -30 0 1 {name=l_M1_D lab=n3}
 C {lab_pin.sym} 630 0 0 0 {name=l_M1_G lab=INP}
 C {lab_pin.sym} 670 30 0 1 {name=l_M1_S lab=tail}
 C {lab_pin.sym} 670 0 0 1 {name=l_M1_B lab=VSS}
-T {gm 0.58 mS near weak inversion, Cgg 37 fF keeps beta above 0.9} 610 60 0 0 0.2 0.2 {}
+T {gm 0.85 mS near weak inversion, Cgg 55 fF keeps beta above 0.9} 610 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 0 0 0 {name=M2
 model=nfet_01v8_lvt
 spiceprefix=X
-W=16
+W=24
 L=0.5
-nf=4}
+nf=6}
 C {lab_pin.sym} 1120 -30 0 1 {name=l_M2_D lab=n4}
 C {lab_pin.sym} 1080 0 0 0 {name=l_M2_G lab=INN}
 C {lab_pin.sym} 1120 30 0 1 {name=l_M2_S lab=tail}
@@ -60,20 +60,20 @@ T {matched to M1} 1060 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1550 0 0 0 {name=M5
 model=pfet_01v8
 spiceprefix=X
-W=300
+W=450
 L=1.5
-nf=32}
+nf=48}
 C {lab_pin.sym} 1570 30 0 1 {name=l_M5_D lab=n3}
 C {lab_pin.sym} 1530 0 0 0 {name=l_M5_G lab=VBP}
 C {lab_pin.sym} 1570 -30 0 1 {name=l_M5_S lab=VDD}
 C {lab_pin.sym} 1570 0 0 1 {name=l_M5_B lab=VDD}
-T {70 uA at Vdsat 0.10 V, the top swing leaves about 0.4 V for M5 and M3} 1510 60 0 0 0.2 0.2 {}
+T {Vdsat 0.10 V, the top swing leaves about 0.4 V for M5 and M3} 1510 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 320 0 0 {name=M6
 model=pfet_01v8
 spiceprefix=X
-W=300
+W=450
 L=1.5
-nf=32}
+nf=48}
 C {lab_pin.sym} 220 350 0 1 {name=l_M6_D lab=n4}
 C {lab_pin.sym} 180 320 0 0 {name=l_M6_G lab=VBP}
 C {lab_pin.sym} 220 290 0 1 {name=l_M6_S lab=VDD}
@@ -82,9 +82,9 @@ T {matched to M5} 160 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 320 0 0 {name=M3
 model=pfet_01v8_lvt
 spiceprefix=X
-W=120
+W=180
 L=1
-nf=24}
+nf=36}
 C {lab_pin.sym} 670 350 0 1 {name=l_M3_D lab=OUTN}
 C {lab_pin.sym} 630 320 0 0 {name=l_M3_G lab=CGN}
 C {lab_pin.sym} 670 290 0 1 {name=l_M3_S lab=n3}
@@ -93,9 +93,9 @@ T {lvt keeps the cascode gate high for M12, Vdsat 0.11 V at the top of the swing
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 320 0 0 {name=M4
 model=pfet_01v8_lvt
 spiceprefix=X
-W=120
+W=180
 L=1
-nf=24}
+nf=36}
 C {lab_pin.sym} 1120 350 0 1 {name=l_M4_D lab=OUTP}
 C {lab_pin.sym} 1080 320 0 0 {name=l_M4_G lab=CGP}
 C {lab_pin.sym} 1120 290 0 1 {name=l_M4_S lab=n4}
@@ -104,9 +104,9 @@ T {matched to M3} 1060 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 320 0 0 {name=M7
 model=nfet_01v8
 spiceprefix=X
-W=16
+W=24
 L=1
-nf=8}
+nf=12}
 C {lab_pin.sym} 1570 290 0 1 {name=l_M7_D lab=OUTN}
 C {lab_pin.sym} 1530 320 0 0 {name=l_M7_G lab=VBNC}
 C {lab_pin.sym} 1570 350 0 1 {name=l_M7_S lab=n1}
@@ -115,9 +115,9 @@ T {gm ro near 150 so the NMOS half has the higher output resistance} 1510 380 0 
 C {sky130_fd_pr/nfet_01v8.sym} 200 640 0 0 {name=M8
 model=nfet_01v8
 spiceprefix=X
-W=16
+W=24
 L=1
-nf=8}
+nf=12}
 C {lab_pin.sym} 220 610 0 1 {name=l_M8_D lab=OUTP}
 C {lab_pin.sym} 180 640 0 0 {name=l_M8_G lab=VBNC}
 C {lab_pin.sym} 220 670 0 1 {name=l_M8_S lab=n2}
@@ -126,20 +126,20 @@ T {matched to M7} 160 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 650 640 0 0 {name=M9a
 model=nfet_01v8
 spiceprefix=X
-W=16
+W=24
 L=2
-nf=8}
+nf=12}
 C {lab_pin.sym} 670 610 0 1 {name=l_M9a_D lab=n1}
 C {lab_pin.sym} 630 640 0 0 {name=l_M9a_G lab=VBN}
 C {lab_pin.sym} 670 670 0 1 {name=l_M9a_S lab=VSS}
 C {lab_pin.sym} 670 640 0 1 {name=l_M9a_B lab=VSS}
-T {fixed half of the sink, 17.5 uA} 610 700 0 0 0.2 0.2 {}
+T {fixed half of the sink} 610 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 640 0 0 {name=M9b
 model=nfet_01v8
 spiceprefix=X
-W=16
+W=24
 L=2
-nf=8}
+nf=12}
 C {lab_pin.sym} 1120 610 0 1 {name=l_M9b_D lab=n1}
 C {lab_pin.sym} 1080 640 0 0 {name=l_M9b_G lab=CMC}
 C {lab_pin.sym} 1120 670 0 1 {name=l_M9b_S lab=VSS}
@@ -148,9 +148,9 @@ T {CMFB half of the sink} 1060 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 640 0 0 {name=M10a
 model=nfet_01v8
 spiceprefix=X
-W=16
+W=24
 L=2
-nf=8}
+nf=12}
 C {lab_pin.sym} 1570 610 0 1 {name=l_M10a_D lab=n2}
 C {lab_pin.sym} 1530 640 0 0 {name=l_M10a_G lab=VBN}
 C {lab_pin.sym} 1570 670 0 1 {name=l_M10a_S lab=VSS}
@@ -159,9 +159,9 @@ T {matched to M9a} 1510 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 960 0 0 {name=M10b
 model=nfet_01v8
 spiceprefix=X
-W=16
+W=24
 L=2
-nf=8}
+nf=12}
 C {lab_pin.sym} 220 930 0 1 {name=l_M10b_D lab=n2}
 C {lab_pin.sym} 180 960 0 0 {name=l_M10b_G lab=CMC}
 C {lab_pin.sym} 220 990 0 1 {name=l_M10b_S lab=VSS}
@@ -170,18 +170,18 @@ T {matched to M9b} 160 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 650 960 0 0 {name=M12
 model=nfet_01v8
 spiceprefix=X
-W=1
+W=1.5
 L=2
 nf=1}
 C {lab_pin.sym} 670 930 0 1 {name=l_M12_D lab=PFN}
 C {lab_pin.sym} 630 960 0 0 {name=l_M12_G lab=VBPF}
 C {lab_pin.sym} 670 990 0 1 {name=l_M12_S lab=n1}
 C {lab_pin.sym} 670 960 0 1 {name=l_M12_B lab=VSS}
-T {common gate, gm 11 uS loads n1 less than M9 does at 0.8 uA} 610 1020 0 0 0.2 0.2 {}
+T {common gate at 1.2 uA, its 1/gm sets most of the n1 impedance} 610 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 960 0 0 {name=M13
 model=nfet_01v8
 spiceprefix=X
-W=1
+W=1.5
 L=2
 nf=1}
 C {lab_pin.sym} 1120 930 0 1 {name=l_M13_D lab=PFP}
@@ -192,7 +192,7 @@ T {matched to M12} 1060 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1550 960 0 0 {name=M14
 model=pfet_01v8_lvt
 spiceprefix=X
-W=0.5
+W=0.75
 L=4
 nf=1}
 C {lab_pin.sym} 1570 990 0 1 {name=l_M14_D lab=PFN}
@@ -203,7 +203,7 @@ T {long diode, Vsg near 0.95 V sets the cascode gate and Vsd of M5} 1510 1020 0 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1280 0 0 {name=M15
 model=pfet_01v8_lvt
 spiceprefix=X
-W=0.5
+W=0.75
 L=4
 nf=1}
 C {lab_pin.sym} 220 1310 0 1 {name=l_M15_D lab=PFP}

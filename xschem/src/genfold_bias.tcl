@@ -26,16 +26,16 @@ fet MNP nfet_01v8 {VBP VBN VSS VSS} {W 3.2 L 1} "7 uA from the VBN density"
 fet MPC3 pfet_01v8_lvt {VBP xr vbpd VDD} {W 24 L 1 nf 4} "M3 density, holds the diode drain where n3 sits"
 fet MPB pfet_01v8 {vbpd VBP VDD VDD} {W 30 L 1.5 nf 6} "density of M5, 0.23 uA/um"
 
-# CMFB reference VCMB from an eighth of one OTA half
+# CMFB reference VCMB from a twelfth of one OTA half
 # Every device is a copy of OTA fingers at their Vds in the OTA. The replica output drives the gate of
 # the M9b copy, so VCMB settles at the CMC that balances a half.
-fet MCR5 pfet_01v8 {vcr5 VBP VDD VDD} {W 37.5 L 1.5 nf 4} "4 fingers of M5"
-fet MCR3 pfet_01v8_lvt {VCMB xr vcr5 VDD} {W 15 L 1 nf 3} "3 fingers of M3"
-fet MCR7 nfet_01v8 {VCMB VBNC vcr1 VSS} {W 2 L 1} "1 finger of M7"
+fet MCR5 pfet_01v8 {vcr5 VBP VDD VDD} {W 37.5 L 1.5 nf 4} "4 of the 48 fingers of M5"
+fet MCR3 pfet_01v8_lvt {VCMB xr vcr5 VDD} {W 15 L 1 nf 3} "3 of the 36 fingers of M3"
+fet MCR7 nfet_01v8 {VCMB VBNC vcr1 VSS} {W 2 L 1} "1 of the 12 fingers of M7"
 fet MCR1L nfet_01v8_lvt {vcr5 VBNC vct VSS} {W 2 L 0.5} "stands for M1, draws on the fold node"
-fet MCR1 nfet_01v8 {vct VBN VSS VSS} {W 2 L 1} "1 finger of M11, the input device's share"
-fet MCR9A nfet_01v8 {vcr1 VBN VSS VSS} {W 2 L 2} "1 finger of M9a"
-fet MCR9B nfet_01v8 {vcr1 VCMB VSS VSS} {W 2 L 2} "1 finger of M9b, its gate closes the replica loop"
+fet MCR1 nfet_01v8 {vct VBN VSS VSS} {W 2 L 1} "1 of the 24 fingers of M11, the input device's share"
+fet MCR9A nfet_01v8 {vcr1 VBN VSS VSS} {W 2 L 2} "1 of the 12 fingers of M9a"
+fet MCR9B nfet_01v8 {vcr1 VCMB VSS VSS} {W 2 L 2} "1 of the 12 fingers of M9b, its gate closes the replica loop"
 mim CCR {VCMB VSS} {W 10 L 10} "0.2 pF holds VCMB while the CMFB draws on it in PH1"
 
 # cascode bias VBNC

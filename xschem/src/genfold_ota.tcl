@@ -1,32 +1,32 @@
 # Folded-cascode OTA with positive feedback
 block genfold_ota {VDD VSS INP INN OUTP OUTN CMC VBN VBNC VBP VBPF RATE PFP PFN CGP CGN}
-note "Currents at 5 MS/s (RATE = 1): tail 70 uA, each fold 35 uA, each sense leg about 0.8 uA. All scale by 1/4 at 1.25 MS/s."
+note "Currents at 5 MS/s (RATE = 1) and tt: tail 95 uA, each PMOS source 88 uA, each cascode 40 uA, each sense leg 1.3 uA. All scale by 1/4 at 1.25 MS/s."
 note "PFP and PFN sense OUTP and OUTN. The top cell joins PFP to CGN and PFN to CGP, which is positive feedback for the differential mode."
 
 # input pair and tail
-fet M11 nfet_01v8 {tail VBN VSS VSS} {W 32 L 1 nf 16} "70 uA, Vdsat 0.13 V leaves tail room at 0.8 V input CM"
-fet M1 nfet_01v8_lvt {n3 INP tail VSS} {W 16 L 0.5 nf 4} "gm 0.58 mS near weak inversion, Cgg 37 fF keeps beta above 0.9"
-fet M2 nfet_01v8_lvt {n4 INN tail VSS} {W 16 L 0.5 nf 4} "matched to M1"
+fet M11 nfet_01v8 {tail VBN VSS VSS} {W 48 L 1 nf 24} "tail near 95 uA, Vdsat 0.13 V leaves room at 0.8 V input CM"
+fet M1 nfet_01v8_lvt {n3 INP tail VSS} {W 24 L 0.5 nf 6} "gm 0.85 mS near weak inversion, Cgg 55 fF keeps beta above 0.9"
+fet M2 nfet_01v8_lvt {n4 INN tail VSS} {W 24 L 0.5 nf 6} "matched to M1"
 
 # PMOS sources and cascodes
-fet M5 pfet_01v8 {n3 VBP VDD VDD} {W 300 L 1.5 nf 32} "70 uA at Vdsat 0.10 V, the top swing leaves about 0.4 V for M5 and M3"
-fet M6 pfet_01v8 {n4 VBP VDD VDD} {W 300 L 1.5 nf 32} "matched to M5"
-fet M3 pfet_01v8_lvt {OUTN CGN n3 VDD} {W 120 L 1 nf 24} "lvt keeps the cascode gate high for M12, Vdsat 0.11 V at the top of the swing"
-fet M4 pfet_01v8_lvt {OUTP CGP n4 VDD} {W 120 L 1 nf 24} "matched to M3"
+fet M5 pfet_01v8 {n3 VBP VDD VDD} {W 450 L 1.5 nf 48} "Vdsat 0.10 V, the top swing leaves about 0.4 V for M5 and M3"
+fet M6 pfet_01v8 {n4 VBP VDD VDD} {W 450 L 1.5 nf 48} "matched to M5"
+fet M3 pfet_01v8_lvt {OUTN CGN n3 VDD} {W 180 L 1 nf 36} "lvt keeps the cascode gate high for M12, Vdsat 0.11 V at the top of the swing"
+fet M4 pfet_01v8_lvt {OUTP CGP n4 VDD} {W 180 L 1 nf 36} "matched to M3"
 
 # NMOS cascodes and sinks
-fet M7 nfet_01v8 {OUTN VBNC n1 VSS} {W 16 L 1 nf 8} "gm ro near 150 so the NMOS half has the higher output resistance"
-fet M8 nfet_01v8 {OUTP VBNC n2 VSS} {W 16 L 1 nf 8} "matched to M7"
-fet M9a nfet_01v8 {n1 VBN VSS VSS} {W 16 L 2 nf 8} "fixed half of the sink, 17.5 uA"
-fet M9b nfet_01v8 {n1 CMC VSS VSS} {W 16 L 2 nf 8} "CMFB half of the sink"
-fet M10a nfet_01v8 {n2 VBN VSS VSS} {W 16 L 2 nf 8} "matched to M9a"
-fet M10b nfet_01v8 {n2 CMC VSS VSS} {W 16 L 2 nf 8} "matched to M9b"
+fet M7 nfet_01v8 {OUTN VBNC n1 VSS} {W 24 L 1 nf 12} "gm ro near 150 so the NMOS half has the higher output resistance"
+fet M8 nfet_01v8 {OUTP VBNC n2 VSS} {W 24 L 1 nf 12} "matched to M7"
+fet M9a nfet_01v8 {n1 VBN VSS VSS} {W 24 L 2 nf 12} "fixed half of the sink"
+fet M9b nfet_01v8 {n1 CMC VSS VSS} {W 24 L 2 nf 12} "CMFB half of the sink"
+fet M10a nfet_01v8 {n2 VBN VSS VSS} {W 24 L 2 nf 12} "matched to M9a"
+fet M10b nfet_01v8 {n2 CMC VSS VSS} {W 24 L 2 nf 12} "matched to M9b"
 
 # positive-feedback sense devices and diodes
-fet M12 nfet_01v8 {PFN VBPF n1 VSS} {W 1 L 2} "common gate, gm 11 uS loads n1 less than M9 does at 0.8 uA"
-fet M13 nfet_01v8 {PFP VBPF n2 VSS} {W 1 L 2} "matched to M12"
-fet M14 pfet_01v8_lvt {PFN PFN VDD VDD} {W 0.5 L 4} "long diode, Vsg near 0.95 V sets the cascode gate and Vsd of M5"
-fet M15 pfet_01v8_lvt {PFP PFP VDD VDD} {W 0.5 L 4} "matched to M14"
+fet M12 nfet_01v8 {PFN VBPF n1 VSS} {W 1.5 L 2} "common gate at 1.2 uA, its 1/gm sets most of the n1 impedance"
+fet M13 nfet_01v8 {PFP VBPF n2 VSS} {W 1.5 L 2} "matched to M12"
+fet M14 pfet_01v8_lvt {PFN PFN VDD VDD} {W 0.75 L 4} "long diode, Vsg near 0.95 V sets the cascode gate and Vsd of M5"
+fet M15 pfet_01v8_lvt {PFP PFP VDD VDD} {W 0.75 L 4} "matched to M14"
 
 # wire loads
 wire_cap CWOP {OUTP VSS} 10f "output routing"

@@ -1,0 +1,47 @@
+# Genfold build and checks
+
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+
+BLOCKS := genfold_ota genfold_cmfb genfold_core genfold_bias genfold_clkgen \
+          genfold_tg_in genfold_tg_fb genfold_tg_cm genfold_tg_rst
+SOURCES := $(BLOCKS:%=xschem/src/%.tcl)
+NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all schematics netlists main test signoff check clean
+
+all: netlists
+
+# Type out the schematics from their block descriptions
+schematics:
+	@for source in $(SOURCES); do tclsh tools/schgen.tcl $$source xschem || exit 1; done
+
+# Netlist every schematic with xschem
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	@cd xschem && $(XSCHEM) -o ../build/netlist $*.sch > ../build/netlist/$*.log 2>&1 || { cat ../build/netlist/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+	@echo "netlisted $*"
+
+build/netlist/genfold_core.spice: xschem/genfold_ota.sch xschem/genfold_cmfb.sch
+
+# Whole circuit at typical, 5 MS/s: held values against the input
+main: netlists
+	signoff sim signoff/genfold.toml sh_levels --corner tt
+	@cat build/signoff/genfold.sim.sh_levels/spec/sh_levels/tt/post.log
+
+# Own tests: measurement scripts, and schematics that match their descriptions
+test:
+	tclsh tests/run.tcl
+
+signoff: netlists
+	signoff run signoff/genfold.toml
+
+check: netlists test signoff
+
+clean:
+	rm -rf build
