@@ -3,7 +3,7 @@
 .include $ROOT/benches/sh_steps.spice
 
 * start the CMFB near its settled value
-.ic v(xsh.cmc)=0.63
+.ic v(xsh.cmc)=0.62
 
 .control
 save v(srcp) v(srcn) v(xsh.ph1e) v(ph2e) v(xsh.ph2) v(outp) v(outn) v(lap) v(lbp) v(lan) v(lbn) i(vsup)

@@ -18,7 +18,7 @@ vsrcn srcn 0 pwl(0 {0.9-d0/2} {t1} {0.9-d0/2} {t1+0.2n} {0.9-d1/2} {t2} {0.9-d1/
 .include $ROOT/spice/genfold_sh.spice
 
 * start the CMFB near its settled value
-.ic v(xsh.cmc)=0.63
+.ic v(xsh.cmc)=0.62
 
 .control
 save v(srcp) v(srcn) v(xsh.ph1e) v(ph2e) v(xsh.ph2) v(outp) v(outn) v(lap) v(lbp) v(lan) v(lbn) i(vsup) v(xsh.cmc)

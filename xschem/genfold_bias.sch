@@ -118,7 +118,7 @@ T {density of the tail M11, 2.2 uA/um} 160 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 640 0 0 {name=MX14
 model=pfet_01v8_lvt
 spiceprefix=X
-W=0.5
+W=0.75
 L=4
 nf=1}
 C {lab_pin.sym} 670 670 0 1 {name=l_MX14_D lab=xr}
@@ -129,14 +129,14 @@ T {copy of M14 at the sense current, so xr sits at the OTA cascode gate} 610 700
 C {sky130_fd_pr/nfet_01v8.sym} 1100 640 0 0 {name=MXS
 model=nfet_01v8
 spiceprefix=X
-W=0.42
+W=0.63
 L=1.2
 nf=1}
 C {lab_pin.sym} 1120 610 0 1 {name=l_MXS_D lab=xr}
 C {lab_pin.sym} 1080 640 0 0 {name=l_MXS_G lab=VBN}
 C {lab_pin.sym} 1120 670 0 1 {name=l_MXS_S lab=VSS}
 C {lab_pin.sym} 1120 640 0 1 {name=l_MXS_B lab=VSS}
-T {0.8 uA from the VBN density} 1060 700 0 0 0.2 0.2 {}
+T {1.2 uA from the VBN density} 1060 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 640 0 0 {name=MNP
 model=nfet_01v8
 spiceprefix=X
@@ -173,42 +173,42 @@ T {density of M5, 0.23 uA/um} 610 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 960 0 0 {name=MCR5
 model=pfet_01v8
 spiceprefix=X
-W=37.5
+W=150
 L=1.5
-nf=4}
+nf=16}
 C {lab_pin.sym} 1120 990 0 1 {name=l_MCR5_D lab=vcr5}
 C {lab_pin.sym} 1080 960 0 0 {name=l_MCR5_G lab=VBP}
 C {lab_pin.sym} 1120 930 0 1 {name=l_MCR5_S lab=VDD}
 C {lab_pin.sym} 1120 960 0 1 {name=l_MCR5_B lab=VDD}
-T {4 of the 48 fingers of M5} 1060 1020 0 0 0.2 0.2 {}
+T {16 of the 48 fingers of M5} 1060 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1550 960 0 0 {name=MCR3
 model=pfet_01v8_lvt
 spiceprefix=X
-W=15
+W=60
 L=1
-nf=3}
+nf=12}
 C {lab_pin.sym} 1570 990 0 1 {name=l_MCR3_D lab=VCMB}
 C {lab_pin.sym} 1530 960 0 0 {name=l_MCR3_G lab=xr}
 C {lab_pin.sym} 1570 930 0 1 {name=l_MCR3_S lab=vcr5}
 C {lab_pin.sym} 1570 960 0 1 {name=l_MCR3_B lab=VDD}
-T {3 of the 36 fingers of M3} 1510 1020 0 0 0.2 0.2 {}
+T {12 of the 36 fingers of M3} 1510 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1280 0 0 {name=MCR7
 model=nfet_01v8
 spiceprefix=X
-W=2
+W=8
 L=1
-nf=1}
+nf=4}
 C {lab_pin.sym} 220 1250 0 1 {name=l_MCR7_D lab=VCMB}
 C {lab_pin.sym} 180 1280 0 0 {name=l_MCR7_G lab=VBNC}
 C {lab_pin.sym} 220 1310 0 1 {name=l_MCR7_S lab=vcr1}
 C {lab_pin.sym} 220 1280 0 1 {name=l_MCR7_B lab=VSS}
-T {1 of the 12 fingers of M7} 160 1340 0 0 0.2 0.2 {}
+T {4 of the 12 fingers of M7} 160 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 650 1280 0 0 {name=MCR1L
 model=nfet_01v8_lvt
 spiceprefix=X
-W=2
+W=8
 L=0.5
-nf=1}
+nf=2}
 C {lab_pin.sym} 670 1250 0 1 {name=l_MCR1L_D lab=vcr5}
 C {lab_pin.sym} 630 1280 0 0 {name=l_MCR1L_G lab=VBNC}
 C {lab_pin.sym} 670 1310 0 1 {name=l_MCR1L_S lab=vct}
@@ -217,132 +217,143 @@ T {stands for M1, draws on the fold node} 610 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 1280 0 0 {name=MCR1
 model=nfet_01v8
 spiceprefix=X
-W=2
+W=8
 L=1
-nf=1}
+nf=4}
 C {lab_pin.sym} 1120 1250 0 1 {name=l_MCR1_D lab=vct}
 C {lab_pin.sym} 1080 1280 0 0 {name=l_MCR1_G lab=VBN}
 C {lab_pin.sym} 1120 1310 0 1 {name=l_MCR1_S lab=VSS}
 C {lab_pin.sym} 1120 1280 0 1 {name=l_MCR1_B lab=VSS}
-T {1 of the 24 fingers of M11, the input device's share} 1060 1340 0 0 0.2 0.2 {}
+T {4 of the 24 fingers of M11, the input device's share} 1060 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 1280 0 0 {name=MCR9A
 model=nfet_01v8
 spiceprefix=X
-W=2
+W=8
 L=2
-nf=1}
+nf=4}
 C {lab_pin.sym} 1570 1250 0 1 {name=l_MCR9A_D lab=vcr1}
 C {lab_pin.sym} 1530 1280 0 0 {name=l_MCR9A_G lab=VBN}
 C {lab_pin.sym} 1570 1310 0 1 {name=l_MCR9A_S lab=VSS}
 C {lab_pin.sym} 1570 1280 0 1 {name=l_MCR9A_B lab=VSS}
-T {1 of the 12 fingers of M9a} 1510 1340 0 0 0.2 0.2 {}
+T {4 of the 12 fingers of M9a} 1510 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1600 0 0 {name=MCR9B
 model=nfet_01v8
 spiceprefix=X
-W=2
-L=2
-nf=1}
+W=8
+L=1
+nf=4}
 C {lab_pin.sym} 220 1570 0 1 {name=l_MCR9B_D lab=vcr1}
 C {lab_pin.sym} 180 1600 0 0 {name=l_MCR9B_G lab=VCMB}
 C {lab_pin.sym} 220 1630 0 1 {name=l_MCR9B_S lab=VSS}
 C {lab_pin.sym} 220 1600 0 1 {name=l_MCR9B_B lab=VSS}
-T {1 of the 12 fingers of M9b, its gate closes the replica loop} 160 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 650 1600 0 0 {name=CCR
+T {4 of the 12 fingers of M9b, its gate closes the replica loop} 160 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 650 1600 0 0 {name=MCRS
+model=pfet_01v8
+spiceprefix=X
+W=0.42
+L=4
+nf=1}
+C {lab_pin.sym} 670 1630 0 1 {name=l_MCRS_D lab=vcr1}
+C {lab_pin.sym} 630 1600 0 0 {name=l_MCRS_G lab=vbpm}
+C {lab_pin.sym} 670 1570 0 1 {name=l_MCRS_S lab=VDD}
+C {lab_pin.sym} 670 1600 0 1 {name=l_MCRS_B lab=VDD}
+T {a third of the sense current that M9 also sinks} 610 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1600 0 0 {name=CCR
 model=cap_mim_m3_1
 spiceprefix=X
 MF=1
 W=10
 L=10}
-C {lab_pin.sym} 650 1570 0 0 {name=l_CCR_c0 lab=VCMB}
-C {lab_pin.sym} 650 1630 0 0 {name=l_CCR_c1 lab=VSS}
-T {0.2 pF holds VCMB while the CMFB draws on it in PH1} 610 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1600 0 0 {name=MPK
+C {lab_pin.sym} 1100 1570 0 0 {name=l_CCR_c0 lab=VCMB}
+C {lab_pin.sym} 1100 1630 0 0 {name=l_CCR_c1 lab=VSS}
+T {0.2 pF holds VCMB while the CMFB draws on it in PH1} 1060 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 1600 0 0 {name=MPK
 model=pfet_01v8
 spiceprefix=X
 W=1
 L=2
 nf=1}
-C {lab_pin.sym} 1120 1630 0 1 {name=l_MPK_D lab=VBNC}
-C {lab_pin.sym} 1080 1600 0 0 {name=l_MPK_G lab=vbpk}
-C {lab_pin.sym} 1120 1570 0 1 {name=l_MPK_S lab=VDD}
-C {lab_pin.sym} 1120 1600 0 1 {name=l_MPK_B lab=VDD}
-T {2.5 uA in both modes, so n1 keeps its room at 1.25 MS/s} 1060 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 1600 0 0 {name=MNK
+C {lab_pin.sym} 1570 1630 0 1 {name=l_MPK_D lab=VBNC}
+C {lab_pin.sym} 1530 1600 0 0 {name=l_MPK_G lab=vbpk}
+C {lab_pin.sym} 1570 1570 0 1 {name=l_MPK_S lab=VDD}
+C {lab_pin.sym} 1570 1600 0 1 {name=l_MPK_B lab=VDD}
+T {2.5 uA in both modes, so n1 keeps its room at 1.25 MS/s} 1510 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1920 0 0 {name=MNK
 model=nfet_01v8
 spiceprefix=X
 W=0.42
 L=4
 nf=1}
-C {lab_pin.sym} 1570 1570 0 1 {name=l_MNK_D lab=VBNC}
-C {lab_pin.sym} 1530 1600 0 0 {name=l_MNK_G lab=VBNC}
-C {lab_pin.sym} 1570 1630 0 1 {name=l_MNK_S lab=VSS}
-C {lab_pin.sym} 1570 1600 0 1 {name=l_MNK_B lab=VSS}
-T {weak diode puts VBNC near 1.05 V, so n1 sits near 0.32 V} 1510 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1920 0 0 {name=MPF
+C {lab_pin.sym} 220 1890 0 1 {name=l_MNK_D lab=VBNC}
+C {lab_pin.sym} 180 1920 0 0 {name=l_MNK_G lab=VBNC}
+C {lab_pin.sym} 220 1950 0 1 {name=l_MNK_S lab=VSS}
+C {lab_pin.sym} 220 1920 0 1 {name=l_MNK_B lab=VSS}
+T {weak diode puts VBNC near 1.05 V, so n1 sits near 0.32 V} 160 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 650 1920 0 0 {name=MPF
 model=pfet_01v8
 spiceprefix=X
-W=0.42
+W=0.63
 L=2.6
 nf=1}
-C {lab_pin.sym} 220 1950 0 1 {name=l_MPF_D lab=VBPF}
-C {lab_pin.sym} 180 1920 0 0 {name=l_MPF_G lab=vbpm}
-C {lab_pin.sym} 220 1890 0 1 {name=l_MPF_S lab=VDD}
-C {lab_pin.sym} 220 1920 0 1 {name=l_MPF_B lab=VDD}
-T {0.8 uA, the sense current of M12} 160 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 650 1920 0 0 {name=MF12
+C {lab_pin.sym} 670 1950 0 1 {name=l_MPF_D lab=VBPF}
+C {lab_pin.sym} 630 1920 0 0 {name=l_MPF_G lab=vbpm}
+C {lab_pin.sym} 670 1890 0 1 {name=l_MPF_S lab=VDD}
+C {lab_pin.sym} 670 1920 0 1 {name=l_MPF_B lab=VDD}
+T {1.2 uA, the sense current of M12} 610 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1920 0 0 {name=MF12
 model=nfet_01v8
 spiceprefix=X
-W=1
+W=1.5
 L=2
 nf=1}
-C {lab_pin.sym} 670 1890 0 1 {name=l_MF12_D lab=VBPF}
-C {lab_pin.sym} 630 1920 0 0 {name=l_MF12_G lab=VBPF}
-C {lab_pin.sym} 670 1950 0 1 {name=l_MF12_S lab=n1r}
-C {lab_pin.sym} 670 1920 0 1 {name=l_MF12_B lab=VSS}
-T {replica of M12, diode} 610 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1920 0 0 {name=MF7
+C {lab_pin.sym} 1120 1890 0 1 {name=l_MF12_D lab=VBPF}
+C {lab_pin.sym} 1080 1920 0 0 {name=l_MF12_G lab=VBPF}
+C {lab_pin.sym} 1120 1950 0 1 {name=l_MF12_S lab=n1r}
+C {lab_pin.sym} 1120 1920 0 1 {name=l_MF12_B lab=VSS}
+T {replica of M12, diode} 1060 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1550 1920 0 0 {name=MF7
 model=nfet_01v8
 spiceprefix=X
 W=1.7
 L=1
 nf=1}
-C {lab_pin.sym} 1120 1890 0 1 {name=l_MF7_D lab=VDD}
-C {lab_pin.sym} 1080 1920 0 0 {name=l_MF7_G lab=VBNC}
-C {lab_pin.sym} 1120 1950 0 1 {name=l_MF7_S lab=n1r}
-C {lab_pin.sym} 1120 1920 0 1 {name=l_MF7_B lab=VSS}
-T {replica of M7 at its density} 1060 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 1920 0 0 {name=MF9
+C {lab_pin.sym} 1570 1890 0 1 {name=l_MF7_D lab=VDD}
+C {lab_pin.sym} 1530 1920 0 0 {name=l_MF7_G lab=VBNC}
+C {lab_pin.sym} 1570 1950 0 1 {name=l_MF7_S lab=n1r}
+C {lab_pin.sym} 1570 1920 0 1 {name=l_MF7_B lab=VSS}
+T {replica of M7 at its density} 1510 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2240 0 0 {name=MF9
 model=nfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 1570 1890 0 1 {name=l_MF9_D lab=n1r}
-C {lab_pin.sym} 1530 1920 0 0 {name=l_MF9_G lab=VBN}
-C {lab_pin.sym} 1570 1950 0 1 {name=l_MF9_S lab=VSS}
-C {lab_pin.sym} 1570 1920 0 1 {name=l_MF9_B lab=VSS}
-T {replica of the sinks at a tenth of one side} 1510 1980 0 0 0.2 0.2 {}
-C {capa.sym} 200 2240 0 0 {name=CWN
+C {lab_pin.sym} 220 2210 0 1 {name=l_MF9_D lab=n1r}
+C {lab_pin.sym} 180 2240 0 0 {name=l_MF9_G lab=VBN}
+C {lab_pin.sym} 220 2270 0 1 {name=l_MF9_S lab=VSS}
+C {lab_pin.sym} 220 2240 0 1 {name=l_MF9_B lab=VSS}
+T {replica of the sinks at a tenth of one side} 160 2300 0 0 0.2 0.2 {}
+C {capa.sym} 650 2240 0 0 {name=CWN
 value=10f
 m=1}
-C {lab_pin.sym} 200 2210 0 0 {name=l_CWN_p lab=VBN}
-C {lab_pin.sym} 200 2270 0 0 {name=l_CWN_m lab=VSS}
-T {routing to the core} 160 2300 0 0 0.2 0.2 {}
-C {capa.sym} 650 2240 0 0 {name=CWK
-value=10f
-m=1}
-C {lab_pin.sym} 650 2210 0 0 {name=l_CWK_p lab=VBNC}
-C {lab_pin.sym} 650 2270 0 0 {name=l_CWK_m lab=VSS}
+C {lab_pin.sym} 650 2210 0 0 {name=l_CWN_p lab=VBN}
+C {lab_pin.sym} 650 2270 0 0 {name=l_CWN_m lab=VSS}
 T {routing to the core} 610 2300 0 0 0.2 0.2 {}
-C {capa.sym} 1100 2240 0 0 {name=CWP
+C {capa.sym} 1100 2240 0 0 {name=CWK
 value=10f
 m=1}
-C {lab_pin.sym} 1100 2210 0 0 {name=l_CWP_p lab=VBP}
-C {lab_pin.sym} 1100 2270 0 0 {name=l_CWP_m lab=VSS}
+C {lab_pin.sym} 1100 2210 0 0 {name=l_CWK_p lab=VBNC}
+C {lab_pin.sym} 1100 2270 0 0 {name=l_CWK_m lab=VSS}
 T {routing to the core} 1060 2300 0 0 0.2 0.2 {}
-C {capa.sym} 1550 2240 0 0 {name=CWF
+C {capa.sym} 1550 2240 0 0 {name=CWP
+value=10f
+m=1}
+C {lab_pin.sym} 1550 2210 0 0 {name=l_CWP_p lab=VBP}
+C {lab_pin.sym} 1550 2270 0 0 {name=l_CWP_m lab=VSS}
+T {routing to the core} 1510 2300 0 0 0.2 0.2 {}
+C {capa.sym} 200 2560 0 0 {name=CWF
 value=5f
 m=1}
-C {lab_pin.sym} 1550 2210 0 0 {name=l_CWF_p lab=VBPF}
-C {lab_pin.sym} 1550 2270 0 0 {name=l_CWF_m lab=VSS}
-T {routing to the core} 1510 2300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 2530 0 0 {name=l_CWF_p lab=VBPF}
+C {lab_pin.sym} 200 2590 0 0 {name=l_CWF_m lab=VSS}
+T {routing to the core} 160 2620 0 0 0.2 0.2 {}

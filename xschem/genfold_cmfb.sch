@@ -40,17 +40,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C2P
 model=cap_mim_m3_1
 spiceprefix=X
 MF=1
-W=6
-L=6}
+W=8.5
+L=8.5}
 C {lab_pin.sym} 1100 -30 0 0 {name=l_C2P_c0 lab=rp}
 C {lab_pin.sym} 1100 30 0 0 {name=l_C2P_c1 lab=rcp}
-T {C1/2, corrects CMC by a third each period} 1060 60 0 0 0.2 0.2 {}
+T {equal to C1, corrects about half of the CMC error each period} 1060 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 0 0 0 {name=C2N
 model=cap_mim_m3_1
 spiceprefix=X
 MF=1
-W=6
-L=6}
+W=8.5
+L=8.5}
 C {lab_pin.sym} 1550 -30 0 0 {name=l_C2N_c0 lab=rn}
 C {lab_pin.sym} 1550 30 0 0 {name=l_C2N_c1 lab=rcn}
 T {matched to C2P} 1510 60 0 0 0.2 0.2 {}

@@ -138,13 +138,13 @@ C {sky130_fd_pr/nfet_01v8.sym} 1100 640 0 0 {name=M9b
 model=nfet_01v8
 spiceprefix=X
 W=24
-L=2
+L=1
 nf=12}
 C {lab_pin.sym} 1120 610 0 1 {name=l_M9b_D lab=n1}
 C {lab_pin.sym} 1080 640 0 0 {name=l_M9b_G lab=CMC}
 C {lab_pin.sym} 1120 670 0 1 {name=l_M9b_S lab=VSS}
 C {lab_pin.sym} 1120 640 0 1 {name=l_M9b_B lab=VSS}
-T {CMFB half of the sink} 1060 700 0 0 0.2 0.2 {}
+T {CMFB half of the sink, short so its gate loads CMC with only 0.2 pF} 1060 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 640 0 0 {name=M10a
 model=nfet_01v8
 spiceprefix=X
@@ -160,7 +160,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 200 960 0 0 {name=M10b
 model=nfet_01v8
 spiceprefix=X
 W=24
-L=2
+L=1
 nf=12}
 C {lab_pin.sym} 220 930 0 1 {name=l_M10b_D lab=n2}
 C {lab_pin.sym} 180 960 0 0 {name=l_M10b_G lab=CMC}

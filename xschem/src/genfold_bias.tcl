@@ -18,24 +18,26 @@ fet MPN pfet_01v8 {VBN vbpm VDD VDD} {W 3.5 L 2} "8.75 uA"
 fet MNB nfet_01v8 {VBN VBN VSS VSS} {W 4 L 1} "density of the tail M11, 2.2 uA/um"
 
 # replica of the PMOS cascode gate
-fet MX14 pfet_01v8_lvt {xr xr VDD VDD} {W 0.5 L 4} "copy of M14 at the sense current, so xr sits at the OTA cascode gate"
-fet MXS nfet_01v8 {xr VBN VSS VSS} {W 0.42 L 1.2} "0.8 uA from the VBN density"
+fet MX14 pfet_01v8_lvt {xr xr VDD VDD} {W 0.75 L 4} "copy of M14 at the sense current, so xr sits at the OTA cascode gate"
+fet MXS nfet_01v8 {xr VBN VSS VSS} {W 0.63 L 1.2} "1.2 uA from the VBN density"
 
 # source bias VBP, low-voltage cascode so the diode sees the Vsd of M5
 fet MNP nfet_01v8 {VBP VBN VSS VSS} {W 3.2 L 1} "7 uA from the VBN density"
 fet MPC3 pfet_01v8_lvt {VBP xr vbpd VDD} {W 24 L 1 nf 4} "M3 density, holds the diode drain where n3 sits"
 fet MPB pfet_01v8 {vbpd VBP VDD VDD} {W 30 L 1.5 nf 6} "density of M5, 0.23 uA/um"
 
-# CMFB reference VCMB from a twelfth of one OTA half
-# Every device is a copy of OTA fingers at their Vds in the OTA. The replica output drives the gate of
-# the M9b copy, so VCMB settles at the CMC that balances a half.
-fet MCR5 pfet_01v8 {vcr5 VBP VDD VDD} {W 37.5 L 1.5 nf 4} "4 of the 48 fingers of M5"
-fet MCR3 pfet_01v8_lvt {VCMB xr vcr5 VDD} {W 15 L 1 nf 3} "3 of the 36 fingers of M3"
-fet MCR7 nfet_01v8 {VCMB VBNC vcr1 VSS} {W 2 L 1} "1 of the 12 fingers of M7"
-fet MCR1L nfet_01v8_lvt {vcr5 VBNC vct VSS} {W 2 L 0.5} "stands for M1, draws on the fold node"
-fet MCR1 nfet_01v8 {vct VBN VSS VSS} {W 2 L 1} "1 of the 24 fingers of M11, the input device's share"
-fet MCR9A nfet_01v8 {vcr1 VBN VSS VSS} {W 2 L 2} "1 of the 12 fingers of M9a"
-fet MCR9B nfet_01v8 {vcr1 VCMB VSS VSS} {W 2 L 2} "1 of the 12 fingers of M9b, its gate closes the replica loop"
+# CMFB reference VCMB from a third of one OTA half
+# Every device is a copy of OTA fingers at their Vds in the OTA, and each is wide enough to fall in
+# the model bin of its OTA device. The replica output drives the gate of the M9b copy, so VCMB
+# settles at the CMC that balances a half.
+fet MCR5 pfet_01v8 {vcr5 VBP VDD VDD} {W 150 L 1.5 nf 16} "16 of the 48 fingers of M5"
+fet MCR3 pfet_01v8_lvt {VCMB xr vcr5 VDD} {W 60 L 1 nf 12} "12 of the 36 fingers of M3"
+fet MCR7 nfet_01v8 {VCMB VBNC vcr1 VSS} {W 8 L 1 nf 4} "4 of the 12 fingers of M7"
+fet MCR1L nfet_01v8_lvt {vcr5 VBNC vct VSS} {W 8 L 0.5 nf 2} "stands for M1, draws on the fold node"
+fet MCR1 nfet_01v8 {vct VBN VSS VSS} {W 8 L 1 nf 4} "4 of the 24 fingers of M11, the input device's share"
+fet MCR9A nfet_01v8 {vcr1 VBN VSS VSS} {W 8 L 2 nf 4} "4 of the 12 fingers of M9a"
+fet MCR9B nfet_01v8 {vcr1 VCMB VSS VSS} {W 8 L 1 nf 4} "4 of the 12 fingers of M9b, its gate closes the replica loop"
+fet MCRS pfet_01v8 {vcr1 vbpm VDD VDD} {W 0.42 L 4} "a third of the sense current that M9 also sinks"
 mim CCR {VCMB VSS} {W 10 L 10} "0.2 pF holds VCMB while the CMFB draws on it in PH1"
 
 # cascode bias VBNC
@@ -43,8 +45,8 @@ fet MPK pfet_01v8 {VBNC vbpk VDD VDD} {W 1 L 2} "2.5 uA in both modes, so n1 kee
 fet MNK nfet_01v8 {VBNC VBNC VSS VSS} {W 0.42 L 4} "weak diode puts VBNC near 1.05 V, so n1 sits near 0.32 V"
 
 # sense bias VBPF from a replica of n1
-fet MPF pfet_01v8 {VBPF vbpm VDD VDD} {W 0.42 L 2.6} "0.8 uA, the sense current of M12"
-fet MF12 nfet_01v8 {VBPF VBPF n1r VSS} {W 1 L 2} "replica of M12, diode"
+fet MPF pfet_01v8 {VBPF vbpm VDD VDD} {W 0.63 L 2.6} "1.2 uA, the sense current of M12"
+fet MF12 nfet_01v8 {VBPF VBPF n1r VSS} {W 1.5 L 2} "replica of M12, diode"
 fet MF7 nfet_01v8 {VDD VBNC n1r VSS} {W 1.7 L 1} "replica of M7 at its density"
 fet MF9 nfet_01v8 {n1r VBN VSS VSS} {W 4 L 2} "replica of the sinks at a tenth of one side"
 

@@ -7,8 +7,8 @@ mim C1P {OUTP CMC} {W 8.5 L 8.5} "0.15 pF, a tenth of the hold load"
 mim C1N {OUTN CMC} {W 8.5 L 8.5} "matched to C1P"
 
 # refresh capacitors
-mim C2P {rp rcp} {W 6 L 6} "C1/2, corrects CMC by a third each period"
-mim C2N {rn rcn} {W 6 L 6} "matched to C2P"
+mim C2P {rp rcp} {W 8.5 L 8.5} "equal to C1, corrects about half of the CMC error each period"
+mim C2N {rn rcn} {W 8.5 L 8.5} "matched to C2P"
 
 # refresh in PH1
 fet MS1P nfet_01v8_lvt {rp PH1 VCM VSS} {W 0.42 L 0.15} "minimum, C2 is only 37 fF"
