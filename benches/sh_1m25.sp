@@ -5,19 +5,6 @@
 * start the CMFB near its settled value
 .ic v(xsh.cmc)=0.56
 
-.control
-save v(srcp) v(srcn) v(xsh.ph1e) v(ph2e) v(xsh.ph2) v(outp) v(outn) v(lap) v(lbp) v(lan) v(lbn) i(vsup)
-tran 0.1n 16.8u 0 2n
-let src_p = v(srcp)
-let src_n = v(srcn)
-let ph1e = v(xsh.ph1e)
-let ph2e = v(ph2e)
-let ph2 = v(xsh.ph2)
-let loadp = v(lap) - v(lbp)
-let loadn = v(lan) - v(lbn)
-let idd = -i(vsup)
-set wr_singlescale
-set wr_vecnames
-wrdata sh.dat src_p src_n ph1e ph2e ph2 outp outn loadp loadn idd
-.endc
+.param tstop=16.8u
+.include $ROOT/benches/sh_record.spice
 .end

@@ -20,20 +20,6 @@ vsrcn srcn 0 pwl(0 {0.9-d0/2} {t1} {0.9-d0/2} {t1+0.2n} {0.9-d1/2} {t2} {0.9-d1/
 * start the CMFB near its settled value
 .ic v(xsh.cmc)=0.62
 
-.control
-save v(srcp) v(srcn) v(xsh.ph1e) v(ph2e) v(xsh.ph2) v(outp) v(outn) v(lap) v(lbp) v(lan) v(lbn) i(vsup) v(xsh.cmc)
-tran 0.1n 3.6u
-let src_p = v(srcp)
-let src_n = v(srcn)
-let ph1e = v(xsh.ph1e)
-let ph2e = v(ph2e)
-let ph2 = v(xsh.ph2)
-let loadp = v(lap) - v(lbp)
-let loadn = v(lan) - v(lbn)
-let idd = -i(vsup)
-set wr_singlescale
-set wr_vecnames
-wrdata sh.dat src_p src_n ph1e ph2e ph2 outp outn loadp loadn idd
-wrdata cmc.dat v(xsh.cmc)
-.endc
+.param tstop=3.6u
+.include $ROOT/benches/sh_record.spice
 .end

@@ -19,7 +19,8 @@ With the sense gate bias VBPF set too low (sense current near 0.6 uA), the loop 
 0.93 to 0.95 at tt and a bidirectional DC sweep showed the outputs held at -1.1 V across the whole
 input window, the latch that the loop-gain limit guards against. The sense current falls with VBPF,
 and L rises as it falls. VBPF now comes from a replica of the n1 node that sets the sense current near
-0.85 uA, where L is 0.61 at tt and 5 MS/s and the sweep shows no fold.
+1.5 uA in the widened OTA, where a DC run of the core and bias gave L = 0.60 at tt and 5 MS/s and its
+sweep showed no fold.
 
 Cascode bias collapsed at 1.25 MS/s
 -----------------------------------
@@ -40,10 +41,24 @@ Output common mode 0.2 V low
 
 With VCMB taken from a diode at the density of M9b, the held output common mode sat near 0.70 V.
 The OTA's devices run at lower Vds than the bias diodes, and M9a at L = 2 um carried 22 uA where the
-mirror ratio gave 17.5 uA, so M9b needed a CMC about 90 mV below VCMB. VCMB now comes from an eighth
-of one OTA half, with its cascodes and the same finger geometry as the OTA, whose output drives the
-gate of the M9b copy. A residual offset of about 27 mV at tt (50 mV at ss_cold) is left, and the
-common-mode rows stay open.
+mirror ratio gave 17.5 uA, so M9b needed a CMC about 90 mV below VCMB. VCMB now comes from a replica
+of one OTA half, with its cascodes, whose output drives the gate of the M9b copy.
+
+The first replica, an eighth of a half built from single fingers, still read 27 to 60 mV high. The
+kit's models pick their bin by total width, so a 2 um copy of a finger of a 24 um device falls in
+another bin and carried 11% less current at the same bias (checked with a three-device operating
+point at tt). The replica is now a third of a half, every copy at least 8 um wide so it shares its
+OTA device's bin, with a third of the sense current added. VCMB then lies within 5 mV of the CMC
+that the OTA needs at all five corners and both rates (DC runs of the core and bias with a CMC
+servo).
+
+CMFB too slow to settle
+-----------------------
+
+M9b and M10b at L = 2 um put 0.8 pF of gate on CMC, so C1 coupled only a quarter of the output common
+mode onto it, and with C2 = C1/2 each period corrected a third of the error. After eight periods
+from the initial CMC the common mode was still 70 mV off at ss_hot. M9b and M10b are now 1 um long
+(0.2 pF each), C2 equals C1, and the error halves each period.
 
 Held value 45% too large
 ------------------------
@@ -59,9 +74,26 @@ Slow common-mode start in the transient benches
 -----------------------------------------------
 
 The operating point at the start of a transient left CMC floating, so the output common mode began at
-1.69 V and was still 0.1 V high after thirteen periods, which compressed the full-scale samples. C2 is
-now C1/2, so each period corrects a third of the error, and the transient benches set CMC near its
-settled value and run eight periods at mid-scale before the first judged sample.
+1.69 V and was still 0.1 V high after thirteen periods, which compressed the full-scale samples. The
+transient benches now set CMC near its settled value at tt and run eight periods at mid-scale before
+the first judged sample.
+
+Slewing too slow at ss_hot
+--------------------------
+
+At ss_hot a full-scale step slewed at about 14 V/us differential, so the hold spent half its window
+slewing and missed 0.1 % by 0.02 %. The tail current exceeded the PMOS source current less the
+sink, so the sinks alone set the slew current. Every OTA device was widened by 1.5 at the same
+current density, which raises all currents by 1.5 and leaves the operating point and L unchanged.
+The step now reaches 0.7956 V of 0.8 V by mid-hold, and a slow tail with a time constant near 17 ns
+is what is left (see R8 in the design review).
+
+Load memory kicked the output at the start of hold
+--------------------------------------------------
+
+The next stage's capacitors kept the previous sample, so when its input switch closed they pulled
+the outputs 0.2 V toward the previous value before the amplifier could act. The testbench's next
+stage now resets its input plates to VCM while CLK is high, as a converter's input stage does.
 
 Clock complement skew
 ---------------------
