@@ -247,113 +247,355 @@ C {lab_pin.sym} 180 1600 0 0 {name=l_MCR9B_G lab=VCMB}
 C {lab_pin.sym} 220 1630 0 1 {name=l_MCR9B_S lab=VSS}
 C {lab_pin.sym} 220 1600 0 1 {name=l_MCR9B_B lab=VSS}
 T {4 of the 12 fingers of M9b, its gate closes the replica loop} 160 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 650 1600 0 0 {name=MCRS
+C {sky130_fd_pr/pfet_01v8.sym} 650 1600 0 0 {name=MCRS1
 model=pfet_01v8
 spiceprefix=X
-W=0.42
-L=4
+W=4
+L=2
 nf=1}
-C {lab_pin.sym} 670 1630 0 1 {name=l_MCRS_D lab=vcr1}
-C {lab_pin.sym} 630 1600 0 0 {name=l_MCRS_G lab=vbpm}
-C {lab_pin.sym} 670 1570 0 1 {name=l_MCRS_S lab=VDD}
-C {lab_pin.sym} 670 1600 0 1 {name=l_MCRS_B lab=VDD}
-T {a third of the sense current that M9 also sinks} 610 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1600 0 0 {name=CCR
+C {lab_pin.sym} 670 1630 0 1 {name=l_MCRS1_D lab=cs1}
+C {lab_pin.sym} 630 1600 0 0 {name=l_MCRS1_G lab=vbpm}
+C {lab_pin.sym} 670 1570 0 1 {name=l_MCRS1_S lab=VDD}
+C {lab_pin.sym} 670 1600 0 1 {name=l_MCRS1_B lab=VDD}
+T {stack, 0.48 uA at 5 MS/s} 610 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1600 0 0 {name=MCRS2
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {lab_pin.sym} 1120 1630 0 1 {name=l_MCRS2_D lab=cs2}
+C {lab_pin.sym} 1080 1600 0 0 {name=l_MCRS2_G lab=vbpm}
+C {lab_pin.sym} 1120 1570 0 1 {name=l_MCRS2_S lab=cs1}
+C {lab_pin.sym} 1120 1600 0 1 {name=l_MCRS2_B lab=VDD}
+T {stack, 0.48 uA at 5 MS/s} 1060 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 1600 0 0 {name=MCRS3
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {lab_pin.sym} 1570 1630 0 1 {name=l_MCRS3_D lab=cs3}
+C {lab_pin.sym} 1530 1600 0 0 {name=l_MCRS3_G lab=vbpm}
+C {lab_pin.sym} 1570 1570 0 1 {name=l_MCRS3_S lab=cs2}
+C {lab_pin.sym} 1570 1600 0 1 {name=l_MCRS3_B lab=VDD}
+T {stack, 0.48 uA at 5 MS/s} 1510 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1920 0 0 {name=MCRS4
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {lab_pin.sym} 220 1950 0 1 {name=l_MCRS4_D lab=cs4}
+C {lab_pin.sym} 180 1920 0 0 {name=l_MCRS4_G lab=vbpm}
+C {lab_pin.sym} 220 1890 0 1 {name=l_MCRS4_S lab=cs3}
+C {lab_pin.sym} 220 1920 0 1 {name=l_MCRS4_B lab=VDD}
+T {stack, 0.48 uA at 5 MS/s} 160 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 650 1920 0 0 {name=MCRS5
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {lab_pin.sym} 670 1950 0 1 {name=l_MCRS5_D lab=cs5}
+C {lab_pin.sym} 630 1920 0 0 {name=l_MCRS5_G lab=vbpm}
+C {lab_pin.sym} 670 1890 0 1 {name=l_MCRS5_S lab=cs4}
+C {lab_pin.sym} 670 1920 0 1 {name=l_MCRS5_B lab=VDD}
+T {stack, 0.48 uA at 5 MS/s} 610 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1920 0 0 {name=MCRS6
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {lab_pin.sym} 1120 1950 0 1 {name=l_MCRS6_D lab=cs6}
+C {lab_pin.sym} 1080 1920 0 0 {name=l_MCRS6_G lab=vbpm}
+C {lab_pin.sym} 1120 1890 0 1 {name=l_MCRS6_S lab=cs5}
+C {lab_pin.sym} 1120 1920 0 1 {name=l_MCRS6_B lab=VDD}
+T {stack, 0.48 uA at 5 MS/s} 1060 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 1920 0 0 {name=MCRS7
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {lab_pin.sym} 1570 1950 0 1 {name=l_MCRS7_D lab=cs7}
+C {lab_pin.sym} 1530 1920 0 0 {name=l_MCRS7_G lab=vbpm}
+C {lab_pin.sym} 1570 1890 0 1 {name=l_MCRS7_S lab=cs6}
+C {lab_pin.sym} 1570 1920 0 1 {name=l_MCRS7_B lab=VDD}
+T {stack, 0.48 uA at 5 MS/s} 1510 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2240 0 0 {name=MCRS8
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {lab_pin.sym} 220 2270 0 1 {name=l_MCRS8_D lab=cs8}
+C {lab_pin.sym} 180 2240 0 0 {name=l_MCRS8_G lab=vbpm}
+C {lab_pin.sym} 220 2210 0 1 {name=l_MCRS8_S lab=cs7}
+C {lab_pin.sym} 220 2240 0 1 {name=l_MCRS8_B lab=VDD}
+T {stack, 0.48 uA at 5 MS/s} 160 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 650 2240 0 0 {name=MCRS9
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {lab_pin.sym} 670 2270 0 1 {name=l_MCRS9_D lab=cs9}
+C {lab_pin.sym} 630 2240 0 0 {name=l_MCRS9_G lab=vbpm}
+C {lab_pin.sym} 670 2210 0 1 {name=l_MCRS9_S lab=cs8}
+C {lab_pin.sym} 670 2240 0 1 {name=l_MCRS9_B lab=VDD}
+T {stack, 0.48 uA at 5 MS/s} 610 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 2240 0 0 {name=MCRS10
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {lab_pin.sym} 1120 2270 0 1 {name=l_MCRS10_D lab=cs10}
+C {lab_pin.sym} 1080 2240 0 0 {name=l_MCRS10_G lab=vbpm}
+C {lab_pin.sym} 1120 2210 0 1 {name=l_MCRS10_S lab=cs9}
+C {lab_pin.sym} 1120 2240 0 1 {name=l_MCRS10_B lab=VDD}
+T {stack, 0.48 uA at 5 MS/s} 1060 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 2240 0 0 {name=MCRS11
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {lab_pin.sym} 1570 2270 0 1 {name=l_MCRS11_D lab=cs11}
+C {lab_pin.sym} 1530 2240 0 0 {name=l_MCRS11_G lab=vbpm}
+C {lab_pin.sym} 1570 2210 0 1 {name=l_MCRS11_S lab=cs10}
+C {lab_pin.sym} 1570 2240 0 1 {name=l_MCRS11_B lab=VDD}
+T {stack, 0.48 uA at 5 MS/s} 1510 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2560 0 0 {name=MCRS12
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {lab_pin.sym} 220 2590 0 1 {name=l_MCRS12_D lab=cs12}
+C {lab_pin.sym} 180 2560 0 0 {name=l_MCRS12_G lab=vbpm}
+C {lab_pin.sym} 220 2530 0 1 {name=l_MCRS12_S lab=cs11}
+C {lab_pin.sym} 220 2560 0 1 {name=l_MCRS12_B lab=VDD}
+T {stack, 0.48 uA at 5 MS/s} 160 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 650 2560 0 0 {name=MCRS13
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {lab_pin.sym} 670 2590 0 1 {name=l_MCRS13_D lab=cs13}
+C {lab_pin.sym} 630 2560 0 0 {name=l_MCRS13_G lab=vbpm}
+C {lab_pin.sym} 670 2530 0 1 {name=l_MCRS13_S lab=cs12}
+C {lab_pin.sym} 670 2560 0 1 {name=l_MCRS13_B lab=VDD}
+T {stack, 0.48 uA at 5 MS/s} 610 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 2560 0 0 {name=MCRS14
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {lab_pin.sym} 1120 2590 0 1 {name=l_MCRS14_D lab=cs14}
+C {lab_pin.sym} 1080 2560 0 0 {name=l_MCRS14_G lab=vbpm}
+C {lab_pin.sym} 1120 2530 0 1 {name=l_MCRS14_S lab=cs13}
+C {lab_pin.sym} 1120 2560 0 1 {name=l_MCRS14_B lab=VDD}
+T {stack, 0.48 uA at 5 MS/s} 1060 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 2560 0 0 {name=MCRS15
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {lab_pin.sym} 1570 2590 0 1 {name=l_MCRS15_D lab=cs15}
+C {lab_pin.sym} 1530 2560 0 0 {name=l_MCRS15_G lab=vbpm}
+C {lab_pin.sym} 1570 2530 0 1 {name=l_MCRS15_S lab=cs14}
+C {lab_pin.sym} 1570 2560 0 1 {name=l_MCRS15_B lab=VDD}
+T {stack, 0.48 uA at 5 MS/s} 1510 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2880 0 0 {name=MCRS16
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {lab_pin.sym} 220 2910 0 1 {name=l_MCRS16_D lab=cs16}
+C {lab_pin.sym} 180 2880 0 0 {name=l_MCRS16_G lab=vbpm}
+C {lab_pin.sym} 220 2850 0 1 {name=l_MCRS16_S lab=cs15}
+C {lab_pin.sym} 220 2880 0 1 {name=l_MCRS16_B lab=VDD}
+T {stack, 0.48 uA at 5 MS/s} 160 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 650 2880 0 0 {name=MCRS17
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {lab_pin.sym} 670 2910 0 1 {name=l_MCRS17_D lab=cs17}
+C {lab_pin.sym} 630 2880 0 0 {name=l_MCRS17_G lab=vbpm}
+C {lab_pin.sym} 670 2850 0 1 {name=l_MCRS17_S lab=cs16}
+C {lab_pin.sym} 670 2880 0 1 {name=l_MCRS17_B lab=VDD}
+T {stack, 0.48 uA at 5 MS/s} 610 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 2880 0 0 {name=MCRS18
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {lab_pin.sym} 1120 2910 0 1 {name=l_MCRS18_D lab=vcr1}
+C {lab_pin.sym} 1080 2880 0 0 {name=l_MCRS18_G lab=vbpm}
+C {lab_pin.sym} 1120 2850 0 1 {name=l_MCRS18_S lab=cs17}
+C {lab_pin.sym} 1120 2880 0 1 {name=l_MCRS18_B lab=VDD}
+T {stack, 0.48 uA at 5 MS/s} 1060 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 2880 0 0 {name=CCR
 model=cap_mim_m3_1
 spiceprefix=X
 MF=1
 W=10
 L=10}
-C {lab_pin.sym} 1100 1570 0 0 {name=l_CCR_c0 lab=VCMB}
-C {lab_pin.sym} 1100 1630 0 0 {name=l_CCR_c1 lab=VSS}
-T {0.2 pF holds VCMB while the CMFB draws on it in PH1} 1060 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 1600 0 0 {name=MPK
+C {lab_pin.sym} 1550 2850 0 0 {name=l_CCR_c0 lab=VCMB}
+C {lab_pin.sym} 1550 2910 0 0 {name=l_CCR_c1 lab=VSS}
+T {0.2 pF holds VCMB while the CMFB draws on it in PH1} 1510 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 3200 0 0 {name=MPK
 model=pfet_01v8
 spiceprefix=X
 W=1
 L=2
 nf=1}
-C {lab_pin.sym} 1570 1630 0 1 {name=l_MPK_D lab=VBNC}
-C {lab_pin.sym} 1530 1600 0 0 {name=l_MPK_G lab=vbpk}
-C {lab_pin.sym} 1570 1570 0 1 {name=l_MPK_S lab=VDD}
-C {lab_pin.sym} 1570 1600 0 1 {name=l_MPK_B lab=VDD}
-T {2.5 uA in both modes, so n1 keeps its room at 1.25 MS/s} 1510 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1920 0 0 {name=MNK
+C {lab_pin.sym} 220 3230 0 1 {name=l_MPK_D lab=VBNC}
+C {lab_pin.sym} 180 3200 0 0 {name=l_MPK_G lab=vbpk}
+C {lab_pin.sym} 220 3170 0 1 {name=l_MPK_S lab=VDD}
+C {lab_pin.sym} 220 3200 0 1 {name=l_MPK_B lab=VDD}
+T {2.5 uA in both modes, so n1 keeps its room at 1.25 MS/s} 160 3260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 650 3200 0 0 {name=MNK
 model=nfet_01v8
 spiceprefix=X
 W=0.42
 L=4
 nf=1}
-C {lab_pin.sym} 220 1890 0 1 {name=l_MNK_D lab=VBNC}
-C {lab_pin.sym} 180 1920 0 0 {name=l_MNK_G lab=VBNC}
-C {lab_pin.sym} 220 1950 0 1 {name=l_MNK_S lab=VSS}
-C {lab_pin.sym} 220 1920 0 1 {name=l_MNK_B lab=VSS}
-T {weak diode puts VBNC near 1.05 V, so n1 sits near 0.32 V} 160 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 650 1920 0 0 {name=MPF
+C {lab_pin.sym} 670 3170 0 1 {name=l_MNK_D lab=VBNC}
+C {lab_pin.sym} 630 3200 0 0 {name=l_MNK_G lab=VBNC}
+C {lab_pin.sym} 670 3230 0 1 {name=l_MNK_S lab=VSS}
+C {lab_pin.sym} 670 3200 0 1 {name=l_MNK_B lab=VSS}
+T {weak diode puts VBNC near 1.05 V, so n1 sits near 0.32 V} 610 3260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 3200 0 0 {name=MPF1
 model=pfet_01v8
 spiceprefix=X
-W=0.63
-L=2.6
+W=4
+L=2
 nf=1}
-C {lab_pin.sym} 670 1950 0 1 {name=l_MPF_D lab=VBPF}
-C {lab_pin.sym} 630 1920 0 0 {name=l_MPF_G lab=vbpm}
-C {lab_pin.sym} 670 1890 0 1 {name=l_MPF_S lab=VDD}
-C {lab_pin.sym} 670 1920 0 1 {name=l_MPF_B lab=VDD}
-T {1.2 uA, the sense current of M12} 610 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1920 0 0 {name=MF12
+C {lab_pin.sym} 1120 3230 0 1 {name=l_MPF1_D lab=pf1}
+C {lab_pin.sym} 1080 3200 0 0 {name=l_MPF1_G lab=vbpm}
+C {lab_pin.sym} 1120 3170 0 1 {name=l_MPF1_S lab=VDD}
+C {lab_pin.sym} 1120 3200 0 1 {name=l_MPF1_B lab=VDD}
+T {sense current, 1.45 uA at 5 MS/s} 1060 3260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 3200 0 0 {name=MPF2
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {lab_pin.sym} 1570 3230 0 1 {name=l_MPF2_D lab=pf2}
+C {lab_pin.sym} 1530 3200 0 0 {name=l_MPF2_G lab=vbpm}
+C {lab_pin.sym} 1570 3170 0 1 {name=l_MPF2_S lab=pf1}
+C {lab_pin.sym} 1570 3200 0 1 {name=l_MPF2_B lab=VDD}
+T {stack} 1510 3260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 3520 0 0 {name=MPF3
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {lab_pin.sym} 220 3550 0 1 {name=l_MPF3_D lab=pf3}
+C {lab_pin.sym} 180 3520 0 0 {name=l_MPF3_G lab=vbpm}
+C {lab_pin.sym} 220 3490 0 1 {name=l_MPF3_S lab=pf2}
+C {lab_pin.sym} 220 3520 0 1 {name=l_MPF3_B lab=VDD}
+T {stack} 160 3580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 650 3520 0 0 {name=MPF4
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {lab_pin.sym} 670 3550 0 1 {name=l_MPF4_D lab=pf4}
+C {lab_pin.sym} 630 3520 0 0 {name=l_MPF4_G lab=vbpm}
+C {lab_pin.sym} 670 3490 0 1 {name=l_MPF4_S lab=pf3}
+C {lab_pin.sym} 670 3520 0 1 {name=l_MPF4_B lab=VDD}
+T {stack} 610 3580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 3520 0 0 {name=MPF5
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {lab_pin.sym} 1120 3550 0 1 {name=l_MPF5_D lab=pf5}
+C {lab_pin.sym} 1080 3520 0 0 {name=l_MPF5_G lab=vbpm}
+C {lab_pin.sym} 1120 3490 0 1 {name=l_MPF5_S lab=pf4}
+C {lab_pin.sym} 1120 3520 0 1 {name=l_MPF5_B lab=VDD}
+T {stack} 1060 3580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 3520 0 0 {name=MPF6
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {lab_pin.sym} 1570 3550 0 1 {name=l_MPF6_D lab=VBPF}
+C {lab_pin.sym} 1530 3520 0 0 {name=l_MPF6_G lab=vbpm}
+C {lab_pin.sym} 1570 3490 0 1 {name=l_MPF6_S lab=pf5}
+C {lab_pin.sym} 1570 3520 0 1 {name=l_MPF6_B lab=VDD}
+T {stack} 1510 3580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3840 0 0 {name=MF12
 model=nfet_01v8
 spiceprefix=X
 W=1.5
 L=2
 nf=1}
-C {lab_pin.sym} 1120 1890 0 1 {name=l_MF12_D lab=VBPF}
-C {lab_pin.sym} 1080 1920 0 0 {name=l_MF12_G lab=VBPF}
-C {lab_pin.sym} 1120 1950 0 1 {name=l_MF12_S lab=n1r}
-C {lab_pin.sym} 1120 1920 0 1 {name=l_MF12_B lab=VSS}
-T {replica of M12, diode} 1060 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 1920 0 0 {name=MF7
+C {lab_pin.sym} 220 3810 0 1 {name=l_MF12_D lab=VBPF}
+C {lab_pin.sym} 180 3840 0 0 {name=l_MF12_G lab=VBPF}
+C {lab_pin.sym} 220 3870 0 1 {name=l_MF12_S lab=n1r}
+C {lab_pin.sym} 220 3840 0 1 {name=l_MF12_B lab=VSS}
+T {replica of M12, diode} 160 3900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 650 3840 0 0 {name=MF7
 model=nfet_01v8
 spiceprefix=X
 W=1.7
 L=1
 nf=1}
-C {lab_pin.sym} 1570 1890 0 1 {name=l_MF7_D lab=VDD}
-C {lab_pin.sym} 1530 1920 0 0 {name=l_MF7_G lab=VBNC}
-C {lab_pin.sym} 1570 1950 0 1 {name=l_MF7_S lab=n1r}
-C {lab_pin.sym} 1570 1920 0 1 {name=l_MF7_B lab=VSS}
-T {replica of M7 at its density} 1510 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2240 0 0 {name=MF9
+C {lab_pin.sym} 670 3810 0 1 {name=l_MF7_D lab=VDD}
+C {lab_pin.sym} 630 3840 0 0 {name=l_MF7_G lab=VBNC}
+C {lab_pin.sym} 670 3870 0 1 {name=l_MF7_S lab=n1r}
+C {lab_pin.sym} 670 3840 0 1 {name=l_MF7_B lab=VSS}
+T {replica of M7 at its density} 610 3900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 3840 0 0 {name=MF9
 model=nfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 220 2210 0 1 {name=l_MF9_D lab=n1r}
-C {lab_pin.sym} 180 2240 0 0 {name=l_MF9_G lab=VBN}
-C {lab_pin.sym} 220 2270 0 1 {name=l_MF9_S lab=VSS}
-C {lab_pin.sym} 220 2240 0 1 {name=l_MF9_B lab=VSS}
-T {replica of the sinks at a tenth of one side} 160 2300 0 0 0.2 0.2 {}
-C {capa.sym} 650 2240 0 0 {name=CWN
+C {lab_pin.sym} 1120 3810 0 1 {name=l_MF9_D lab=n1r}
+C {lab_pin.sym} 1080 3840 0 0 {name=l_MF9_G lab=VBN}
+C {lab_pin.sym} 1120 3870 0 1 {name=l_MF9_S lab=VSS}
+C {lab_pin.sym} 1120 3840 0 1 {name=l_MF9_B lab=VSS}
+T {replica of the sinks at a tenth of one side} 1060 3900 0 0 0.2 0.2 {}
+C {capa.sym} 1550 3840 0 0 {name=CWN
 value=10f
 m=1}
-C {lab_pin.sym} 650 2210 0 0 {name=l_CWN_p lab=VBN}
-C {lab_pin.sym} 650 2270 0 0 {name=l_CWN_m lab=VSS}
-T {routing to the core} 610 2300 0 0 0.2 0.2 {}
-C {capa.sym} 1100 2240 0 0 {name=CWK
+C {lab_pin.sym} 1550 3810 0 0 {name=l_CWN_p lab=VBN}
+C {lab_pin.sym} 1550 3870 0 0 {name=l_CWN_m lab=VSS}
+T {routing to the core} 1510 3900 0 0 0.2 0.2 {}
+C {capa.sym} 200 4160 0 0 {name=CWK
 value=10f
 m=1}
-C {lab_pin.sym} 1100 2210 0 0 {name=l_CWK_p lab=VBNC}
-C {lab_pin.sym} 1100 2270 0 0 {name=l_CWK_m lab=VSS}
-T {routing to the core} 1060 2300 0 0 0.2 0.2 {}
-C {capa.sym} 1550 2240 0 0 {name=CWP
+C {lab_pin.sym} 200 4130 0 0 {name=l_CWK_p lab=VBNC}
+C {lab_pin.sym} 200 4190 0 0 {name=l_CWK_m lab=VSS}
+T {routing to the core} 160 4220 0 0 0.2 0.2 {}
+C {capa.sym} 650 4160 0 0 {name=CWP
 value=10f
 m=1}
-C {lab_pin.sym} 1550 2210 0 0 {name=l_CWP_p lab=VBP}
-C {lab_pin.sym} 1550 2270 0 0 {name=l_CWP_m lab=VSS}
-T {routing to the core} 1510 2300 0 0 0.2 0.2 {}
-C {capa.sym} 200 2560 0 0 {name=CWF
+C {lab_pin.sym} 650 4130 0 0 {name=l_CWP_p lab=VBP}
+C {lab_pin.sym} 650 4190 0 0 {name=l_CWP_m lab=VSS}
+T {routing to the core} 610 4220 0 0 0.2 0.2 {}
+C {capa.sym} 1100 4160 0 0 {name=CWF
 value=5f
 m=1}
-C {lab_pin.sym} 200 2530 0 0 {name=l_CWF_p lab=VBPF}
-C {lab_pin.sym} 200 2590 0 0 {name=l_CWF_m lab=VSS}
-T {routing to the core} 160 2620 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1100 4130 0 0 {name=l_CWF_p lab=VBPF}
+C {lab_pin.sym} 1100 4190 0 0 {name=l_CWF_m lab=VSS}
+T {routing to the core} 1060 4220 0 0 0.2 0.2 {}

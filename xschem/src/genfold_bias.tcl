@@ -37,7 +37,13 @@ fet MCR1L nfet_01v8_lvt {vcr5 VBNC vct VSS} {W 8 L 0.5 nf 2} "stands for M1, dra
 fet MCR1 nfet_01v8 {vct VBN VSS VSS} {W 8 L 1 nf 4} "4 of the 24 fingers of M11, the input device's share"
 fet MCR9A nfet_01v8 {vcr1 VBN VSS VSS} {W 8 L 2 nf 4} "4 of the 12 fingers of M9a"
 fet MCR9B nfet_01v8 {vcr1 VCMB VSS VSS} {W 8 L 1 nf 4} "4 of the 12 fingers of M9b, its gate closes the replica loop"
-fet MCRS pfet_01v8 {vcr1 vbpm VDD VDD} {W 0.42 L 4} "a third of the sense current that M9 also sinks"
+
+# a third of the sense current that M9 also sinks, from 18 master copies in series
+for {set i 1} {$i <= 18} {incr i} {
+    set top [expr {$i == 1 ? "VDD" : "cs[expr {$i - 1}]"}]
+    set bottom [expr {$i == 18 ? "vcr1" : "cs$i"}]
+    fet MCRS$i pfet_01v8 [list $bottom vbpm $top VDD] {W 4 L 2} "stack, 0.48 uA at 5 MS/s"
+}
 mim CCR {VCMB VSS} {W 10 L 10} "0.2 pF holds VCMB while the CMFB draws on it in PH1"
 
 # cascode bias VBNC
@@ -45,7 +51,14 @@ fet MPK pfet_01v8 {VBNC vbpk VDD VDD} {W 1 L 2} "2.5 uA in both modes, so n1 kee
 fet MNK nfet_01v8 {VBNC VBNC VSS VSS} {W 0.42 L 4} "weak diode puts VBNC near 1.05 V, so n1 sits near 0.32 V"
 
 # sense bias VBPF from a replica of n1
-fet MPF pfet_01v8 {VBPF vbpm VDD VDD} {W 0.63 L 2.6} "1.2 uA, the sense current of M12"
+# Six copies of the master device in series keep the same model bin as MP0, so the sense
+# current scales with RATE by the same factor as the rest.
+fet MPF1 pfet_01v8 {pf1 vbpm VDD VDD} {W 4 L 2} "sense current, 1.45 uA at 5 MS/s"
+fet MPF2 pfet_01v8 {pf2 vbpm pf1 VDD} {W 4 L 2} "stack"
+fet MPF3 pfet_01v8 {pf3 vbpm pf2 VDD} {W 4 L 2} "stack"
+fet MPF4 pfet_01v8 {pf4 vbpm pf3 VDD} {W 4 L 2} "stack"
+fet MPF5 pfet_01v8 {pf5 vbpm pf4 VDD} {W 4 L 2} "stack"
+fet MPF6 pfet_01v8 {VBPF vbpm pf5 VDD} {W 4 L 2} "stack"
 fet MF12 nfet_01v8 {VBPF VBPF n1r VSS} {W 1.5 L 2} "replica of M12, diode"
 fet MF7 nfet_01v8 {VDD VBNC n1r VSS} {W 1.7 L 1} "replica of M7 at its density"
 fet MF9 nfet_01v8 {n1r VBN VSS VSS} {W 4 L 2} "replica of the sinks at a tenth of one side"
