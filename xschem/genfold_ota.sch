@@ -127,13 +127,13 @@ C {sky130_fd_pr/nfet_01v8.sym} 650 640 0 0 {name=M9a
 model=nfet_01v8
 spiceprefix=X
 W=24
-L=2
+L=2.5
 nf=12}
 C {lab_pin.sym} 670 610 0 1 {name=l_M9a_D lab=n1}
 C {lab_pin.sym} 630 640 0 0 {name=l_M9a_G lab=VBN}
 C {lab_pin.sym} 670 670 0 1 {name=l_M9a_S lab=VSS}
 C {lab_pin.sym} 670 640 0 1 {name=l_M9a_B lab=VSS}
-T {fixed half of the sink} 610 700 0 0 0.2 0.2 {}
+T {fixed 60% of the sink, leaves CMC room under mismatch at 1.25 MS/s} 610 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 640 0 0 {name=M9b
 model=nfet_01v8
 spiceprefix=X
@@ -149,7 +149,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1550 640 0 0 {name=M10a
 model=nfet_01v8
 spiceprefix=X
 W=24
-L=2
+L=2.5
 nf=12}
 C {lab_pin.sym} 1570 610 0 1 {name=l_M10a_D lab=n2}
 C {lab_pin.sym} 1530 640 0 0 {name=l_M10a_G lab=VBN}
