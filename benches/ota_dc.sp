@@ -5,7 +5,7 @@ vsup vdd 0 {vdd}
 vrefs refs 0 {vdd}
 iref refs iref 10u
 rref refs iref 10meg
-vrate rates 0 {vdd}
+erate rates 0 vdd 0 1
 rrate rates rate 1k
 vvcm vcms 0 0.9
 rvcm vcms vcm 100
@@ -25,109 +25,118 @@ rph2b ph2bs ph2b 50
 xb vdd 0 iref rate vbn vbnc vbp vbpf vcmb genfold_bias
 xc vdd 0 inp inn outp outn cmc vbn vbnc vbp vbpf rate pfp pfn pfn pfp vcm vcmb ph1 ph1b ph2 ph2b genfold_core
 
-* CMC servo on the output common mode
-esense ocm 0 value={(v(outp)+v(outn))/2-0.9}
-ecmc cme cref ocm 0 20
-vcref cref 0 dc 0.6
+* CMC servo on the output common mode, bounded to the supply range
+ecmsense cmerr 0 value={(v(outp)+v(outn))/2-0.9}
+ecmgain cmctl 0 cmerr 0 1000
+bcmc cme cref v=0.9*tanh(v(cmctl)/0.9)
+vcref cref 0 dc 0.9
 lcmc cme cmc 1G
 
 * input at 0.9 V common mode, offset servo on Vod plus the sweep
-* The sweep steps 0.2 uV near the offset, for the gain fit, and 1 uV elsewhere.
 vic inc 0 0.9
 eip inp inc vd 0 0.5
 ein inn inc vd 0 -0.5
 voffset oref 0 dc 0
-eoffset osx oref outp outn -1000
+eoffgain offctl 0 outp outn -1000
+boffset osx oref v=0.05*tanh(v(offctl)/0.05)
 loffset osx os 1G
-vstep step 0 dc 0
-estep vd os value={1u*v(step)-0.8u*40*tanh(v(step)/40)}
 
-* replica of M12, set to its terminal voltages after each operating point
+* The sweep takes 0.2 uV steps at the crossing, for the gain fit (8 points inside 10 mV of Vod
+* at 82 dB), at most 1.24 uV out to 25 uV, and 2 uV steps further out, so that one run at one
+* corner stays under two minutes. The bounded servos are B sources: in the simulator's
+* compatibility mode that signoff sets, E sources with value= need five times the Newton
+* iterations at every sweep point.
+vstep step 0 dc 0
+bstep vd os v=2u*v(step)-72u*tanh(v(step)/40)
+
+* copy of M12 in genfold_ota, set to M12's node voltages after each operating point
+* It gives Vdsat and Id without a device probe, which a drawn core would not have. Keep its size equal to M12's.
 vrd rd 0 dc 0.8
 vrg rg 0 dc 1
 vrs rs 0 dc 0.25
-xm12r rd rg rs 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xm12r rd rg rs 0 sky130_fd_pr__nfet_01v8 L=2 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
-* Newton needs more than the default iterations on the pf loop
-.option itl1=300 itl2=300
+* Newton needs more than the default iterations at each sweep point
+.option itl1=300 itl2=150
 
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn inp inn cmc vd os pfn vbpf vdd xc.xota.n1 xc.xota.n3
+save outp outn inp inn cmc os pfn vbpf vdd xc.xota.n1 xc.xota.n3
 
-foreach rate 5m 1m25
-  if $rate eq '1m25'
-    alter vrate dc=0
+* sweep steps each side of the crossing, 0.29 mV of input
+let last = 180
+
+foreach level 1 0
+  if $level = 1
+    set rate = "5m"
+    set tag = ""
+  else
+    set rate = "1m25"
+    set tag = "_1m25"
   end
+  alter erate gain=$level
 
-  * servos find the operating point at mid-scale
-  alter ecmc gain=20
-  alter vcref dc=0.6
-  alter eoffset gain=-1000
+  * find the operating point at mid-scale with both servos
+  alter ecmgain gain=1000
+  alter vcref dc=0.9
+  alter eoffgain gain=-1000
   alter voffset dc=0
   op
-  let vod_mv = (v(outp)-v(outn))*1000
-  let ocm_mv = ((v(outp)+v(outn))/2-0.9)*1000
-  let cmc = v(cmc)
-  echo "rate $rate operating point: Vod $&vod_mv mV, output common mode error $&ocm_mv mV, CMC $&cmc V"
-  let os = v(os)
-  let cmc = v(cmc)
-  let drain = v(pfn)
-  let gate = v(vbpf)
-  let source = v(xc.xota.n1)
-  let vds = drain-source
-  let vsd5 = v(vdd)-v(xc.xota.n3)
-  set held = ( $&os $&cmc $&drain $&gate $&source $&vds $&vsd5 )
+  let vod_mv = (v(outp)-v(outn))*1e3
+  let ocm_mv = ((v(outp)+v(outn))/2-0.9)*1e3
+  let offset_mv = -v(os)*1e3
+  let vds_mv = (v(pfn)-v(xc.xota.n1))*1e3
+  let vsd5_mv = (v(vdd)-v(xc.xota.n3))*1e3
+  let held_os = v(os)
+  let held_cmc = v(cmc)
+  let held_drain = v(pfn)
+  let held_gate = v(vbpf)
+  let held_source = v(xc.xota.n1)
+  echo "rate $rate operating point: Vod $&vod_mv mV, common mode error $&ocm_mv mV, input offset $&offset_mv mV, CMC $&held_cmc V"
+  set vds = "$&vds_mv"
+  set vsd5 = "$&vsd5_mv"
 
-  * hold CMC and the offset for the sweeps
-  alter ecmc gain=0
-  alter vcref dc=$held[2]
-  alter eoffset gain=0
-  alter voffset dc=$held[1]
-  alter vrd dc=$held[3]
-  alter vrg dc=$held[4]
-  alter vrs dc=$held[5]
+  * hold CMC, the offset and the M12 replica for the sweeps
+  alter ecmgain gain=0
+  alter vcref dc=$&held_cmc
+  alter eoffgain gain=0
+  alter voffset dc=$&held_os
+  alter vrd dc=$&held_drain
+  alter vrg dc=$&held_gate
+  alter vrs dc=$&held_source
 
-  * up, then down
-  dc vstep -1032 1032 1
+  * sweep up, then down
+  dc vstep -$&last $&last 1
   let vid = v(inp)-v(inn)
   wrdata dc_{$rate}_up.dat vid outp outn
-  let span = (vecmax(vid)-vecmin(vid))*1e3
-  let extremes = vector(4)
-  let extremes[0] = vecmin(v(outp))
-  let extremes[1] = vecmax(v(outp))
-  let extremes[2] = vecmin(v(outn))
-  let extremes[3] = vecmax(v(outn))
-  echo "rate $rate up sweep over $&span mV: OUTP $&extremes[0] to $&extremes[1] V, OUTN $&extremes[2] to $&extremes[3] V"
-  let vdsat = @m.xm12r.msky130_fd_pr__nfet_01v8[vdsat]
-  let id = @m.xm12r.msky130_fd_pr__nfet_01v8[id]
-  dc vstep 1032 -1032 -1
+  let vdsat_mv = @m.xm12r.msky130_fd_pr__nfet_01v8[vdsat]*1e3
+  let id_na = @m.xm12r.msky130_fd_pr__nfet_01v8[id]*1e9
+  set vdsat = "$&vdsat_mv"
+  set id = "$&id_na"
+  let input_low = vecmin(vid)*1e3
+  let input_high = vecmax(vid)*1e3
+  let outp_low = vecmin(v(outp))
+  let outp_high = vecmax(v(outp))
+  let outn_low = vecmin(v(outn))
+  let outn_high = vecmax(v(outn))
+  echo "rate $rate up: input $&input_low to $&input_high mV, OUTP $&outp_low to $&outp_high V, OUTN $&outn_low to $&outn_high V"
+
+  dc vstep $&last -$&last -1
   let vid = v(inp)-v(inn)
   wrdata dc_{$rate}_down.dat vid outp outn
-  let extremes = vector(4)
-  let extremes[0] = vecmin(v(outp))
-  let extremes[1] = vecmax(v(outp))
-  let extremes[2] = vecmin(v(outn))
-  let extremes[3] = vecmax(v(outn))
-  echo "rate $rate down sweep: OUTP $&extremes[0] to $&extremes[1] V, OUTN $&extremes[2] to $&extremes[3] V"
+  let outp_low = vecmin(v(outp))
+  let outp_high = vecmax(v(outp))
+  let outn_low = vecmin(v(outn))
+  let outn_high = vecmax(v(outn))
+  echo "rate $rate down: OUTP $&outp_low to $&outp_high V, OUTN $&outn_low to $&outn_high V"
 
   * M12 and M5 at mid-scale
-  let vds_mv = $held[6]*1000
-  let vdsat_mv = vdsat*1000
-  let id_na = id*1e9
-  let vsd5_mv = $held[7]*1000
-  if $rate eq '5m'
-    echo "m12_vds_mv = $&vds_mv"
-    echo "m12_vdsat_mv = $&vdsat_mv"
-    echo "m12_id_na = $&id_na"
-    echo "vsd5_mv = $&vsd5_mv"
-  else
-    echo "m12_vds_{$rate}_mv = $&vds_mv"
-    echo "m12_vdsat_{$rate}_mv = $&vdsat_mv"
-    echo "m12_id_{$rate}_na = $&id_na"
-    echo "vsd5_{$rate}_mv = $&vsd5_mv"
-  end
+  echo "m12_vds{$tag}_mv = $vds"
+  echo "m12_vdsat{$tag}_mv = $vdsat"
+  echo "m12_id{$tag}_na = $id"
+  echo "vsd5{$tag}_mv = $vsd5"
 end
 .endc
 .end

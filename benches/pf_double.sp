@@ -1,0 +1,86 @@
+* pf_double: loop gain with M12 and M13 twice as wide, beside the drawn core
+* A second genfold_core gets its M12 and M13 doubled by the device multiplier of the kit's
+* transistor inside them (m = 2, two equal devices in parallel), set by alter before the
+* operating point. This is a known-answer variant for the loop measurement, never a design.
+
+
+* supplies and references
+vsup vdd 0 {vdd}
+vrefs refs 0 {vdd}
+iref refs iref 10u
+rref refs iref 10meg
+vrate rates 0 {vdd}
+rrate rates rate 1k
+vvcm vcms 0 0.9
+rvcm vcms vcm 100
+cvcm vcm 0 20p
+
+* hold phase on the CMFB switches
+vph1 ph1s 0 0
+rph1 ph1s ph1 50
+vph1b ph1bs 0 {vdd}
+rph1b ph1bs ph1b 50
+vph2 ph2s 0 {vdd}
+rph2 ph2s ph2 50
+vph2b ph2bs 0 0
+rph2b ph2bs ph2b 50
+xb vdd 0 iref rate vbn vbnc vbp vbpf vcmb genfold_bias
+
+* drawn core, both joins routed through the bench as in ota_pf
+xc vdd 0 inp inn outp outn cmc vbn vbnc vbp vbpf rate pfp pfn cgp cgn vcm vcmb ph1 ph1b ph2 ph2b genfold_core
+ljoinp pfp cgn 1G
+ljoinn pfn cgp 1G
+cinjp cgn injp 1
+cinjn cgp injn 1
+vinjp injp 0 dc 0 ac 0.5
+vinjn injn 0 dc 0 ac -0.5
+esense ocm 0 value={(v(outp)+v(outn))/2-0.9}
+ecmc cme 0 value={0.9+0.9*tanh(1000*v(ocm)/0.9)}
+lcmc cme cmc 1G
+ccmc cmc 0 1
+eservo sx 0 value={0.05*tanh(1000*(v(outn)-v(outp)))}
+lservo sx vd 1G
+cservo vd 0 1
+vic inc 0 0.9
+eip inp inc vd 0 0.5
+ein inn inc vd 0 -0.5
+
+* the variant, on its own servos; the CMFB capacitors play no part at 10 Hz
+xd vdd 0 dinp dinn doutp doutn dcmc vbn vbnc vbp vbpf rate dpfp dpfn dcgp dcgn vcm vcmb ph1 ph1b ph2 ph2b genfold_core
+ldjoinp dpfp dcgn 1G
+ldjoinn dpfn dcgp 1G
+cdinjp dcgn dinjp 1
+cdinjn dcgp dinjn 1
+vdinjp dinjp 0 dc 0 ac 0.5
+vdinjn dinjn 0 dc 0 ac -0.5
+edsense docm 0 value={(v(doutp)+v(doutn))/2-0.9}
+edcmc dcme 0 value={0.9+0.9*tanh(1000*v(docm)/0.9)}
+ldcmc dcme dcmc 1G
+cdcmc dcmc 0 1
+edservo dsx 0 value={0.05*tanh(1000*(v(doutn)-v(doutp)))}
+ldservo dsx dvd 1G
+cdservo dvd 0 1
+edip dinp inc dvd 0 0.5
+edin dinn inc dvd 0 -0.5
+
+.control
+* M12 and M13 of the variant twice as wide
+alter @m.xd.xota.xm12.msky130_fd_pr__nfet_01v8[m]=2
+alter @m.xd.xota.xm13.msky130_fd_pr__nfet_01v8[m]=2
+* return ratios at mid-scale, 5 MS/s
+op
+let vod = (v(outp)-v(outn))*1e3
+let dvod = (v(doutp)-v(doutn))*1e3
+echo "Vod $&vod mV drawn, $&dvod mV variant"
+ac dec 1 1 10
+let ratio = real((v(pfp)-v(pfn))/(v(cgn)-v(cgp)))
+let dratio = real((v(dpfp)-v(dpfn))/(v(dcgn)-v(dcgp)))
+let low = ratio[0]
+let high = ratio[1]
+let dlow = dratio[0]
+let dhigh = dratio[1]
+echo "loop gain $&low and $&dlow at 1 Hz"
+echo "loop_mid_5m = $&high"
+echo "loop_mid_5m_double = $&dhigh"
+.endc
+.end
