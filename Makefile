@@ -3,9 +3,6 @@
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
-# One thread a simulation: signoff runs several ngspice at once, and the OpenMP device
-# loop of each would otherwise take every core.
-export OMP_NUM_THREADS := 1
 
 BLOCKS := genfold_ota genfold_cmfb genfold_core genfold_bias genfold_clkgen \
           genfold_tg_in genfold_tg_fb genfold_tg_cm genfold_tg_rst
@@ -41,7 +38,9 @@ main: netlists
 test:
 	tclsh tests/run.tcl
 
+# The skewed-corner rows first, so that the last verdict is the specification's
 signoff: netlists
+	signoff run signoff/genfold_skew.toml
 	signoff run signoff/genfold.toml
 
 check: netlists test signoff

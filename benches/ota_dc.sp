@@ -41,13 +41,20 @@ eoffgain offctl 0 outp outn -1000
 boffset osx oref v=0.05*tanh(v(offctl)/0.05)
 loffset osx os 1G
 
-* The sweep takes 0.2 uV steps at the crossing, for the gain fit (8 points inside 10 mV of Vod
-* at 82 dB), at most 1.24 uV out to 25 uV, and 2 uV steps further out, so that one run at one
-* corner stays under two minutes. The bounded servos are B sources: in the simulator's
-* compatibility mode that signoff sets, E sources with value= need five times the Newton
-* iterations at every sweep point.
+* sweep source on top of the held offset
+* The step node runs in volts and a B source maps it to 0.2 uV input steps within about 20 uV of
+* the offset, widening to 1 uV steps out to 4.76 mV. A linear E source scales the map down by 1000,
+* so Newton's tolerance on the map node leaves under 1 pV on the input.
 vstep step 0 dc 0
-bstep vd os v=2u*v(step)-72u*tanh(v(step)/40)
+bmap map 0 v=v(step)-0.24*tanh(v(step)/0.3)
+estep vd os map 0 1m
+
+* idle event device on ground
+* Keep this converter in the deck: it makes each dc sweep point start from the one before. In
+* the compatibility mode that signoff sets, a deck without an event-driven device solves every
+* point from a cold start, at hundreds of Newton iterations a point and blind to the sweep direction.
+aidle [0] [idle] adcidle
+.model adcidle adc_bridge
 
 * copy of M12 in genfold_ota, set to M12's node voltages after each operating point
 * It gives Vdsat and Id without a device probe, which a drawn core would not have. Keep its size equal to M12's.
@@ -57,16 +64,20 @@ vrs rs 0 dc 0.25
 xm12r rd rg rs 0 sky130_fd_pr__nfet_01v8 L=2 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
-* Newton needs more than the default iterations at each sweep point
-.option itl1=300 itl2=150
+* Tighten the relative tolerance tenfold: each sweep's first points start from a cold operating
+* point, and at the default they differ from the other direction by up to 0.1 mV of Vod.
+.option reltol=1e-4
 
 .control
 set wr_singlescale
 set wr_vecnames
 save outp outn inp inn cmc os pfn vbpf vdd xc.xota.n1 xc.xota.n3
 
-* sweep steps each side of the crossing, 0.29 mV of input
-let last = 180
+* sweep span each side of the crossing, in steps of the map
+* Steps of 0.2 uV put at least 7 points inside 10 mV of Vod at 82 dB, 5 needed for the gain fit,
+* and 4.76 mV of input drives both outputs to their limits at every corner.
+let span = 5
+let step = 1m
 
 foreach level 1 0
   if $level = 1
@@ -108,7 +119,7 @@ foreach level 1 0
   alter vrs dc=$&held_source
 
   * sweep up, then down
-  dc vstep -$&last $&last 1
+  dc vstep -$&span $&span $&step
   let vid = v(inp)-v(inn)
   wrdata dc_{$rate}_up.dat vid outp outn
   let vdsat_mv = @m.xm12r.msky130_fd_pr__nfet_01v8[vdsat]*1e3
@@ -123,7 +134,7 @@ foreach level 1 0
   let outn_high = vecmax(v(outn))
   echo "rate $rate up: input $&input_low to $&input_high mV, OUTP $&outp_low to $&outp_high V, OUTN $&outn_low to $&outn_high V"
 
-  dc vstep $&last -$&last -1
+  dc vstep $&span -$&span -$&step
   let vid = v(inp)-v(inn)
   wrdata dc_{$rate}_down.dat vid outp outn
   let outp_low = vecmin(v(outp))

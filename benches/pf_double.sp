@@ -72,6 +72,18 @@ op
 let vod = (v(outp)-v(outn))*1e3
 let dvod = (v(doutp)-v(doutn))*1e3
 echo "Vod $&vod mV drawn, $&dvod mV variant"
+
+* sense current, gm12/gm14 and the sink's conductance at n1 in both cores
+let id12 = @m.xc.xota.xm12.msky130_fd_pr__nfet_01v8[id]*1e6
+let did12 = @m.xd.xota.xm12.msky130_fd_pr__nfet_01v8[id]*1e6
+let gm12 = @m.xc.xota.xm12.msky130_fd_pr__nfet_01v8[gm]*1e6
+let dgm12 = @m.xd.xota.xm12.msky130_fd_pr__nfet_01v8[gm]*1e6
+let ratio14 = gm12/(@m.xc.xota.xm14.msky130_fd_pr__pfet_01v8_lvt[gm]*1e6)
+let dratio14 = dgm12/(@m.xd.xota.xm14.msky130_fd_pr__pfet_01v8_lvt[gm]*1e6)
+let gds9 = @m.xc.xota.xm9a.msky130_fd_pr__nfet_01v8[gds]*1e6
+echo "sense current $&id12 uA drawn, $&did12 uA variant"
+echo "gm12 $&gm12 uS drawn, $&dgm12 uS variant, M9a gds $&gds9 uS"
+echo "gm12/gm14 $&ratio14 drawn, $&dratio14 variant"
 ac dec 1 1 10
 let ratio = real((v(pfp)-v(pfn))/(v(cgn)-v(cgp)))
 let dratio = real((v(dpfp)-v(dpfn))/(v(dcgn)-v(dcgp)))

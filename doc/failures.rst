@@ -108,3 +108,37 @@ PH2E lead too long
 The first lead delay used two long-channel stages and gave PH2E a lead over PH2 of 0.96 ns at ff_cold
 and 1.8 ns at ss_cold. The delay line is now one slow stage, with the gap delay moved into slow
 feedback inverters. The lead is 0.49 to 0.91 ns and the gaps stay between 0.93 and 1.68 ns.
+
+Wider sense devices lowered the loop gain
+-----------------------------------------
+
+The known-answer run pf_double doubles M12 and M13 in a second core (the kit transistor's multiplier
+set to 2 by alter) and reads the loop gain beside the drawn core. At tt and 5 MS/s, L fell from 0.696
+to 0.589 where the plan expects it to rise. An operating-point printout of both cores in the same run
+shows why. M12 is held by a gate voltage, VBPF, so the doubled M12 carries twice the current (2.04 uA
+against 1.02 uA), and M14 with it. gm12/gm14 did rise, from 3.5 to 4.5, but gm12 (15.9 uS in the drawn
+core) already outweighs the sink's output conductance at n1 (M9a's gds is 5.2 uS). M12's source
+therefore sets the NMOS half's output resistance, which falls as gm12 grows, and the NMOS half is the
+lower of the two output resistances, against the plan. L then hardly depends on gm12 and falls as
+gm14 rises with the current. No fix is built yet. The sense devices must load n1 well below the
+sinks, with the sense current set by the replica and the RATE legs for a given geometry, so that a
+wider M12 raises L. Until then the planted pf sizing fault cannot be caught by ota_pf, and the case
+stays on the pending list.
+
+DC sweeps blind to their direction
+----------------------------------
+
+The first ota_dc took over nine minutes a mismatch sample and read no hysteresis at all. In the
+compatibility mode that signoff sets for ngspice, a deck without an event-driven device solves every
+point of a dc sweep from a cold start instead of from the point before. Each point then needed
+hundreds of Newton iterations with gmin stepping, and a bistable circuit gave the same curve in both
+directions, so no fold could ever show. The sweep benches now hold an idle analog-to-digital bridge
+on ground, which makes every point continue from the one before. ota_dc then needs about two
+iterations a point and runs in about 35 s. The bench sweep_fold keeps a Schmitt trigger from the
+kit's devices in the same machinery, and its fold of 570 mV at tt turns to -570 mV with the bridge
+taken out, so the row sweep_fold fails if the sweep goes blind again.
+
+The input map was a B source that gave the input directly. Newton accepts that node within its 1 uV
+tolerance, and the error ran opposite ways in the two directions, which showed as up to 0.04 mV of
+false hysteresis. The B source now maps a sweep node in volts, and a linear source scales it down by
+1000.

@@ -48,25 +48,35 @@ the output is still held when the next stage takes it.
 
 ## Results at typical
 
-All figures come from the schematic (no layout is drawn yet), at tt, 1.8 V and 27 C, from the run
-named beside each. The limits are the specification's.
+All figures come from the schematic (no layout is drawn yet), at tt, 1.8 V and 27 C, from the bench
+named beside each in the run `signoff run signoff/genfold.toml`. The limits are the specification's.
 
-| figure | value | limit | run |
-|---|---|---|---|
-| staircase error, worst of nine levels, 5 MS/s | 0.033 % | 0.1 % | sh_levels |
-| end-of-hold error, -FS to +FS step, 5 MS/s | 0.040 % | 0.1 % | sh_5m |
-| end-of-hold error, +FS to -FS step, 5 MS/s | 0.030 % | 0.1 % | sh_5m |
-| end-of-hold error, -FS to +FS step, 1.25 MS/s | 0.029 % | 0.1 % | sh_1m25 |
-| end-of-hold error, +FS to -FS step, 1.25 MS/s | 0.030 % | 0.1 % | sh_1m25 |
-| output common-mode error in hold, 5 MS/s | 39.6 mV | 30 mV | sh_5m |
-| output common-mode error in hold, 1.25 MS/s | 45.3 mV | 30 mV | sh_1m25 |
-| supply current, 5 MS/s | 0.172 mA | 1.2 mA | sh_5m |
-| supply current, 1.25 MS/s | 0.045 mA | 0.35 mA | sh_1m25 |
-| output offset, 5 MS/s | 0.085 mV | reported | sh_5m |
-| start-up, 5 MS/s | 3.40 us | 10 us | start_5m |
+| figure | 5 MS/s | 1.25 MS/s | limit | bench |
+|---|---|---|---|---|
+| staircase error, worst of nine levels | 0.0094 % | | 0.1 % | sh_levels |
+| end-of-hold error, -FS to +FS step | 0.0092 % | 0.0069 % | 0.1 % | sh_5m, sh_1m25 |
+| end-of-hold error, +FS to -FS step | 0.0186 % | 0.0100 % | 0.1 % | sh_5m, sh_1m25 |
+| output common-mode error in hold | 22.7 mV | 21.6 mV | 30 mV | sh_5m, sh_1m25 |
+| supply current | 0.249 mA | 0.063 mA | 1.2 mA, 0.35 mA | sh_5m, sh_1m25 |
+| output offset | 0.076 mV | 0.029 mV | reported | sh_5m, sh_1m25 |
+| DC gain at mid-scale | 76.7 dB | 73.6 dB | 72 dB | ota_dc |
+| hysteresis of the DC sweep | 0.0002 mV | 0.0002 mV | 1 mV | ota_dc |
+| pf loop gain L, mid-scale | 0.696 | 0.607 | 0.9 | ota_pf |
+| pf loop gain L, Vod = +/-0.8 V | 0.465 | 0.673 | 0.9 | ota_pf |
+| phase margin, hold | 76.7 deg | 79.4 deg | 55 deg | hold_pm |
+| phase margin, common mode (lower of PH1 and PH2) | 82.3 deg | 81.9 deg | 45 deg | cm_pm |
+| held noise, estimate, 27 C and 125 C | 173, 204 uV | 161, 188 uV | 250 uV | noise |
+| start-up from a supply ramp | 2.0 us | 7.8 us | 10 us, 20 us | start_5m, start_1m25 |
 
 The step benches run each full-scale step at input common modes of 0.8, 0.9 and 1.0 V and report the
 worst. The end-of-hold error is judged on the value that the next stage captures when PH2E falls.
+
+Every transistor row is also run at ss_cold, ss_hot, ff_cold and ff_hot, and the gain and loop-gain
+rows at 16 mismatch samples. The rows not met at every corner are listed with their figures in
+signoff/pending: the gain at 1.25 MS/s (70.9 dB at ss_cold), the common-mode error (up to 39 mV at
+the hot corners) and, through it, start-up at ff_hot. A second configuration,
+signoff/genfold_skew.toml, holds the loop gain, hysteresis and gain to the same limits at the kit's
+skewed sf and fs corners, where L at the swing ends reaches 1.01 at fs_hot and 1.25 MS/s.
 
 ## Using it
 
@@ -79,7 +89,7 @@ Run the whole circuit at typical and 5 MS/s, printing each held value against it
     make main
 
 Run everything that CI runs (netlists from the schematics, the project's own tests, then `signoff run`
-on the whole configuration):
+on the skewed-corner configuration and on the whole configuration, the latter last):
 
     make check
 
@@ -95,5 +105,5 @@ on the whole configuration):
 | benches/ | ngspice testbenches, one for each row group |
 | meas/ | measurement scripts that the benches' post steps run |
 | tests/ | tests of the measurement scripts and the schematic writer |
-| signoff/ | the sign-off configuration, the locked limits (an exact copy) and the pending list |
+| signoff/ | the sign-off configurations (the specification's and the skewed corners'), the locked limits (an exact copy) and the pending list |
 | doc/ | the design review table and the design failures |
