@@ -119,7 +119,7 @@ Cases from the second reading
        you to sample on its falling edge. The testbench's next stage is a bottom-plate sampler whose
        far plate is released by PH2E, and every held value is read from its capacitor 1 ns after
        PH2E falls.
-     - clk: PH2E leads PH2 by 0.49 ns at ff_cold and 0.91 ns at ss_cold, PH2E rises 0.07 to 0.14 ns
+     - clk: PH2E leads PH2 by 0.52 ns at ff_cold and 0.95 ns at ss_cold, PH2E rises 0.07 to 0.10 ns
        after PH2. sh_levels, sh_5m and sh_1m25 judge the captured value.
    * - C2
      - The allowed input common mode of 0.8 to 1.0 V moves the OTA input and was never simulated.

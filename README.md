@@ -43,7 +43,7 @@ signoff/pending lists every row that is not met yet.
 | PH2E, PH2EB | the next stage's sampling phase and its complement |
 
 The next stage must sample on the falling edge of PH2E. PH2E is high only inside the hold phase and
-falls 0.49 to 0.91 ns before S2 opens and S4 shorts the outputs (clk bench at ff_cold and ss_cold), so
+falls 0.52 to 0.95 ns before S2 opens and S4 shorts the outputs (clk bench at ff_cold and ss_cold), so
 the output is still held when the next stage takes it.
 
 ## Results at typical
