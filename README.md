@@ -9,8 +9,8 @@ gate through a PMOS diode. The IP runs at 5 MS/s or 1.25 MS/s (RATE pin) from 1.
 -40 to 125 C.
 
 This is a first cut at transistor level. Every block is drawn as a schematic and the whole circuit
-works at the typical corner. The layout, the real-number model and the corners are still open, and
-signoff/pending lists every row that is not met yet.
+works at the typical corner. The layout and the real-number model are not built yet, a few rows still
+miss at some corners, and signoff/pending lists every row that is not met yet.
 
 ## Block diagram
 
