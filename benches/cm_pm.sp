@@ -1,69 +1,9 @@
 * cm_pm: common-mode loop gain through the CMFB capacitors, track and hold
 
-* supplies and references
-vsup vdd 0 {vdd}
-vrefs refs 0 {vdd}
-iref refs iref 10u
-rref refs iref 10meg
-erate rates 0 vdd 0 1
-rrate rates rate 1k
-vvcm vcms 0 0.9
-rvcm vcms vcm 100
-cvcm vcm 0 20p
+.include $ROOT/benches/stage_fixture.spice
 
-* phases, each a fraction 0 or 1 of VDD set in the control section
-eph1 ph1s 0 vdd 0 0
-rph1 ph1s ph1 50
-eph1b ph1bs 0 vdd 0 1
-rph1b ph1bs ph1b 50
-eph1e ph1es 0 vdd 0 0
-rph1e ph1es ph1e 50
-eph1eb ph1ebs 0 vdd 0 1
-rph1eb ph1ebs ph1eb 50
-eph2 ph2s 0 vdd 0 1
-rph2 ph2s ph2 50
-eph2b ph2bs 0 vdd 0 0
-rph2b ph2bs ph2b 50
-eph2e ph2es 0 vdd 0 1
-rph2e ph2es ph2e 50
-eph2eb ph2ebs 0 vdd 0 0
-rph2eb ph2ebs ph2eb 50
-erst rsts 0 vdd 0 0
-rrst rsts rst 50
-erstb rstbs 0 vdd 0 1
-rrstb rstbs rstb 50
-
-* input at mid-scale behind 100 ohm a side
-vsrcp srcp 0 0.9
-rinp srcp inp 100
-vsrcn srcn 0 0.9
-rinn srcn inn 100
-
-* switched-capacitor stage of genfold_sh
-xb vdd 0 iref rate vbn vbnc vbp vbpf vcmb genfold_bias
-xcsp topp botp sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
-xcsn topn botn sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
-xs1p inp botp ph1 ph1b vdd 0 genfold_tg_in
-xs1n inn botn ph1 ph1b vdd 0 genfold_tg_in
-xs3p topp vcm ph1e ph1eb vdd 0 genfold_tg_cm
-xs3n topn vcm ph1e ph1eb vdd 0 genfold_tg_cm
-xs2p botp outp ph2 ph2b vdd 0 genfold_tg_fb
-xs2n botn outn ph2 ph2b vdd 0 genfold_tg_fb
-xs4 outp outn ph1 ph1b vdd 0 genfold_tg_rst
+* core on the top plates
 xc vdd 0 topn topp outp outn cmc vbn vbnc vbp vbpf rate pfp pfn pfn pfp vcm vcmb ph1 ph1b ph2 ph2b genfold_core
-cwtp topp 0 4f
-cwtn topn 0 4f
-cwbp botp 0 6f
-cwbn botn 0 6f
-cwcm cmc 0 2f
-
-* next stage, sampling in PH2 and reset to VCM in PH1
-xlp outp loadp ph2e ph2eb vdd 0 genfold_tg_in
-xln outn loadn ph2e ph2eb vdd 0 genfold_tg_in
-xclp loadp 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
-xcln loadn 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
-xrp loadp vcm rst rstb vdd 0 genfold_tg_cm
-xrn loadn vcm rst rstb vdd 0 genfold_tg_cm
 
 * test currents: common mode into both outputs, and into CMC
 ioutp 0 outp dc 0 ac 0

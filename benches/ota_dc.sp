@@ -1,28 +1,8 @@
 * ota_dc: open-loop DC sweeps of the core, both rates
 
-* supplies and references
-vsup vdd 0 {vdd}
-vrefs refs 0 {vdd}
-iref refs iref 10u
-rref refs iref 10meg
-erate rates 0 vdd 0 1
-rrate rates rate 1k
-vvcm vcms 0 0.9
-rvcm vcms vcm 100
-cvcm vcm 0 20p
-
-* hold phase on the CMFB switches
-vph1 ph1s 0 0
-rph1 ph1s ph1 50
-vph1b ph1bs 0 {vdd}
-rph1b ph1bs ph1b 50
-vph2 ph2s 0 {vdd}
-rph2 ph2s ph2 50
-vph2b ph2bs 0 0
-rph2b ph2bs ph2b 50
+.include $ROOT/benches/core_fixture.spice
 
 * core with the positive-feedback joins closed
-xb vdd 0 iref rate vbn vbnc vbp vbpf vcmb genfold_bias
 xc vdd 0 inp inn outp outn cmc vbn vbnc vbp vbpf rate pfp pfn pfn pfp vcm vcmb ph1 ph1b ph2 ph2b genfold_core
 
 * CMC servo on the output common mode, bounded to the supply range

@@ -3,28 +3,7 @@
 * transistor inside them (m = 2, two equal devices in parallel), set by alter before the
 * operating point. This is a known-answer variant for the loop measurement, never a design.
 
-
-* supplies and references
-vsup vdd 0 {vdd}
-vrefs refs 0 {vdd}
-iref refs iref 10u
-rref refs iref 10meg
-vrate rates 0 {vdd}
-rrate rates rate 1k
-vvcm vcms 0 0.9
-rvcm vcms vcm 100
-cvcm vcm 0 20p
-
-* hold phase on the CMFB switches
-vph1 ph1s 0 0
-rph1 ph1s ph1 50
-vph1b ph1bs 0 {vdd}
-rph1b ph1bs ph1b 50
-vph2 ph2s 0 {vdd}
-rph2 ph2s ph2 50
-vph2b ph2bs 0 0
-rph2b ph2bs ph2b 50
-xb vdd 0 iref rate vbn vbnc vbp vbpf vcmb genfold_bias
+.include $ROOT/benches/core_fixture.spice
 
 * drawn core, both joins routed through the bench as in ota_pf
 xc vdd 0 inp inn outp outn cmc vbn vbnc vbp vbpf rate pfp pfn cgp cgn vcm vcmb ph1 ph1b ph2 ph2b genfold_core

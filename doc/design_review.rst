@@ -69,7 +69,7 @@ Findings R1 to R10
      - M3/M4 and M14/M15 are lvt.
      - ota_dc at ss_cold prints M12's operating point: at mid-scale M12 has 470 mV of Vds against a
        Vdsat of 82 mV at 5 MS/s, and 615 mV against 48 mV at 1.25 MS/s (ota_dc at ss_cold, signoff
-       run). The swing ends are not printed yet.
+       run). The swing ends are not printed yet (open).
    * - R7
      - At the bottom of the swing M8 enters triode, M13's current grows and the DC curve can fold.
      - Fails hysteresis rows

@@ -33,8 +33,8 @@ Sense current held constant broke the replica
 ---------------------------------------------
 
 Feeding the sense replica from the fixed leg as well left 0.8 uA in it at 1.25 MS/s, more than the
-replica sink could take. The replica node rose to 0.73 V and VBPF to 1.59 V. The sense current is again
-scaled with RATE.
+replica sink could take. The replica node rose to 0.73 V and VBPF to 1.59 V. The sense current is
+again scaled with RATE.
 
 Output common mode 0.2 V low
 ----------------------------
@@ -133,12 +133,13 @@ compatibility mode that signoff sets for ngspice, a deck without an event-driven
 point of a dc sweep from a cold start instead of from the point before. Each point then needed
 hundreds of Newton iterations with gmin stepping, and a bistable circuit gave the same curve in both
 directions, so no fold could ever show. The sweep benches now hold an idle analog-to-digital bridge
-on ground, which makes every point continue from the one before. ota_dc then needs about two
-iterations a point and runs in about 35 s. The bench sweep_fold keeps a Schmitt trigger from the
-kit's devices in the same machinery, and its fold of 570 mV at tt turns to -570 mV with the bridge
-taken out, so the row sweep_fold fails if the sweep goes blind again.
+on ground, which makes every point continue from the one before. In runs of the deck at tt and in
+one mismatch sample, ota_dc then needed about two iterations a point and took about 35 s. The bench
+sweep_fold keeps a Schmitt trigger from the kit's devices in the same machinery, and its fold of 570
+mV at tt turns to -570 mV with the bridge taken out, so the row sweep_fold fails if the sweep goes
+blind again.
 
 The input map was a B source that gave the input directly. Newton accepts that node within its 1 uV
-tolerance, and the error ran opposite ways in the two directions, which showed as up to 0.04 mV of
-false hysteresis. The B source now maps a sweep node in volts, and a linear source scales it down by
-1000.
+tolerance, and the error ran opposite ways in the two directions, which showed as 0.04 mV of false
+hysteresis in a run at tt. The B source now maps a sweep node in volts, and a linear source scales
+it down by 1000.

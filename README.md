@@ -102,8 +102,8 @@ on the skewed-corner configuration and on the whole configuration, the latter la
 | xschem/src/*.tcl | hand-written block descriptions, one block a file, with the reason for each size |
 | xschem/*.sch, *.sym | xschem schematics and symbols, written from the descriptions by tools/schgen.tcl |
 | spice/genfold_sh.spice | the hand-written top cell |
-| benches/ | ngspice testbenches, one for each row group |
+| benches/ | ngspice testbenches, one for each row group, and the fixtures that they include |
 | meas/ | measurement scripts that the benches' post steps run |
 | tests/ | tests of the measurement scripts and the schematic writer |
-| signoff/ | the sign-off configurations (the specification's and the skewed corners'), the locked limits (an exact copy) and the pending list |
+| signoff/ | the sign-off configurations (the specification's and the skewed corners', with the part they share in signoff/include), the locked limits (an exact copy) and the pending list |
 | doc/ | the design review table and the design failures |
