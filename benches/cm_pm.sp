@@ -3,7 +3,7 @@
 .include $ROOT/benches/stage_fixture.spice
 
 * core on the top plates
-xc vdd 0 topn topp outp outn cmc vbn vbnc vbp vbpf rate pfp pfn pfn pfp vcm vcmb ph1 ph1b ph2 ph2b genfold_core
+xc vdd 0 topn topp outp outn cmc vbn vbnc vbp vbpf pfp pfn pfn pfp vcm vcmb ph1 ph1b ph2 ph2b genfold_core
 
 * test currents: common mode into both outputs, and into CMC
 ioutp 0 outp dc 0 ac 0

@@ -3,7 +3,7 @@
 .include $ROOT/benches/stage_fixture.spice
 
 * core on the break at the top plates
-xc vdd 0 gatep gaten outp outn cmc vbn vbnc vbp vbpf rate pfp pfn pfn pfp vcm vcmb ph1 ph1b ph2 ph2b genfold_core
+xc vdd 0 gatep gaten outp outn cmc vbn vbnc vbp vbpf pfp pfn pfn pfp vcm vcmb ph1 ph1b ph2 ph2b genfold_core
 
 * break at each top plate for voltage and current injection
 vbreakp gaten topp dc 0 ac 0

@@ -3,7 +3,7 @@
 .include $ROOT/benches/core_fixture.spice
 
 * core with the positive-feedback joins closed
-xc vdd 0 inp inn outp outn cmc vbn vbnc vbp vbpf rate pfp pfn pfn pfp vcm vcmb ph1 ph1b ph2 ph2b genfold_core
+xc vdd 0 inp inn outp outn cmc vbn vbnc vbp vbpf pfp pfn pfn pfp vcm vcmb ph1 ph1b ph2 ph2b genfold_core
 
 * CMC servo on the output common mode, bounded to the supply range
 ecmsense cmerr 0 value={(v(outp)+v(outn))/2-0.9}

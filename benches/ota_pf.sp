@@ -3,7 +3,7 @@
 .include $ROOT/benches/core_fixture.spice
 
 * core with both joins routed through the bench
-xc vdd 0 inp inn outp outn cmc vbn vbnc vbp vbpf rate pfp pfn cgp cgn vcm vcmb ph1 ph1b ph2 ph2b genfold_core
+xc vdd 0 inp inn outp outn cmc vbn vbnc vbp vbpf pfp pfn cgp cgn vcm vcmb ph1 ph1b ph2 ph2b genfold_core
 
 * joins closed at DC, differential injection on the cascode gates
 ljoinp pfp cgn 1G

@@ -6,7 +6,7 @@
 .include $ROOT/benches/core_fixture.spice
 
 * drawn core, both joins routed through the bench as in ota_pf
-xc vdd 0 inp inn outp outn cmc vbn vbnc vbp vbpf rate pfp pfn cgp cgn vcm vcmb ph1 ph1b ph2 ph2b genfold_core
+xc vdd 0 inp inn outp outn cmc vbn vbnc vbp vbpf pfp pfn cgp cgn vcm vcmb ph1 ph1b ph2 ph2b genfold_core
 ljoinp pfp cgn 1G
 ljoinn pfn cgp 1G
 cinjp cgn injp 1
@@ -25,7 +25,7 @@ eip inp inc vd 0 0.5
 ein inn inc vd 0 -0.5
 
 * the variant, on its own servos; the CMFB capacitors play no part at 10 Hz
-xd vdd 0 dinp dinn doutp doutn dcmc vbn vbnc vbp vbpf rate dpfp dpfn dcgp dcgn vcm vcmb ph1 ph1b ph2 ph2b genfold_core
+xd vdd 0 dinp dinn doutp doutn dcmc vbn vbnc vbp vbpf dpfp dpfn dcgp dcgn vcm vcmb ph1 ph1b ph2 ph2b genfold_core
 ldjoinp dpfp dcgn 1G
 ldjoinn dpfn dcgp 1G
 cdinjp dcgn dinjp 1

@@ -29,7 +29,7 @@ xs4 OUTP OUTN ph1 ph1b VDD VSS genfold_tg_rst
 
 * core: CsP's top plate drives the inverting input, so OUTP follows INP
 * PFP joins CGN and PFN joins CGP, positive feedback for the differential mode
-xcore VDD VSS topn topp OUTP OUTN cmc vbn vbnc vbp vbpf RATE pfp pfn pfn pfp VCM vcmb ph1 ph1b ph2 ph2b genfold_core
+xcore VDD VSS topn topp OUTP OUTN cmc vbn vbnc vbp vbpf pfp pfn pfn pfp VCM vcmb ph1 ph1b ph2 ph2b genfold_core
 
 * wire loads
 cwtp topp VSS 4f

@@ -230,9 +230,3 @@ C {lab_pin.sym} 1530 1280 0 0 {name=l_MS4NP_G lab=PH2B}
 C {lab_pin.sym} 1570 1250 0 1 {name=l_MS4NP_S lab=CMC}
 C {lab_pin.sym} 1570 1280 0 1 {name=l_MS4NP_B lab=VDD}
 T {PMOS half} 1510 1340 0 0 0.2 0.2 {}
-C {capa.sym} 200 1600 0 0 {name=CWC
-value=5f
-m=1}
-C {lab_pin.sym} 200 1570 0 0 {name=l_CWC_p lab=CMC}
-C {lab_pin.sym} 200 1630 0 0 {name=l_CWC_m lab=VSS}
-T {CMC routing to the four sink gates} 160 1660 0 0 0.2 0.2 {}

@@ -17,17 +17,16 @@ C {iopin.sym} -200 280 0 0 {name=p_VBN lab=VBN}
 C {iopin.sym} -200 320 0 0 {name=p_VBNC lab=VBNC}
 C {iopin.sym} -200 360 0 0 {name=p_VBP lab=VBP}
 C {iopin.sym} -200 400 0 0 {name=p_VBPF lab=VBPF}
-C {iopin.sym} -200 440 0 0 {name=p_RATE lab=RATE}
-C {iopin.sym} -200 480 0 0 {name=p_PFP lab=PFP}
-C {iopin.sym} -200 520 0 0 {name=p_PFN lab=PFN}
-C {iopin.sym} -200 560 0 0 {name=p_CGP lab=CGP}
-C {iopin.sym} -200 600 0 0 {name=p_CGN lab=CGN}
-C {iopin.sym} -200 640 0 0 {name=p_VCM lab=VCM}
-C {iopin.sym} -200 680 0 0 {name=p_VCMB lab=VCMB}
-C {iopin.sym} -200 720 0 0 {name=p_PH1 lab=PH1}
-C {iopin.sym} -200 760 0 0 {name=p_PH1B lab=PH1B}
-C {iopin.sym} -200 800 0 0 {name=p_PH2 lab=PH2}
-C {iopin.sym} -200 840 0 0 {name=p_PH2B lab=PH2B}
+C {iopin.sym} -200 440 0 0 {name=p_PFP lab=PFP}
+C {iopin.sym} -200 480 0 0 {name=p_PFN lab=PFN}
+C {iopin.sym} -200 520 0 0 {name=p_CGP lab=CGP}
+C {iopin.sym} -200 560 0 0 {name=p_CGN lab=CGN}
+C {iopin.sym} -200 600 0 0 {name=p_VCM lab=VCM}
+C {iopin.sym} -200 640 0 0 {name=p_VCMB lab=VCMB}
+C {iopin.sym} -200 680 0 0 {name=p_PH1 lab=PH1}
+C {iopin.sym} -200 720 0 0 {name=p_PH1B lab=PH1B}
+C {iopin.sym} -200 760 0 0 {name=p_PH2 lab=PH2}
+C {iopin.sym} -200 800 0 0 {name=p_PH2B lab=PH2B}
 C {genfold_ota.sym} 200 0 0 0 {name=XOTA}
 C {lab_pin.sym} 50 10 0 0 {name=l_XOTA_VDD lab=VDD}
 C {lab_pin.sym} 50 30 0 0 {name=l_XOTA_VSS lab=VSS}
@@ -40,11 +39,10 @@ C {lab_pin.sym} 50 150 0 0 {name=l_XOTA_VBN lab=VBN}
 C {lab_pin.sym} 50 170 0 0 {name=l_XOTA_VBNC lab=VBNC}
 C {lab_pin.sym} 50 190 0 0 {name=l_XOTA_VBP lab=VBP}
 C {lab_pin.sym} 50 210 0 0 {name=l_XOTA_VBPF lab=VBPF}
-C {lab_pin.sym} 50 230 0 0 {name=l_XOTA_RATE lab=RATE}
-C {lab_pin.sym} 50 250 0 0 {name=l_XOTA_PFP lab=PFP}
-C {lab_pin.sym} 50 270 0 0 {name=l_XOTA_PFN lab=PFN}
-C {lab_pin.sym} 50 290 0 0 {name=l_XOTA_CGP lab=CGP}
-C {lab_pin.sym} 50 310 0 0 {name=l_XOTA_CGN lab=CGN}
+C {lab_pin.sym} 50 230 0 0 {name=l_XOTA_PFP lab=PFP}
+C {lab_pin.sym} 50 250 0 0 {name=l_XOTA_PFN lab=PFN}
+C {lab_pin.sym} 50 270 0 0 {name=l_XOTA_CGP lab=CGP}
+C {lab_pin.sym} 50 290 0 0 {name=l_XOTA_CGN lab=CGN}
 T {amplifier} 160 60 0 0 0.2 0.2 {}
 C {genfold_cmfb.sym} 1100 0 0 0 {name=XCMFB}
 C {lab_pin.sym} 950 10 0 0 {name=l_XCMFB_VDD lab=VDD}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -10 130 -10 {}
-L 4 -130 460 130 460 {}
-L 4 -130 -10 -130 460 {}
-L 4 130 -10 130 460 {}
+L 4 -130 440 130 440 {}
+L 4 -130 -10 -130 440 {}
+L 4 130 -10 130 440 {}
 B 5 -152.5 7.5 -147.5 12.5 {name=VDD dir=inout}
 L 7 -150 10 -130 10 {}
 T {VDD} -125 6 0 0 0.2 0.2 {}
@@ -44,38 +44,35 @@ T {VBP} -125 186 0 0 0.2 0.2 {}
 B 5 -152.5 207.5 -147.5 212.5 {name=VBPF dir=inout}
 L 7 -150 210 -130 210 {}
 T {VBPF} -125 206 0 0 0.2 0.2 {}
-B 5 -152.5 227.5 -147.5 232.5 {name=RATE dir=inout}
+B 5 -152.5 227.5 -147.5 232.5 {name=PFP dir=inout}
 L 7 -150 230 -130 230 {}
-T {RATE} -125 226 0 0 0.2 0.2 {}
-B 5 -152.5 247.5 -147.5 252.5 {name=PFP dir=inout}
+T {PFP} -125 226 0 0 0.2 0.2 {}
+B 5 -152.5 247.5 -147.5 252.5 {name=PFN dir=inout}
 L 7 -150 250 -130 250 {}
-T {PFP} -125 246 0 0 0.2 0.2 {}
-B 5 -152.5 267.5 -147.5 272.5 {name=PFN dir=inout}
+T {PFN} -125 246 0 0 0.2 0.2 {}
+B 5 -152.5 267.5 -147.5 272.5 {name=CGP dir=inout}
 L 7 -150 270 -130 270 {}
-T {PFN} -125 266 0 0 0.2 0.2 {}
-B 5 -152.5 287.5 -147.5 292.5 {name=CGP dir=inout}
+T {CGP} -125 266 0 0 0.2 0.2 {}
+B 5 -152.5 287.5 -147.5 292.5 {name=CGN dir=inout}
 L 7 -150 290 -130 290 {}
-T {CGP} -125 286 0 0 0.2 0.2 {}
-B 5 -152.5 307.5 -147.5 312.5 {name=CGN dir=inout}
+T {CGN} -125 286 0 0 0.2 0.2 {}
+B 5 -152.5 307.5 -147.5 312.5 {name=VCM dir=inout}
 L 7 -150 310 -130 310 {}
-T {CGN} -125 306 0 0 0.2 0.2 {}
-B 5 -152.5 327.5 -147.5 332.5 {name=VCM dir=inout}
+T {VCM} -125 306 0 0 0.2 0.2 {}
+B 5 -152.5 327.5 -147.5 332.5 {name=VCMB dir=inout}
 L 7 -150 330 -130 330 {}
-T {VCM} -125 326 0 0 0.2 0.2 {}
-B 5 -152.5 347.5 -147.5 352.5 {name=VCMB dir=inout}
+T {VCMB} -125 326 0 0 0.2 0.2 {}
+B 5 -152.5 347.5 -147.5 352.5 {name=PH1 dir=inout}
 L 7 -150 350 -130 350 {}
-T {VCMB} -125 346 0 0 0.2 0.2 {}
-B 5 -152.5 367.5 -147.5 372.5 {name=PH1 dir=inout}
+T {PH1} -125 346 0 0 0.2 0.2 {}
+B 5 -152.5 367.5 -147.5 372.5 {name=PH1B dir=inout}
 L 7 -150 370 -130 370 {}
-T {PH1} -125 366 0 0 0.2 0.2 {}
-B 5 -152.5 387.5 -147.5 392.5 {name=PH1B dir=inout}
+T {PH1B} -125 366 0 0 0.2 0.2 {}
+B 5 -152.5 387.5 -147.5 392.5 {name=PH2 dir=inout}
 L 7 -150 390 -130 390 {}
-T {PH1B} -125 386 0 0 0.2 0.2 {}
-B 5 -152.5 407.5 -147.5 412.5 {name=PH2 dir=inout}
+T {PH2} -125 386 0 0 0.2 0.2 {}
+B 5 -152.5 407.5 -147.5 412.5 {name=PH2B dir=inout}
 L 7 -150 410 -130 410 {}
-T {PH2} -125 406 0 0 0.2 0.2 {}
-B 5 -152.5 427.5 -147.5 432.5 {name=PH2B dir=inout}
-L 7 -150 430 -130 430 {}
-T {PH2B} -125 426 0 0 0.2 0.2 {}
-T {@symname} 0 465 0 0 0.3 0.3 {}
+T {PH2B} -125 406 0 0 0.2 0.2 {}
+T {@symname} 0 445 0 0 0.3 0.3 {}
 T {@name} 0 -30 0 0 0.2 0.2 {}

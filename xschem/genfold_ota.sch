@@ -6,7 +6,7 @@ S {}
 E {}
 T {genfold_ota} 0 -200 0 0 0.6 0.6 {}
 T {Written by tools/schgen.tcl from xschem/src/genfold_ota.tcl. Edit that file, then run make schematics.} 0 -160 0 0 0.25 0.25 {}
-T {Currents at 5 MS/s (RATE = 1) and tt: tail 95 uA, each PMOS source 88 uA, each cascode 40 uA, each sense leg 1.3 uA. All scale by 1/4 at 1.25 MS/s.} 0 -130 0 0 0.25 0.25 {}
+T {Currents at 5 MS/s (RATE = 1) and tt: tail 95 uA, each PMOS source 88 uA, each cascode 40 uA, each sense leg 1.3 uA. All scale by 1/4 at 1.25 MS/s through the bias.} 0 -130 0 0 0.25 0.25 {}
 T {PFP and PFN sense OUTP and OUTN. The top cell joins PFP to CGN and PFN to CGP, which is positive feedback for the differential mode.} 0 -105 0 0 0.25 0.25 {}
 C {iopin.sym} -200 0 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p_VSS lab=VSS}
@@ -19,11 +19,10 @@ C {iopin.sym} -200 280 0 0 {name=p_VBN lab=VBN}
 C {iopin.sym} -200 320 0 0 {name=p_VBNC lab=VBNC}
 C {iopin.sym} -200 360 0 0 {name=p_VBP lab=VBP}
 C {iopin.sym} -200 400 0 0 {name=p_VBPF lab=VBPF}
-C {iopin.sym} -200 440 0 0 {name=p_RATE lab=RATE}
-C {iopin.sym} -200 480 0 0 {name=p_PFP lab=PFP}
-C {iopin.sym} -200 520 0 0 {name=p_PFN lab=PFN}
-C {iopin.sym} -200 560 0 0 {name=p_CGP lab=CGP}
-C {iopin.sym} -200 600 0 0 {name=p_CGN lab=CGN}
+C {iopin.sym} -200 440 0 0 {name=p_PFP lab=PFP}
+C {iopin.sym} -200 480 0 0 {name=p_PFN lab=PFN}
+C {iopin.sym} -200 520 0 0 {name=p_CGP lab=CGP}
+C {iopin.sym} -200 560 0 0 {name=p_CGN lab=CGN}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M11
 model=nfet_01v8
 spiceprefix=X
@@ -211,51 +210,3 @@ C {lab_pin.sym} 180 1280 0 0 {name=l_M15_G lab=PFP}
 C {lab_pin.sym} 220 1250 0 1 {name=l_M15_S lab=VDD}
 C {lab_pin.sym} 220 1280 0 1 {name=l_M15_B lab=VDD}
 T {matched to M14} 160 1340 0 0 0.2 0.2 {}
-C {capa.sym} 650 1280 0 0 {name=CWOP
-value=10f
-m=1}
-C {lab_pin.sym} 650 1250 0 0 {name=l_CWOP_p lab=OUTP}
-C {lab_pin.sym} 650 1310 0 0 {name=l_CWOP_m lab=VSS}
-T {output routing} 610 1340 0 0 0.2 0.2 {}
-C {capa.sym} 1100 1280 0 0 {name=CWON
-value=10f
-m=1}
-C {lab_pin.sym} 1100 1250 0 0 {name=l_CWON_p lab=OUTN}
-C {lab_pin.sym} 1100 1310 0 0 {name=l_CWON_m lab=VSS}
-T {output routing} 1060 1340 0 0 0.2 0.2 {}
-C {capa.sym} 1550 1280 0 0 {name=CWN3
-value=5f
-m=1}
-C {lab_pin.sym} 1550 1250 0 0 {name=l_CWN3_p lab=n3}
-C {lab_pin.sym} 1550 1310 0 0 {name=l_CWN3_m lab=VSS}
-T {fold node routing} 1510 1340 0 0 0.2 0.2 {}
-C {capa.sym} 200 1600 0 0 {name=CWN4
-value=5f
-m=1}
-C {lab_pin.sym} 200 1570 0 0 {name=l_CWN4_p lab=n4}
-C {lab_pin.sym} 200 1630 0 0 {name=l_CWN4_m lab=VSS}
-T {fold node routing} 160 1660 0 0 0.2 0.2 {}
-C {capa.sym} 650 1600 0 0 {name=CWPP
-value=3f
-m=1}
-C {lab_pin.sym} 650 1570 0 0 {name=l_CWPP_p lab=PFP}
-C {lab_pin.sym} 650 1630 0 0 {name=l_CWPP_m lab=VSS}
-T {sense node routing} 610 1660 0 0 0.2 0.2 {}
-C {capa.sym} 1100 1600 0 0 {name=CWPN
-value=3f
-m=1}
-C {lab_pin.sym} 1100 1570 0 0 {name=l_CWPN_p lab=PFN}
-C {lab_pin.sym} 1100 1630 0 0 {name=l_CWPN_m lab=VSS}
-T {sense node routing} 1060 1660 0 0 0.2 0.2 {}
-C {capa.sym} 1550 1600 0 0 {name=CWIP
-value=3f
-m=1}
-C {lab_pin.sym} 1550 1570 0 0 {name=l_CWIP_p lab=INP}
-C {lab_pin.sym} 1550 1630 0 0 {name=l_CWIP_m lab=VSS}
-T {input routing} 1510 1660 0 0 0.2 0.2 {}
-C {capa.sym} 200 1920 0 0 {name=CWIN
-value=3f
-m=1}
-C {lab_pin.sym} 200 1890 0 0 {name=l_CWIN_p lab=INN}
-C {lab_pin.sym} 200 1950 0 0 {name=l_CWIN_m lab=VSS}
-T {input routing} 160 1980 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -10 130 -10 {}
-L 4 -130 340 130 340 {}
-L 4 -130 -10 -130 340 {}
-L 4 130 -10 130 340 {}
+L 4 -130 320 130 320 {}
+L 4 -130 -10 -130 320 {}
+L 4 130 -10 130 320 {}
 B 5 -152.5 7.5 -147.5 12.5 {name=VDD dir=inout}
 L 7 -150 10 -130 10 {}
 T {VDD} -125 6 0 0 0.2 0.2 {}
@@ -44,20 +44,17 @@ T {VBP} -125 186 0 0 0.2 0.2 {}
 B 5 -152.5 207.5 -147.5 212.5 {name=VBPF dir=inout}
 L 7 -150 210 -130 210 {}
 T {VBPF} -125 206 0 0 0.2 0.2 {}
-B 5 -152.5 227.5 -147.5 232.5 {name=RATE dir=inout}
+B 5 -152.5 227.5 -147.5 232.5 {name=PFP dir=inout}
 L 7 -150 230 -130 230 {}
-T {RATE} -125 226 0 0 0.2 0.2 {}
-B 5 -152.5 247.5 -147.5 252.5 {name=PFP dir=inout}
+T {PFP} -125 226 0 0 0.2 0.2 {}
+B 5 -152.5 247.5 -147.5 252.5 {name=PFN dir=inout}
 L 7 -150 250 -130 250 {}
-T {PFP} -125 246 0 0 0.2 0.2 {}
-B 5 -152.5 267.5 -147.5 272.5 {name=PFN dir=inout}
+T {PFN} -125 246 0 0 0.2 0.2 {}
+B 5 -152.5 267.5 -147.5 272.5 {name=CGP dir=inout}
 L 7 -150 270 -130 270 {}
-T {PFN} -125 266 0 0 0.2 0.2 {}
-B 5 -152.5 287.5 -147.5 292.5 {name=CGP dir=inout}
+T {CGP} -125 266 0 0 0.2 0.2 {}
+B 5 -152.5 287.5 -147.5 292.5 {name=CGN dir=inout}
 L 7 -150 290 -130 290 {}
-T {CGP} -125 286 0 0 0.2 0.2 {}
-B 5 -152.5 307.5 -147.5 312.5 {name=CGN dir=inout}
-L 7 -150 310 -130 310 {}
-T {CGN} -125 306 0 0 0.2 0.2 {}
-T {@symname} 0 345 0 0 0.3 0.3 {}
+T {CGN} -125 286 0 0 0.2 0.2 {}
+T {@symname} 0 325 0 0 0.3 0.3 {}
 T {@name} 0 -30 0 0 0.2 0.2 {}

@@ -29,6 +29,3 @@ fet MS3N nfet_01v8_lvt {rn PH2 OUTN VSS} {W 0.42 L 0.15} "minimum"
 fet MS3NP pfet_01v8_lvt {rn PH2B OUTN VDD} {W 0.84 L 0.35} "PMOS half"
 fet MS4N nfet_01v8_lvt {rcn PH2 CMC VSS} {W 0.42 L 0.15} "minimum"
 fet MS4NP pfet_01v8_lvt {rcn PH2B CMC VDD} {W 0.84 L 0.35} "PMOS half"
-
-# wire loads
-wire_cap CWC {CMC VSS} 5f "CMC routing to the four sink gates"

@@ -1,6 +1,6 @@
 # Folded-cascode OTA with positive feedback
-block genfold_ota {VDD VSS INP INN OUTP OUTN CMC VBN VBNC VBP VBPF RATE PFP PFN CGP CGN}
-note "Currents at 5 MS/s (RATE = 1) and tt: tail 95 uA, each PMOS source 88 uA, each cascode 40 uA, each sense leg 1.3 uA. All scale by 1/4 at 1.25 MS/s."
+block genfold_ota {VDD VSS INP INN OUTP OUTN CMC VBN VBNC VBP VBPF PFP PFN CGP CGN}
+note "Currents at 5 MS/s (RATE = 1) and tt: tail 95 uA, each PMOS source 88 uA, each cascode 40 uA, each sense leg 1.3 uA. All scale by 1/4 at 1.25 MS/s through the bias."
 note "PFP and PFN sense OUTP and OUTN. The top cell joins PFP to CGN and PFN to CGP, which is positive feedback for the differential mode."
 
 # input pair and tail
@@ -27,13 +27,3 @@ fet M12 nfet_01v8 {PFN VBPF n1 VSS} {W 1.5 L 2} "common gate at 1.2 uA, its 1/gm
 fet M13 nfet_01v8 {PFP VBPF n2 VSS} {W 1.5 L 2} "matched to M12"
 fet M14 pfet_01v8_lvt {PFN PFN VDD VDD} {W 0.75 L 4} "long diode, Vsg near 0.95 V sets the cascode gate and Vsd of M5"
 fet M15 pfet_01v8_lvt {PFP PFP VDD VDD} {W 0.75 L 4} "matched to M14"
-
-# wire loads
-wire_cap CWOP {OUTP VSS} 10f "output routing"
-wire_cap CWON {OUTN VSS} 10f "output routing"
-wire_cap CWN3 {n3 VSS} 5f "fold node routing"
-wire_cap CWN4 {n4 VSS} 5f "fold node routing"
-wire_cap CWPP {PFP VSS} 3f "sense node routing"
-wire_cap CWPN {PFN VSS} 3f "sense node routing"
-wire_cap CWIP {INP VSS} 3f "input routing"
-wire_cap CWIN {INN VSS} 3f "input routing"
