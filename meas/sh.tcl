@@ -5,7 +5,6 @@ source [file join [file dirname [info script]] wave.tcl]
 namespace eval sh {
     variable fullScale 1.6
     variable commonMode 0.9
-    variable holdDelay 1.0e-9
 }
 
 proc sh::nanoseconds {text what} {
@@ -31,7 +30,6 @@ proc sh::load {} {
     variable common
     variable idd
     variable ph1eFalls
-    variable holdDelay
 
     set dir [wave::env SIGNOFF_DIR]
     set vdd [wave::envnumber SIGNOFF_VDD]
@@ -61,15 +59,22 @@ proc sh::load {} {
     # Pair every PH1E fall with the first PH2E fall after it
     set ph1eFalls [wave::cross $time $ph1e $threshold fall]
     set ph2eFalls [wave::cross $time $ph2e $threshold fall]
+    set ph2Falls [wave::cross $time $ph2 $threshold fall]
     set samples {}
     set next 0
-    set end [lindex $time end]
     foreach sampled $ph1eFalls following [lrange $ph1eFalls 1 end] {
         while {$next < [llength $ph2eFalls] && [lindex $ph2eFalls $next] <= $sampled} {
             incr next
         }
         set hold [lindex $ph2eFalls $next]
-        if {$hold eq "" || $hold + $holdDelay > $end} {
+
+        # Read the load halfway to the PH2 fall: S2 opening kicks the outputs, and the parasitic
+        # capacitance of the released plate turns that kick into a change of the load voltage
+        set opened ""
+        if {$hold ne ""} {
+            set opened [firstAfter $ph2Falls $hold]
+        }
+        if {$opened eq ""} {
             if {$following eq ""} {
                 puts [format "last sample at %.4f us has no held value before the end of the data, dropped" \
                     [expr {$sampled * 1e6}]]
@@ -77,15 +82,30 @@ proc sh::load {} {
             }
             wave::fail [format "no held value for the sample at %.4f us" [expr {$sampled * 1e6}]]
         }
+        set nextSample [firstAfter $ph1eFalls $hold]
+        if {$nextSample ne "" && $opened > $nextSample} {
+            wave::fail [format "no PH2 fall between the PH2E fall at %.4f us and the next PH1E fall" \
+                [expr {$hold * 1e6}]]
+        }
+        set read [expr {0.5 * ($hold + $opened)}]
         set paired [expr {$following eq "" || $hold < $following}]
         dict set sample sampled $sampled
         dict set sample hold $hold
         dict set sample paired $paired
         dict set sample input [wave::at $time $input $sampled]
-        dict set sample held [wave::at $time $held [expr {$hold + $holdDelay}]]
+        dict set sample held [wave::at $time $held $read]
         lappend samples $sample
     }
     return $samples
+}
+
+proc sh::firstAfter {times after} {
+    foreach time $times {
+        if {$time > $after} {
+            return $time
+        }
+    }
+    return ""
 }
 
 proc sh::since {samples from} {

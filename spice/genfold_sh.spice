@@ -1,10 +1,10 @@
 * Genfold sample-and-hold
 * Hand-written top. Leaf cells come from the xschem netlists under build/netlist.
 
-.subckt genfold_sh VDD VSS INP INN OUTP OUTN VCM IREF CLK RATE PH2E PH2EB
+.subckt genfold_sh VDD VSS INP INN OUTP OUTN VCM IREF CLK RATE PH2E PH2EB PH2L PH2LB
 
 * clocks and bias
-xclk VDD VSS CLK ph1 ph1b ph1e ph1eb ph2 ph2b PH2E PH2EB genfold_clkgen
+xclk VDD VSS CLK ph1 ph1b ph1e ph1eb ph2 ph2b PH2E PH2EB PH2L PH2LB genfold_clkgen
 xbias VDD VSS IREF RATE vbn vbnc vbp vbpf vcmb genfold_bias
 
 * sampling capacitors, top plate (c0) on the amplifier input

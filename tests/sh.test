@@ -32,8 +32,8 @@ proc edge {list center from to} {
 }
 
 # Write sh.dat for one clock period per sample. Each sample is a dict of input (V, differential),
-# held (V, read 1 ns after PH2E falls) and common (V, output common-mode error over the second half
-# of PH2), with optional inputCommon, current (A), noPh2e and partial (data ends after PH1E falls).
+# held (V, read halfway from the PH2E fall to the PH2 fall) and common (V, output common-mode error over the second half
+# of PH2), with optional inputCommon, current (A), noPh2e, noPh2 and partial (data ends after PH1E falls).
 # Every value that a wrong edge or window would pick up is a decoy that differs from the right one.
 proc shWave {dir samples args} {
     global ns
@@ -78,19 +78,25 @@ proc shWave {dir samples args} {
             break
         }
 
-        # PH2E falls 1 ns before PH2, whose later fall is a decoy
-        edge pwl(ph2) [expr {$half + $ns}] 0 $vdd
-        edge pwl(ph2) [expr {$stop - $ns}] $vdd 0
+        # PH2E falls 0.5 ns before PH2
+        if {![dict exists $sample noPh2]} {
+            edge pwl(ph2) [expr {$half + $ns}] 0 $vdd
+            edge pwl(ph2) [expr {$stop - 1.5 * $ns}] $vdd 0
+        }
         if {![dict exists $sample noPh2e]} {
             edge pwl(ph2e) [expr {$half + $ns}] 0 $vdd
             edge pwl(ph2e) [expr {$stop - 2 * $ns}] $vdd 0
         }
 
-        # Load tracks 5 mV off, holds from 1 ns before PH2E falls, resets after PH2 falls
+        # Load tracks 5 mV and 1 % off and settles across the PH2E edge. The PH2 edge kicks it by
+        # 3 mV and 0.4 % and the reset follows, so a read at either edge or 1 ns after PH2E is off.
         set held [dict get $sample held]
-        lappend pwl(loadDiff) [expr {$half + $ns}] 0.0 [expr {$half + 1.2 * $ns}] [expr {$held + 0.005}] \
-            [expr {$stop - 4 * $ns}] [expr {$held + 0.005}] [expr {$stop - 3 * $ns}] $held \
-            [expr {$stop - 0.5 * $ns}] $held [expr {$stop - 0.3 * $ns}] 0.0
+        set tracking [expr {$held * 1.01 + 0.005}]
+        set kicked [expr {$held * 1.004 + 0.003}]
+        lappend pwl(loadDiff) [expr {$half + $ns}] 0.0 [expr {$half + 1.2 * $ns}] $tracking \
+            [expr {$stop - 2.1 * $ns}] $tracking [expr {$stop - 1.9 * $ns}] $held \
+            [expr {$stop - 1.6 * $ns}] $held [expr {$stop - 1.4 * $ns}] $kicked \
+            [expr {$stop - 1.2 * $ns}] $kicked [expr {$stop - 1.0 * $ns}] 0.0
 
         # Common mode is 100 mV off in PH1, 60 mV off in the first half of PH2
         set common [dict get $sample common]
@@ -208,6 +214,14 @@ test sh-levels-6 {missing PH2E fall} -body {
     lset samples 3 [dict replace [lindex $samples 3] noPh2e 1]
     shWave $dir [concat $warmup $samples]
     fails [runSh $dir levels 400] "no PH2E fall"
+} -result fails
+
+test sh-levels-13 {missing PH2 fall} -body {
+    set dir [scratch sh-levels-13]
+    set samples [staircase $rising 0.0005 0]
+    lset samples 4 [dict replace [lindex $samples 4] noPh2 1]
+    shWave $dir [concat $warmup $samples]
+    fails [runSh $dir levels 400] "no PH2 fall"
 } -result fails
 
 test sh-levels-7 {missing column} -body {

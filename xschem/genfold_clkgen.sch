@@ -7,8 +7,9 @@ E {}
 T {genfold_clkgen} 0 -200 0 0 0.6 0.6 {}
 T {Written by tools/schgen.tcl from xschem/src/genfold_clkgen.tcl. Edit that file, then run make schematics.} 0 -160 0 0 0.25 0.25 {}
 T {CLK high gives PH1 (track), CLK low gives PH2 (hold). Each phase waits until the other phase line has fallen.} 0 -130 0 0 0.25 0.25 {}
-T {PH1E and PH2E fall one lead delay before PH1 and PH2. PH2E rises after PH2, so it is high only inside PH2.} 0 -105 0 0 0.25 0.25 {}
-T {Each phase line gets two inverters and its complement three, sized so the pair crosses within 0.1 ns.} 0 -80 0 0 0.25 0.25 {}
+T {PH1E and PH2E fall one lead delay before PH1 and PH2. PH2E rises with PH2, after the gap, so it is high only in the hold phase.} 0 -105 0 0 0.25 0.25 {}
+T {PH2L follows PH2 through its own drivers, so the next stage on the PH2L pins does not slow S2 and the CMFB.} 0 -80 0 0 0.25 0.25 {}
+T {Each phase line gets two inverters and its complement three, sized so the pair crosses within 0.1 ns.} 0 -55 0 0 0.25 0.25 {}
 C {iopin.sym} -200 0 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p_VSS lab=VSS}
 C {iopin.sym} -200 80 0 0 {name=p_CLK lab=CLK}
@@ -20,6 +21,8 @@ C {iopin.sym} -200 280 0 0 {name=p_PH2 lab=PH2}
 C {iopin.sym} -200 320 0 0 {name=p_PH2B lab=PH2B}
 C {iopin.sym} -200 360 0 0 {name=p_PH2E lab=PH2E}
 C {iopin.sym} -200 400 0 0 {name=p_PH2EB lab=PH2EB}
+C {iopin.sym} -200 440 0 0 {name=p_PH2L lab=PH2L}
+C {iopin.sym} -200 480 0 0 {name=p_PH2LB lab=PH2LB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=IIN1N
 model=nfet_01v8
 spiceprefix=X
@@ -727,7 +730,7 @@ T {PMOS gates of two S2 and four CMFB switches, PMOS about 2.5x for equal edges}
 C {sky130_fd_pr/nfet_01v8.sym} 200 5120 0 0 {name=P2ET1N
 model=nfet_01v8
 spiceprefix=X
-W=1
+W=0.84
 L=0.15
 nf=1}
 C {lab_pin.sym} 220 5090 0 1 {name=l_P2ET1N_D lab=P2E_t1}
@@ -738,7 +741,7 @@ T {sized so PH2E crosses with PH2EB} 160 5180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 650 5120 0 0 {name=P2ET1P
 model=pfet_01v8
 spiceprefix=X
-W=2.5
+W=2
 L=0.15
 nf=1}
 C {lab_pin.sym} 670 5150 0 1 {name=l_P2ET1P_D lab=P2E_t1}
@@ -749,136 +752,258 @@ T {sized so PH2E crosses with PH2EB, PMOS about 2.5x for equal edges} 610 5180 0
 C {sky130_fd_pr/nfet_01v8.sym} 1100 5120 0 0 {name=P2ET2N
 model=nfet_01v8
 spiceprefix=X
-W=6
+W=2
 L=0.15
-nf=2}
+nf=1}
 C {lab_pin.sym} 1120 5090 0 1 {name=l_P2ET2N_D lab=PH2E}
 C {lab_pin.sym} 1080 5120 0 0 {name=l_P2ET2N_G lab=P2E_t1}
 C {lab_pin.sym} 1120 5150 0 1 {name=l_P2ET2N_S lab=VSS}
 C {lab_pin.sym} 1120 5120 0 1 {name=l_P2ET2N_B lab=VSS}
-T {NMOS gates of the next stage's two S1, about 0.2 ns edges} 1060 5180 0 0 0.2 0.2 {}
+T {NMOS gates of the next stage's two bottom-plate switches and 20 fF of pin wiring, about 0.1 ns edges} 1060 5180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1550 5120 0 0 {name=P2ET2P
 model=pfet_01v8
 spiceprefix=X
-W=15
+W=5
 L=0.15
-nf=3}
+nf=1}
 C {lab_pin.sym} 1570 5150 0 1 {name=l_P2ET2P_D lab=PH2E}
 C {lab_pin.sym} 1530 5120 0 0 {name=l_P2ET2P_G lab=P2E_t1}
 C {lab_pin.sym} 1570 5090 0 1 {name=l_P2ET2P_S lab=VDD}
 C {lab_pin.sym} 1570 5120 0 1 {name=l_P2ET2P_B lab=VDD}
-T {NMOS gates of the next stage's two S1, about 0.2 ns edges, PMOS about 2.5x for equal edges} 1510 5180 0 0 0.2 0.2 {}
+T {NMOS gates of the next stage's two bottom-plate switches and 20 fF of pin wiring, about 0.1 ns edges, PMOS about 2.5x for equal edges} 1510 5180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 5440 0 0 {name=P2EC1N
 model=nfet_01v8
 spiceprefix=X
-W=2
+W=0.84
 L=0.15
 nf=1}
 C {lab_pin.sym} 220 5410 0 1 {name=l_P2EC1N_D lab=P2E_c1}
 C {lab_pin.sym} 180 5440 0 0 {name=l_P2EC1N_G lab=and2}
 C {lab_pin.sym} 220 5470 0 1 {name=l_P2EC1N_S lab=VSS}
 C {lab_pin.sym} 220 5440 0 1 {name=l_P2EC1N_B lab=VSS}
-T {taper to the PH2EB driver} 160 5500 0 0 0.2 0.2 {}
+T {third stage keeps PH2EB with PH2E} 160 5500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 650 5440 0 0 {name=P2EC1P
 model=pfet_01v8
 spiceprefix=X
-W=5
+W=2
 L=0.15
 nf=1}
 C {lab_pin.sym} 670 5470 0 1 {name=l_P2EC1P_D lab=P2E_c1}
 C {lab_pin.sym} 630 5440 0 0 {name=l_P2EC1P_G lab=and2}
 C {lab_pin.sym} 670 5410 0 1 {name=l_P2EC1P_S lab=VDD}
 C {lab_pin.sym} 670 5440 0 1 {name=l_P2EC1P_B lab=VDD}
-T {taper to the PH2EB driver, PMOS about 2.5x for equal edges} 610 5500 0 0 0.2 0.2 {}
+T {third stage keeps PH2EB with PH2E, PMOS about 2.5x for equal edges} 610 5500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 5440 0 0 {name=P2EC2N
+model=nfet_01v8
+spiceprefix=X
+W=1
+L=0.15
+nf=1}
+C {lab_pin.sym} 1120 5410 0 1 {name=l_P2EC2N_D lab=P2E_c2}
+C {lab_pin.sym} 1080 5440 0 0 {name=l_P2EC2N_G lab=P2E_c1}
+C {lab_pin.sym} 1120 5470 0 1 {name=l_P2EC2N_S lab=VSS}
+C {lab_pin.sym} 1120 5440 0 1 {name=l_P2EC2N_B lab=VSS}
+T {taper to the PH2EB driver} 1060 5500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 5440 0 0 {name=P2EC2P
+model=pfet_01v8
+spiceprefix=X
+W=2.5
+L=0.15
+nf=1}
+C {lab_pin.sym} 1570 5470 0 1 {name=l_P2EC2P_D lab=P2E_c2}
+C {lab_pin.sym} 1530 5440 0 0 {name=l_P2EC2P_G lab=P2E_c1}
+C {lab_pin.sym} 1570 5410 0 1 {name=l_P2EC2P_S lab=VDD}
+C {lab_pin.sym} 1570 5440 0 1 {name=l_P2EC2P_B lab=VDD}
+T {taper to the PH2EB driver, PMOS about 2.5x for equal edges} 1510 5500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 5760 0 0 {name=P2EC3N
+model=nfet_01v8
+spiceprefix=X
+W=2
+L=0.15
+nf=1}
+C {lab_pin.sym} 220 5730 0 1 {name=l_P2EC3N_D lab=PH2EB}
+C {lab_pin.sym} 180 5760 0 0 {name=l_P2EC3N_G lab=P2E_c2}
+C {lab_pin.sym} 220 5790 0 1 {name=l_P2EC3N_S lab=VSS}
+C {lab_pin.sym} 220 5760 0 1 {name=l_P2EC3N_B lab=VSS}
+T {PMOS gates of the two bottom-plate switches and the pin wiring} 160 5820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 650 5760 0 0 {name=P2EC3P
+model=pfet_01v8
+spiceprefix=X
+W=5
+L=0.15
+nf=1}
+C {lab_pin.sym} 670 5790 0 1 {name=l_P2EC3P_D lab=PH2EB}
+C {lab_pin.sym} 630 5760 0 0 {name=l_P2EC3P_G lab=P2E_c2}
+C {lab_pin.sym} 670 5730 0 1 {name=l_P2EC3P_S lab=VDD}
+C {lab_pin.sym} 670 5760 0 1 {name=l_P2EC3P_B lab=VDD}
+T {PMOS gates of the two bottom-plate switches and the pin wiring, PMOS about 2.5x for equal edges} 610 5820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 5760 0 0 {name=P2LT1N
+model=nfet_01v8
+spiceprefix=X
+W=1
+L=0.15
+nf=1}
+C {lab_pin.sym} 1120 5730 0 1 {name=l_P2LT1N_D lab=P2L_t1}
+C {lab_pin.sym} 1080 5760 0 0 {name=l_P2LT1N_G lab=PH2}
+C {lab_pin.sym} 1120 5790 0 1 {name=l_P2LT1N_S lab=VSS}
+C {lab_pin.sym} 1120 5760 0 1 {name=l_P2LT1N_B lab=VSS}
+T {sized so PH2L crosses with PH2LB, about 20 fF on PH2} 1060 5820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 5760 0 0 {name=P2LT1P
+model=pfet_01v8
+spiceprefix=X
+W=2.5
+L=0.15
+nf=1}
+C {lab_pin.sym} 1570 5790 0 1 {name=l_P2LT1P_D lab=P2L_t1}
+C {lab_pin.sym} 1530 5760 0 0 {name=l_P2LT1P_G lab=PH2}
+C {lab_pin.sym} 1570 5730 0 1 {name=l_P2LT1P_S lab=VDD}
+C {lab_pin.sym} 1570 5760 0 1 {name=l_P2LT1P_B lab=VDD}
+T {sized so PH2L crosses with PH2LB, about 20 fF on PH2, PMOS about 2.5x for equal edges} 1510 5820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 6080 0 0 {name=P2LT2N
+model=nfet_01v8
+spiceprefix=X
+W=6
+L=0.15
+nf=2}
+C {lab_pin.sym} 220 6050 0 1 {name=l_P2LT2N_D lab=PH2L}
+C {lab_pin.sym} 180 6080 0 0 {name=l_P2LT2N_G lab=P2L_t1}
+C {lab_pin.sym} 220 6110 0 1 {name=l_P2LT2N_S lab=VSS}
+C {lab_pin.sym} 220 6080 0 1 {name=l_P2LT2N_B lab=VSS}
+T {NMOS gates of the next stage's two input switches and PMOS gates of its four resets, about 0.2 ns edges} 160 6140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 650 6080 0 0 {name=P2LT2P
+model=pfet_01v8
+spiceprefix=X
+W=15
+L=0.15
+nf=3}
+C {lab_pin.sym} 670 6110 0 1 {name=l_P2LT2P_D lab=PH2L}
+C {lab_pin.sym} 630 6080 0 0 {name=l_P2LT2P_G lab=P2L_t1}
+C {lab_pin.sym} 670 6050 0 1 {name=l_P2LT2P_S lab=VDD}
+C {lab_pin.sym} 670 6080 0 1 {name=l_P2LT2P_B lab=VDD}
+T {NMOS gates of the next stage's two input switches and PMOS gates of its four resets, about 0.2 ns edges, PMOS about 2.5x for equal edges} 610 6140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 6080 0 0 {name=P2LC1N
+model=nfet_01v8
+spiceprefix=X
+W=2
+L=0.15
+nf=1}
+C {lab_pin.sym} 1120 6050 0 1 {name=l_P2LC1N_D lab=P2L_c1}
+C {lab_pin.sym} 1080 6080 0 0 {name=l_P2LC1N_G lab=PH2}
+C {lab_pin.sym} 1120 6110 0 1 {name=l_P2LC1N_S lab=VSS}
+C {lab_pin.sym} 1120 6080 0 1 {name=l_P2LC1N_B lab=VSS}
+T {taper to the PH2LB driver} 1060 6140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 6080 0 0 {name=P2LC1P
+model=pfet_01v8
+spiceprefix=X
+W=5
+L=0.15
+nf=1}
+C {lab_pin.sym} 1570 6110 0 1 {name=l_P2LC1P_D lab=P2L_c1}
+C {lab_pin.sym} 1530 6080 0 0 {name=l_P2LC1P_G lab=PH2}
+C {lab_pin.sym} 1570 6050 0 1 {name=l_P2LC1P_S lab=VDD}
+C {lab_pin.sym} 1570 6080 0 1 {name=l_P2LC1P_B lab=VDD}
+T {taper to the PH2LB driver, PMOS about 2.5x for equal edges} 1510 6140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 6400 0 0 {name=P2LC2N
 model=nfet_01v8
 spiceprefix=X
 W=8
 L=0.15
 nf=2}
-C {lab_pin.sym} 1120 5410 0 1 {name=l_P2EC2N_D lab=P2E_c2}
-C {lab_pin.sym} 1080 5440 0 0 {name=l_P2EC2N_G lab=P2E_c1}
-C {lab_pin.sym} 1120 5470 0 1 {name=l_P2EC2N_S lab=VSS}
-C {lab_pin.sym} 1120 5440 0 1 {name=l_P2EC2N_B lab=VSS}
-T {taper to the PH2EB driver, fanout about 5} 1060 5500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 5440 0 0 {name=P2EC2P
+C {lab_pin.sym} 220 6370 0 1 {name=l_P2LC2N_D lab=P2L_c2}
+C {lab_pin.sym} 180 6400 0 0 {name=l_P2LC2N_G lab=P2L_c1}
+C {lab_pin.sym} 220 6430 0 1 {name=l_P2LC2N_S lab=VSS}
+C {lab_pin.sym} 220 6400 0 1 {name=l_P2LC2N_B lab=VSS}
+T {taper to the PH2LB driver, fanout about 5} 160 6460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 650 6400 0 0 {name=P2LC2P
 model=pfet_01v8
 spiceprefix=X
 W=20
 L=0.15
 nf=4}
-C {lab_pin.sym} 1570 5470 0 1 {name=l_P2EC2P_D lab=P2E_c2}
-C {lab_pin.sym} 1530 5440 0 0 {name=l_P2EC2P_G lab=P2E_c1}
-C {lab_pin.sym} 1570 5410 0 1 {name=l_P2EC2P_S lab=VDD}
-C {lab_pin.sym} 1570 5440 0 1 {name=l_P2EC2P_B lab=VDD}
-T {taper to the PH2EB driver, fanout about 5, PMOS about 2.5x for equal edges} 1510 5500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 5760 0 0 {name=P2EC3N
+C {lab_pin.sym} 670 6430 0 1 {name=l_P2LC2P_D lab=P2L_c2}
+C {lab_pin.sym} 630 6400 0 0 {name=l_P2LC2P_G lab=P2L_c1}
+C {lab_pin.sym} 670 6370 0 1 {name=l_P2LC2P_S lab=VDD}
+C {lab_pin.sym} 670 6400 0 1 {name=l_P2LC2P_B lab=VDD}
+T {taper to the PH2LB driver, fanout about 5, PMOS about 2.5x for equal edges} 610 6460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 6400 0 0 {name=P2LC3N
 model=nfet_01v8
 spiceprefix=X
 W=36
 L=0.15
 nf=8}
-C {lab_pin.sym} 220 5730 0 1 {name=l_P2EC3N_D lab=PH2EB}
-C {lab_pin.sym} 180 5760 0 0 {name=l_P2EC3N_G lab=P2E_c2}
-C {lab_pin.sym} 220 5790 0 1 {name=l_P2EC3N_S lab=VSS}
-C {lab_pin.sym} 220 5760 0 1 {name=l_P2EC3N_B lab=VSS}
-T {PMOS gates of the next stage's two S1, about 0.15 ns edges} 160 5820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 650 5760 0 0 {name=P2EC3P
+C {lab_pin.sym} 1120 6370 0 1 {name=l_P2LC3N_D lab=PH2LB}
+C {lab_pin.sym} 1080 6400 0 0 {name=l_P2LC3N_G lab=P2L_c2}
+C {lab_pin.sym} 1120 6430 0 1 {name=l_P2LC3N_S lab=VSS}
+C {lab_pin.sym} 1120 6400 0 1 {name=l_P2LC3N_B lab=VSS}
+T {PMOS gates of the next stage's two input switches (512 um in all), about 0.1 ns edges} 1060 6460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 6400 0 0 {name=P2LC3P
 model=pfet_01v8
 spiceprefix=X
 W=90
 L=0.15
 nf=18}
-C {lab_pin.sym} 670 5790 0 1 {name=l_P2EC3P_D lab=PH2EB}
-C {lab_pin.sym} 630 5760 0 0 {name=l_P2EC3P_G lab=P2E_c2}
-C {lab_pin.sym} 670 5730 0 1 {name=l_P2EC3P_S lab=VDD}
-C {lab_pin.sym} 670 5760 0 1 {name=l_P2EC3P_B lab=VDD}
-T {PMOS gates of the next stage's two S1, about 0.15 ns edges, PMOS about 2.5x for equal edges} 610 5820 0 0 0.2 0.2 {}
-C {capa.sym} 1100 5760 0 0 {name=CW1
+C {lab_pin.sym} 1570 6430 0 1 {name=l_P2LC3P_D lab=PH2LB}
+C {lab_pin.sym} 1530 6400 0 0 {name=l_P2LC3P_G lab=P2L_c2}
+C {lab_pin.sym} 1570 6370 0 1 {name=l_P2LC3P_S lab=VDD}
+C {lab_pin.sym} 1570 6400 0 1 {name=l_P2LC3P_B lab=VDD}
+T {PMOS gates of the next stage's two input switches (512 um in all), about 0.1 ns edges, PMOS about 2.5x for equal edges} 1510 6460 0 0 0.2 0.2 {}
+C {capa.sym} 200 6720 0 0 {name=CW1
 value=20f
 m=1}
-C {lab_pin.sym} 1100 5730 0 0 {name=l_CW1_p lab=PH1}
-C {lab_pin.sym} 1100 5790 0 0 {name=l_CW1_m lab=VSS}
-T {wire load, PH1 to the switches and CMFB} 1060 5820 0 0 0.2 0.2 {}
-C {capa.sym} 1550 5760 0 0 {name=CW1B
+C {lab_pin.sym} 200 6690 0 0 {name=l_CW1_p lab=PH1}
+C {lab_pin.sym} 200 6750 0 0 {name=l_CW1_m lab=VSS}
+T {wire load, PH1 to the switches and CMFB} 160 6780 0 0 0.2 0.2 {}
+C {capa.sym} 650 6720 0 0 {name=CW1B
 value=20f
 m=1}
-C {lab_pin.sym} 1550 5730 0 0 {name=l_CW1B_p lab=PH1B}
-C {lab_pin.sym} 1550 5790 0 0 {name=l_CW1B_m lab=VSS}
-T {wire load, PH1B to the switches and CMFB} 1510 5820 0 0 0.2 0.2 {}
-C {capa.sym} 200 6080 0 0 {name=CW1E
+C {lab_pin.sym} 650 6690 0 0 {name=l_CW1B_p lab=PH1B}
+C {lab_pin.sym} 650 6750 0 0 {name=l_CW1B_m lab=VSS}
+T {wire load, PH1B to the switches and CMFB} 610 6780 0 0 0.2 0.2 {}
+C {capa.sym} 1100 6720 0 0 {name=CW1E
 value=10f
 m=1}
-C {lab_pin.sym} 200 6050 0 0 {name=l_CW1E_p lab=PH1E}
-C {lab_pin.sym} 200 6110 0 0 {name=l_CW1E_m lab=VSS}
-T {wire load, PH1E to S3} 160 6140 0 0 0.2 0.2 {}
-C {capa.sym} 650 6080 0 0 {name=CW1EB
+C {lab_pin.sym} 1100 6690 0 0 {name=l_CW1E_p lab=PH1E}
+C {lab_pin.sym} 1100 6750 0 0 {name=l_CW1E_m lab=VSS}
+T {wire load, PH1E to S3} 1060 6780 0 0 0.2 0.2 {}
+C {capa.sym} 1550 6720 0 0 {name=CW1EB
 value=10f
 m=1}
-C {lab_pin.sym} 650 6050 0 0 {name=l_CW1EB_p lab=PH1EB}
-C {lab_pin.sym} 650 6110 0 0 {name=l_CW1EB_m lab=VSS}
-T {wire load, PH1EB to S3} 610 6140 0 0 0.2 0.2 {}
-C {capa.sym} 1100 6080 0 0 {name=CW2
+C {lab_pin.sym} 1550 6690 0 0 {name=l_CW1EB_p lab=PH1EB}
+C {lab_pin.sym} 1550 6750 0 0 {name=l_CW1EB_m lab=VSS}
+T {wire load, PH1EB to S3} 1510 6780 0 0 0.2 0.2 {}
+C {capa.sym} 200 7040 0 0 {name=CW2
 value=15f
 m=1}
-C {lab_pin.sym} 1100 6050 0 0 {name=l_CW2_p lab=PH2}
-C {lab_pin.sym} 1100 6110 0 0 {name=l_CW2_m lab=VSS}
-T {wire load, PH2 to S2 and CMFB} 1060 6140 0 0 0.2 0.2 {}
-C {capa.sym} 1550 6080 0 0 {name=CW2B
+C {lab_pin.sym} 200 7010 0 0 {name=l_CW2_p lab=PH2}
+C {lab_pin.sym} 200 7070 0 0 {name=l_CW2_m lab=VSS}
+T {wire load, PH2 to S2 and CMFB} 160 7100 0 0 0.2 0.2 {}
+C {capa.sym} 650 7040 0 0 {name=CW2B
 value=15f
 m=1}
-C {lab_pin.sym} 1550 6050 0 0 {name=l_CW2B_p lab=PH2B}
-C {lab_pin.sym} 1550 6110 0 0 {name=l_CW2B_m lab=VSS}
-T {wire load, PH2B to S2 and CMFB} 1510 6140 0 0 0.2 0.2 {}
-C {capa.sym} 200 6400 0 0 {name=CW2E
+C {lab_pin.sym} 650 7010 0 0 {name=l_CW2B_p lab=PH2B}
+C {lab_pin.sym} 650 7070 0 0 {name=l_CW2B_m lab=VSS}
+T {wire load, PH2B to S2 and CMFB} 610 7100 0 0 0.2 0.2 {}
+C {capa.sym} 1100 7040 0 0 {name=CW2E
 value=20f
 m=1}
-C {lab_pin.sym} 200 6370 0 0 {name=l_CW2E_p lab=PH2E}
-C {lab_pin.sym} 200 6430 0 0 {name=l_CW2E_m lab=VSS}
-T {wire load, PH2E to the next stage} 160 6460 0 0 0.2 0.2 {}
-C {capa.sym} 650 6400 0 0 {name=CW2EB
+C {lab_pin.sym} 1100 7010 0 0 {name=l_CW2E_p lab=PH2E}
+C {lab_pin.sym} 1100 7070 0 0 {name=l_CW2E_m lab=VSS}
+T {wire load, PH2E to the next stage} 1060 7100 0 0 0.2 0.2 {}
+C {capa.sym} 1550 7040 0 0 {name=CW2EB
 value=20f
 m=1}
-C {lab_pin.sym} 650 6370 0 0 {name=l_CW2EB_p lab=PH2EB}
-C {lab_pin.sym} 650 6430 0 0 {name=l_CW2EB_m lab=VSS}
-T {wire load, PH2EB to the next stage} 610 6460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1550 7010 0 0 {name=l_CW2EB_p lab=PH2EB}
+C {lab_pin.sym} 1550 7070 0 0 {name=l_CW2EB_m lab=VSS}
+T {wire load, PH2EB to the next stage} 1510 7100 0 0 0.2 0.2 {}
+C {capa.sym} 200 7360 0 0 {name=CW2L
+value=20f
+m=1}
+C {lab_pin.sym} 200 7330 0 0 {name=l_CW2L_p lab=PH2L}
+C {lab_pin.sym} 200 7390 0 0 {name=l_CW2L_m lab=VSS}
+T {wire load, PH2L to the next stage} 160 7420 0 0 0.2 0.2 {}
+C {capa.sym} 650 7360 0 0 {name=CW2LB
+value=20f
+m=1}
+C {lab_pin.sym} 650 7330 0 0 {name=l_CW2LB_p lab=PH2LB}
+C {lab_pin.sym} 650 7390 0 0 {name=l_CW2LB_m lab=VSS}
+T {wire load, PH2LB to the next stage} 610 7420 0 0 0.2 0.2 {}

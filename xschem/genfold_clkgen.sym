@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -10 130 -10 {}
-L 4 -130 240 130 240 {}
-L 4 -130 -10 -130 240 {}
-L 4 130 -10 130 240 {}
+L 4 -130 280 130 280 {}
+L 4 -130 -10 -130 280 {}
+L 4 130 -10 130 280 {}
 B 5 -152.5 7.5 -147.5 12.5 {name=VDD dir=inout}
 L 7 -150 10 -130 10 {}
 T {VDD} -125 6 0 0 0.2 0.2 {}
@@ -44,5 +44,11 @@ T {PH2E} -125 186 0 0 0.2 0.2 {}
 B 5 -152.5 207.5 -147.5 212.5 {name=PH2EB dir=inout}
 L 7 -150 210 -130 210 {}
 T {PH2EB} -125 206 0 0 0.2 0.2 {}
-T {@symname} 0 245 0 0 0.3 0.3 {}
+B 5 -152.5 227.5 -147.5 232.5 {name=PH2L dir=inout}
+L 7 -150 230 -130 230 {}
+T {PH2L} -125 226 0 0 0.2 0.2 {}
+B 5 -152.5 247.5 -147.5 252.5 {name=PH2LB dir=inout}
+L 7 -150 250 -130 250 {}
+T {PH2LB} -125 246 0 0 0.2 0.2 {}
+T {@symname} 0 285 0 0 0.3 0.3 {}
 T {@name} 0 -30 0 0 0.2 0.2 {}

@@ -1,8 +1,9 @@
 # Non-overlap clock generator
-block genfold_clkgen {VDD VSS CLK PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB}
+block genfold_clkgen {VDD VSS CLK PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB PH2L PH2LB}
 
 note "CLK high gives PH1 (track), CLK low gives PH2 (hold). Each phase waits until the other phase line has fallen."
-note "PH1E and PH2E fall one lead delay before PH1 and PH2. PH2E rises after PH2, so it is high only inside PH2."
+note "PH1E and PH2E fall one lead delay before PH1 and PH2. PH2E rises with PH2, after the gap, so it is high only in the hold phase."
+note "PH2L follows PH2 through its own drivers, so the next stage on the PH2L pins does not slow S2 and the CMFB."
 note "Each phase line gets two inverters and its complement three, sized so the pair crosses within 0.1 ns."
 
 # Inverter of regular devices in fingers of at most 5 um
@@ -92,12 +93,22 @@ pair P2 late2 PH2 PH2B {
 
 # PH2E and PH2EB
 pair P2E and2 PH2E PH2EB {
-    {1 2.5 "sized so PH2E crosses with PH2EB"}
-    {6 15 "NMOS gates of the next stage's two S1, about 0.2 ns edges"}
+    {0.84 2 "sized so PH2E crosses with PH2EB"}
+    {2 5 "NMOS gates of the next stage's two bottom-plate switches and 20 fF of pin wiring, about 0.1 ns edges"}
 } {
-    {2 5 "taper to the PH2EB driver"}
-    {8 20 "taper to the PH2EB driver, fanout about 5"}
-    {36 90 "PMOS gates of the next stage's two S1, about 0.15 ns edges"}
+    {0.84 2 "third stage keeps PH2EB with PH2E"}
+    {1 2.5 "taper to the PH2EB driver"}
+    {2 5 "PMOS gates of the two bottom-plate switches and the pin wiring"}
+}
+
+# PH2L and PH2LB, buffered from PH2
+pair P2L PH2 PH2L PH2LB {
+    {1 2.5 "sized so PH2L crosses with PH2LB, about 20 fF on PH2"}
+    {6 15 "NMOS gates of the next stage's two input switches and PMOS gates of its four resets, about 0.2 ns edges"}
+} {
+    {2 5 "taper to the PH2LB driver"}
+    {8 20 "taper to the PH2LB driver, fanout about 5"}
+    {36 90 "PMOS gates of the next stage's two input switches (512 um in all), about 0.1 ns edges"}
 }
 
 # Phase line wiring
@@ -109,3 +120,5 @@ wire_cap CW2 {PH2 VSS} 15f "wire load, PH2 to S2 and CMFB"
 wire_cap CW2B {PH2B VSS} 15f "wire load, PH2B to S2 and CMFB"
 wire_cap CW2E {PH2E VSS} 20f "wire load, PH2E to the next stage"
 wire_cap CW2EB {PH2EB VSS} 20f "wire load, PH2EB to the next stage"
+wire_cap CW2L {PH2L VSS} 20f "wire load, PH2L to the next stage"
+wire_cap CW2LB {PH2LB VSS} 20f "wire load, PH2LB to the next stage"
