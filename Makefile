@@ -10,7 +10,7 @@ SOURCES := $(BLOCKS:%=xschem/src/%.tcl)
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all schematics netlists main test signoff check clean
+.PHONY: all schematics netlists main test signoff check clean layout layout-png
 
 all: netlists
 
@@ -28,6 +28,24 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@echo "netlisted $*"
 
 build/netlist/genfold_core.spice: xschem/genfold_ota.sch xschem/genfold_cmfb.sch
+
+# Draw the core in Magic from its block descriptions
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/genfold_core.mag
+
+build/layout/genfold_core.mag: layout/genfold_core.tcl xschem/src/genfold_core.tcl xschem/src/genfold_ota.tcl xschem/src/genfold_cmfb.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	@cd build/layout && $(MAGIC) ../../layout/genfold_core.tcl < /dev/null > genfold_core.log 2>&1; \
+	  status=$$?; grep -E '^(read|[0-9]+ (rows|trunks)|row |genfold_core is|wrote)' genfold_core.log; \
+	  if [ $$status -ne 0 ] || ! grep -q '^wrote' genfold_core.log; then tail -20 genfold_core.log; echo "layout failed"; exit 1; fi
+
+# Picture of the layout for the datasheet, drawn by KLayout's Python module
+PYTHON_EXE ?= python3
+
+layout-png: build/layout/genfold_core.mag
+	$(PYTHON_EXE) layout/genfold_core_png.py build/layout/genfold_core.gds doc/genfold_core_layout.png
 
 # Whole circuit at typical, 5 MS/s: held values against the input
 main: netlists

@@ -23,4 +23,5 @@ eph2b ph2bs 0 vdd 0 0
 rph2b ph2bs ph2b 50
 
 * bias from IREF
+.include $ROOT/build/netlist/genfold_bias.spice
 xb vdd 0 iref rate vbn vbnc vbp vbpf vcmb genfold_bias

@@ -1,0 +1,562 @@
+# Genfold core layout
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+file mkdir $out
+cd $out
+foreach old [glob -nocomplain *.mag *.gds] {file delete $old}
+
+# geometry in um
+set pitch 1.0
+set trackPitch 0.9
+set unitGap 0.6
+set ringMargin 0.8
+set rowWidth 64
+set capGap 2.0
+
+# read the block descriptions
+set fets [dict create]
+set mims [dict create]
+set ports {}
+set netBlocks [dict create]
+
+proc takeNets {nets} {
+    global netBlocks block
+    foreach net $nets {
+        if {![dict exists $netBlocks $net] || $block ni [dict get $netBlocks $net]} {
+            dict lappend netBlocks $net $block
+        }
+    }
+}
+
+proc takeFet {name model nets size args} {
+    global fets
+    takeNets $nets
+    lassign $nets drain gate source bulk
+    set size [dict merge {nf 1} $size]
+    dict set fets $name [dict create model $model d $drain g $gate s $source b $bulk \
+        w [dict get $size W] l [dict get $size L] nf [dict get $size nf]]
+}
+
+proc takeMim {name nets size args} {
+    global mims
+    takeNets $nets
+    lassign $nets top bottom
+    dict set mims $name [dict create top $top bottom $bottom w [dict get $size W] l [dict get $size L]]
+}
+
+proc takeBlock {name pins} {
+    global ports
+    if {$name eq "genfold_core"} {set ports $pins}
+}
+
+proc skip {args} {}
+
+foreach block {genfold_core genfold_ota genfold_cmfb} {
+    set reader [interp create -safe]
+    $reader alias fet takeFet
+    $reader alias mim takeMim
+    $reader alias block takeBlock
+    $reader alias note skip
+    $reader alias cell skip
+    set file [open [file join $root xschem src $block.tcl]]
+    $reader eval [read $file]
+    close $file
+    interp delete $reader
+}
+
+# Both blocks' pins are the core's nets of the same name, so their inner nets must differ
+dict for {net blocks} $netBlocks {
+    if {$net ni $ports && [llength $blocks] > 1} {error "inner net $net is in [join $blocks { and }]"}
+}
+puts "read [dict size $fets] transistors, [dict size $mims] capacitors, [llength $ports] ports"
+
+# drawing helpers, in um
+proc snapped {value} {expr {round($value / 0.005) * 0.005}}
+proc um {value} {format %.3fum [snapped $value]}
+
+proc setBox {x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    setBox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via1 {x y} {
+    setBox [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    setBox [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    sky130::via2_draw
+}
+
+# A via2 and via3 stack needs a metal3 pad for minimum area
+proc via3Stack {x y} {
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    setBox [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    sky130::via3_draw
+    via2 $x $y
+}
+
+# Read the rectangles of a saved cell, by layer. Magic writes lambda (10 nm) units unless the
+# file names a finer scale.
+proc readCell {path} {
+    set layers [dict create]
+    set layer ""
+    set scale 0.01
+    set file [open $path]
+    foreach line [split [read $file] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set scale [expr {0.01 * $numerator / $denominator}]
+        }
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend layers $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    close $file
+    return $layers
+}
+
+proc bounds {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    list $x1 $y1 $x2 $y2
+}
+
+# make a kit cell once, save it and note its terminals
+set cells [dict create]
+
+proc kitCell {device args} {
+    global cells
+    set key [list $device {*}$args]
+    if {[dict exists $cells $key]} {return [dict get $cells $key]}
+    set name [magic::gencell_makecell sky130::$device {*}$args]
+    load $name
+    save $name
+    load genfold_core
+    set layers [readCell $name.mag]
+
+    set strips {}
+    foreach layer {ndiffc pdiffc} {
+        if {![dict exists $layers $layer]} continue
+        foreach r [dict get $layers $layer] {
+            lassign $r x1 y1 x2 y2
+            lappend strips [list [expr {($x1 + $x2) / 2}] $y1 $y2]
+        }
+    }
+    set gates {}
+    if {[dict exists $layers polycont]} {
+        foreach r [dict get $layers polycont] {
+            lassign $r x1 y1 x2 y2
+            lappend gates [list [expr {($x1 + $x2) / 2}] $y1 $y2]
+        }
+    }
+    set body {}
+    dict for {layer rects} $layers {
+        if {$layer ni {checkpaint nwell properties}} {lappend body {*}$rects}
+    }
+    set geometry [dict create name $name layers $layers \
+        strips [lsort -real -index 0 $strips] gates [lsort -real -index 0 $gates] \
+        body [bounds $body]]
+    dict set cells $key $geometry
+    return $geometry
+}
+
+proc fetCell {model w l fingers} {
+    kitCell sky130_fd_pr__$model w [format %.3f [snapped $w]] l $l nf $fingers \
+        guard 0 topc 0 botc 1
+}
+
+# units of a row: one kit cell each, with the nets of its strips and gate
+proc unit {device fingers} {
+    global fets
+    set fet [dict get $fets $device]
+    set nets {}
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        lappend nets [dict get $fet [expr {$strip % 2 ? "d" : "s"}]]
+    }
+    dict create device $device model [dict get $fet model] \
+        w [expr {double([dict get $fet w]) / [dict get $fet nf]}] l [dict get $fet l] \
+        fingers $fingers strips $nets gate [dict get $fet g] bulk [dict get $fet b]
+}
+
+proc dummy {device} {
+    set dummy [unit $device 1]
+    set bulk [dict get $dummy bulk]
+    dict set dummy device dummy
+    dict set dummy strips [list $bulk $bulk]
+    dict set dummy gate $bulk
+    return $dummy
+}
+
+proc unitWidth {unit} {
+    global unitGap
+    set cell [fetCell [dict get $unit model] [dict get $unit w] [dict get $unit l] [dict get $unit fingers]]
+    lassign [dict get $cell body] x1 y1 x2 y2
+    expr {$x2 - $x1 + $unitGap}
+}
+
+# rows, from the bottom up
+set rows {}
+
+proc row {type args} {
+    global rows
+    set units {}
+    foreach item $args {lappend units {*}$item}
+    lappend rows [list $type $units]
+}
+
+proc single {device} {
+    global fets
+    list [unit $device [dict get $fets $device nf]]
+}
+
+proc each {args} {
+    global fets
+    set units {}
+    foreach device $args {lappend units [unit $device [dict get $fets $device nf]]}
+    return $units
+}
+
+# Interleave a matched pair ABBA in each row, with a dummy at each end. Every other row swaps A
+# and B, so two rows are common-centroid. A unit is two fingers about a shared drain where the
+# fingers divide evenly.
+proc pairRows {first second args} {
+    global fets rows rowWidth
+    set options [dict merge {unit 2 rows 0 dummies 1} $args]
+    set fingers [dict get $fets $first nf]
+    if {$fingers != [dict get $fets $second nf]} {error "$first and $second differ in fingers"}
+    set size [dict get $options unit]
+    if {$fingers % $size} {set size 1}
+    set count [expr {$fingers / $size}]
+    set rowCount [dict get $options rows]
+    # take the fewest rows that fit the width and keep the pair's centroids together
+    if {$rowCount == 0} {
+        set width [unitWidth [unit $first $size]]
+        set rowCount $count
+        for {set trial 1} {$trial <= $count} {incr trial} {
+            if {$count % $trial} continue
+            set balanced [expr {$trial % 2 == 0 || (2 * $count / $trial) % 4 == 0}]
+            if {$balanced && (2 * $count / $trial + 2) * $width <= $rowWidth} {set rowCount $trial; break}
+        }
+    }
+    if {$count % $rowCount} {error "$first: $count units do not divide into $rowCount rows"}
+    set perRow [expr {2 * $count / $rowCount}]
+    set type [expr {[string match n* [dict get $fets $first model]] ? "nmos" : "pmos"}]
+
+    for {set index 0} {$index < $rowCount} {incr index} {
+        set units {}
+        if {[dict get $options dummies]} {lappend units [dummy $first]}
+        for {set position 0} {$position < $perRow} {incr position} {
+            set isFirst [expr {($position % 4 == 0 || $position % 4 == 3) != ($index % 2)}]
+            lappend units [unit [expr {$isFirst ? $first : $second}] $size]
+        }
+        if {[dict get $options dummies]} {lappend units [dummy $first]}
+        lappend rows [list $type $units]
+    }
+}
+
+# a pair of single fingers between dummies
+proc pairUnits {first second} {
+    list [dummy $first] [unit $first [dict get $::fets $first nf]] \
+        [unit $second [dict get $::fets $second nf]] [dummy $first]
+}
+
+# floor plan
+load genfold_core
+row nmos [single M11] [pairUnits M12 M13]
+pairRows M9a M10a
+pairRows M9b M10b
+pairRows M7 M8
+pairRows M1 M2 unit 1 rows 2
+pairRows M5 M6
+pairRows M3 M4
+row pmos [pairUnits M14 M15] [each MS1PP MS1NP MS2PP MS2NP MS3PP MS3NP MS4PP MS4NP]
+row nmos [each MS1P MS1N MS2P MS2N MS3P MS3N MS4P MS4N]
+puts "[llength $rows] rows"
+
+# Terminals: each is a net, a column x and the y where its stub starts, in a bus region.
+# Region 2k is below row k (gates), 2k+1 above it (diffusion and ring ties).
+set terminals {}
+set regionNets [dict create]
+
+proc terminal {region net x y layer} {
+    global terminals regionNets
+    lappend terminals [list $region $net $x $y $layer]
+    if {![dict exists $regionNets $region] || $net ni [dict get $regionNets $region]} {
+        dict lappend regionNets $region $net
+    }
+}
+
+# place the rows
+set cursor 0.0
+set regionY [dict create]
+set rowIndex 0
+foreach row $rows {
+    lassign $row type units
+
+    set below [expr {2 * $rowIndex}]
+    set above [expr {$below + 1}]
+    set gateNets {}
+    set stripNets {}
+    foreach unit $units {
+        if {[dict get $unit gate] ni $gateNets} {lappend gateNets [dict get $unit gate]}
+        foreach net [dict get $unit strips] {if {$net ni $stripNets} {lappend stripNets $net}}
+    }
+    set bulk [dict get [lindex $units 0] bulk]
+    if {$bulk ni $stripNets} {lappend stripNets $bulk}
+
+    # tracks below
+    set tracks {}
+    foreach net $gateNets {
+        dict set tracks $net $cursor
+        set cursor [expr {$cursor + $trackPitch}]
+    }
+    dict set regionY $below $tracks
+    set bodyBottom [expr {$cursor - $trackPitch + 0.9 + $ringMargin}]
+
+    # units, centred on the axis and aligned at the bottom of their bodies
+    set width 0.0
+    foreach unit $units {set width [expr {$width + [unitWidth $unit]}]}
+    set x [expr {-($width - $unitGap) / 2}]
+    set bodyTop $bodyBottom
+    foreach unit $units {
+        set cell [fetCell [dict get $unit model] [dict get $unit w] [dict get $unit l] [dict get $unit fingers]]
+        lassign [dict get $cell body] bx1 by1 bx2 by2
+        set originX [expr {$x - $bx1}]
+        set originY [expr {$bodyBottom - $by1}]
+        setBox $originX $originY $originX $originY
+        getcell [dict get $cell name] child 0 0
+        set bodyTop [expr {max($bodyTop, $originY + $by2)}]
+
+        if {[llength [dict get $cell strips]] != [llength [dict get $unit strips]]} {
+            error "[dict get $cell name] has [llength [dict get $cell strips]] strips"
+        }
+        foreach strip [dict get $cell strips] net [dict get $unit strips] {
+            lassign $strip sx sy1 sy2
+            terminal $above $net [expr {$originX + $sx}] [expr {$originY + $sy2}] metal1
+        }
+        foreach gate [dict get $cell gates] {
+            lassign $gate gx gy1 gy2
+            terminal $below [dict get $unit gate] [expr {$originX + $gx}] [expr {$originY + $gy1}] metal1
+        }
+        set x [expr {$x + $bx2 - $bx1 + $unitGap}]
+    }
+
+    # guard ring, tied to the bulk at both sides
+    set ringLeft [expr {-($width - $unitGap) / 2 - $ringMargin}]
+    set ringRight [expr {$x - $unitGap + $ringMargin}]
+    set ringBottom [expr {$bodyBottom - $ringMargin}]
+    set ringTop [expr {$bodyTop + $ringMargin}]
+    setBox $ringLeft $ringBottom $ringRight $ringTop
+    if {$type eq "nmos"} {sky130::subconn_guard_draw} else {sky130::nwell_draw}
+    foreach side [list $ringLeft $ringRight] {
+        setBox [expr {$side - 0.085}] [expr {$ringBottom + 0.6}] [expr {$side + 0.085}] [expr {$ringTop - 0.6}]
+        sky130::mcon_draw vert
+        terminal $above $bulk $side [expr {$ringTop - 0.6}] metal1
+    }
+
+    # tracks above
+    set cursor [expr {$ringTop + 0.9}]
+    set tracks {}
+    foreach net $stripNets {
+        dict set tracks $net $cursor
+        set cursor [expr {$cursor + $trackPitch}]
+    }
+    dict set regionY $above $tracks
+    set cursor [expr {$cursor + 1.2}]
+    set devices {}
+    foreach unit $units {
+        if {[dict get $unit device] ni $devices} {lappend devices [dict get $unit device]}
+    }
+    puts [format "row %d: %s, %d units, %.1f um wide: %s" $rowIndex $type [llength $units] \
+        [expr {$ringRight - $ringLeft}] [join $devices]]
+    incr rowIndex
+}
+
+# capacitors above the rows, mirrored about the axis: C2P C1P | C1N C2N
+set capRegion [expr {2 * $rowIndex}]
+set capOrder {C2P C1P C1N C2N}
+set capNets {}
+foreach name $capOrder {
+    foreach key {top bottom} {
+        set net [dict get $mims $name $key]
+        if {$net ni $capNets} {lappend capNets $net}
+    }
+}
+set tracks {}
+foreach net $capNets {
+    dict set tracks $net $cursor
+    set cursor [expr {$cursor + $trackPitch}]
+}
+dict set regionY $capRegion $tracks
+
+set capStubs {}
+set capRow {}
+foreach name $capOrder {
+    set mim [dict get $mims $name]
+    set cell [kitCell sky130_fd_pr__cap_mim_m3_1 w [dict get $mim w] l [dict get $mim l]]
+    lappend capRow [list $name $cell]
+}
+set capHeight 0.0
+set capWidth 0.0
+foreach entry $capRow {
+    lassign [bounds [dict get [lindex $entry 1] layers metal3]] x1 y1 x2 y2
+    set capHeight [expr {max($capHeight, $y2 - $y1)}]
+    set capWidth [expr {max($capWidth, $x2 - $x1)}]
+}
+set capCentreY [expr {$cursor - $trackPitch + 2.5 + $capHeight / 2}]
+set half [expr {[llength $capRow] / 2}]
+set index 0
+foreach entry $capRow {
+    lassign $entry name cell
+    set layers [dict get $cell layers]
+    lassign [bounds [dict get $layers metal3]] mx1 my1 mx2 my2
+    set mirrored [expr {$index >= $half}]
+    set slot [expr {$mirrored ? $index - $half : $half - 1 - $index}]
+    set centre [expr {($capGap / 2 + $capWidth / 2 + $slot * ($capWidth + $capGap)) * ($mirrored ? 1 : -1)}]
+    set sign [expr {$mirrored ? -1 : 1}]
+    set originX [expr {$centre - $sign * ($mx1 + $mx2) / 2}]
+    set originY [expr {$capCentreY - ($my1 + $my2) / 2}]
+    setBox $originX $originY $originX $originY
+    if {$mirrored} {getcell [dict get $cell name] h child 0 0} else {getcell [dict get $cell name] child 0 0}
+
+    # top plate from its middle, bottom plate from its metal4 strip
+    lassign [lindex [dict get $layers mimcapcontact] 0] tx1 ty1 tx2 ty2
+    lassign [bounds [dict get $layers via3]] vx1 vy1 vx2 vy2
+    set mim [dict get $mims $name]
+    terminal $capRegion [dict get $mim top] [expr {$originX + $sign * ($tx1 + $tx2) / 2}] [expr {$originY + $ty1}] metal4
+    terminal $capRegion [dict get $mim bottom] [expr {$originX + $sign * ($vx1 + $vx2) / 2}] [expr {$originY + $vy1}] metal4
+    incr index
+}
+foreach item $terminals {
+    if {[lindex $item 0] == $capRegion} {lappend capStubs [lindex $item 2]}
+}
+
+# nets that need a vertical trunk: ports, and nets in more than one region
+set netRegions [dict create]
+foreach item $terminals {
+    lassign $item region net
+    if {![dict exists $netRegions $net] || $region ni [dict get $netRegions $net]} {
+        dict lappend netRegions $net $region
+    }
+}
+set trunkNets {}
+foreach net [dict keys $netRegions] {
+    if {$net in $ports || [llength [dict get $netRegions $net]] > 1} {lappend trunkNets $net}
+}
+foreach net $ports {
+    if {![dict exists $netRegions $net]} {error "port $net reaches no device"}
+}
+
+# Trunk columns, mirrored about the axis. Columns keep clear of the capacitor stubs, whose
+# metal3 pads would otherwise touch a trunk passing by.
+set columns {}
+for {set k 0} {$k < 60} {incr k} {
+    set x [expr {($k + 0.5) * $pitch}]
+    set clear 1
+    foreach stub $capStubs {
+        if {abs(abs($stub) - $x) < 1.0} {set clear 0}
+    }
+    if {$clear} {lappend columns $x}
+}
+# pairs from the axis out, with PFN beside CGP and PFP beside CGN
+set pairs {{INP INN} {n3 n4} {OUTN OUTP} {n1 n2} {CGP CGN} {PFN PFP} {rp rn} {rcp rcn} {PH1 PH2} {PH1B PH2B}}
+set trunkX [dict create]
+set column 0
+foreach pair $pairs {
+    lassign $pair left right
+    if {$left ni $trunkNets || $right ni $trunkNets} continue
+    dict set trunkX $left [expr {-[lindex $columns $column]}]
+    dict set trunkX $right [lindex $columns $column]
+    incr column
+}
+set side -1
+foreach net $trunkNets {
+    if {[dict exists $trunkX $net]} continue
+    dict set trunkX $net [expr {$side * [lindex $columns $column]}]
+    if {$side > 0} {incr column}
+    set side [expr {-$side}]
+}
+puts "[llength $trunkNets] trunks"
+
+# stubs down or up to their tracks
+foreach item $terminals {
+    lassign $item region net x y layer
+    set trackY [dict get $regionY $region $net]
+    if {$layer eq "metal1"} {
+        rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $trackY
+        via1 $x $trackY
+    } else {
+        rect metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $trackY
+        via3Stack $x $trackY
+    }
+}
+
+# buses
+set netSpan [dict create]
+dict for {region nets} $regionNets {
+    foreach net $nets {
+        set xs {}
+        foreach item $terminals {
+            if {[lindex $item 0] == $region && [lindex $item 1] eq $net} {lappend xs [lindex $item 2]}
+        }
+        if {[dict exists $trunkX $net]} {lappend xs [dict get $trunkX $net]}
+        set y [dict get $regionY $region $net]
+        rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.2}]
+        if {[dict exists $trunkX $net]} {
+            via2 [dict get $trunkX $net] $y
+            dict lappend netSpan $net $y
+        }
+    }
+}
+
+# trunks, the ports' down to the pin line
+set pinY -1.5
+foreach net $trunkNets {
+    set ys [dict get $netSpan $net]
+    if {$net in $ports} {lappend ys $pinY}
+    set x [dict get $trunkX $net]
+    rect metal3 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+        [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+}
+
+# port labels in a line at the bottom
+set index 1
+foreach net $ports {
+    set x [dict get $trunkX $net]
+    setBox [expr {$x - 0.15}] [expr {$pinY - 0.2}] [expr {$x + 0.15}] [expr {$pinY + 0.2}]
+    label $net c metal3
+    port make $index
+    incr index
+}
+
+# Label n1 to n4 with the names that a matched extraction gives them (xota_n1), so that they
+# keep those names in a layout that does not match.
+foreach net {n1 n2 n3 n4} {
+    set x [dict get $trunkX $net]
+    set y [tcl::mathfunc::min {*}[dict get $netSpan $net]]
+    setBox [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
+    label xota_$net c metal3
+}
+
+# save the cells and a GDS
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "genfold_core is %.1f um by %.1f um" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+writeall force genfold_core {*}[cellname list children genfold_core]
+gds write genfold_core.gds
+puts "wrote $out/genfold_core.mag and genfold_core.gds"
+exit 0
