@@ -48,6 +48,17 @@ proc mim {name pins params comment} {
         [list c0 $top c1 $bottom] $comment]
 }
 
+proc res {name model pins params comment} {
+    lassign $pins plus minus body
+    set attrs [list name=$name model=$model spiceprefix=X]
+    foreach {key value} $params {
+        lappend attrs $key=$value
+    }
+    lappend attrs mult=1
+    lappend schgen::items [list res $name sky130_fd_pr/${model}.sym $attrs \
+        [list P $plus M $minus B $body] $comment]
+}
+
 proc wire_cap {name pins value comment} {
     lassign $pins plus minus
     lappend schgen::items [list cap $name capa.sym [list name=$name value=$value m=1] \
@@ -64,6 +75,7 @@ proc schgen::offsets {kind symbol} {
     switch -glob -- $symbol {
         sky130_fd_pr/nfet* {return {D {20 -30} G {-20 0} S {20 30} B {20 0}}}
         sky130_fd_pr/pfet* {return {D {20 30} G {-20 0} S {20 -30} B {20 0}}}
+        sky130_fd_pr/res_* {return {P {0 -30} M {0 30} B {-20 0}}}
         sky130_fd_pr/cap_mim* - capa.sym {
             return [list [expr {$symbol eq "capa.sym" ? "p" : "c0"}] {0 -30} \
                          [expr {$symbol eq "capa.sym" ? "m" : "c1"}] {0 30}]

@@ -6,7 +6,7 @@ S {}
 E {}
 T {genfold_ota} 0 -200 0 0 0.6 0.6 {}
 T {Written by tools/schgen.tcl from xschem/src/genfold_ota.tcl. Edit that file, then run make schematics.} 0 -160 0 0 0.25 0.25 {}
-T {Currents at 5 MS/s (RATE = 1) and tt: tail 95 uA, each PMOS source 88 uA, each cascode 40 uA, each sense leg 1.3 uA. All scale by 1/4 at 1.25 MS/s through the bias.} 0 -130 0 0 0.25 0.25 {}
+T {Currents at 5 MS/s (RATE = 1) and tt: tail 95 uA, each PMOS source 88 uA, each cascode 42 uA, each sense leg 1.2 uA. All scale by 3/4 at 1.25 MS/s through the bias.} 0 -130 0 0 0.25 0.25 {}
 T {PFP and PFN sense OUTP and OUTN. The top cell joins PFP to CGN and PFN to CGP, which is positive feedback for the differential mode.} 0 -105 0 0 0.25 0.25 {}
 C {iopin.sym} -200 0 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p_VSS lab=VSS}
@@ -81,20 +81,20 @@ T {matched to M5} 160 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 320 0 0 {name=M3
 model=pfet_01v8_lvt
 spiceprefix=X
-W=180
+W=120
 L=1
-nf=36}
+nf=24}
 C {lab_pin.sym} 670 350 0 1 {name=l_M3_D lab=OUTN}
 C {lab_pin.sym} 630 320 0 0 {name=l_M3_G lab=CGN}
 C {lab_pin.sym} 670 290 0 1 {name=l_M3_S lab=n3}
 C {lab_pin.sym} 670 320 0 1 {name=l_M3_B lab=VDD}
-T {lvt keeps the cascode gate high for M12, Vdsat 0.11 V at the top of the swing} 610 380 0 0 0.2 0.2 {}
+T {lvt keeps the cascode gate high for M12, W/L 120 puts Vsg near that of M14 over temperature} 610 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 320 0 0 {name=M4
 model=pfet_01v8_lvt
 spiceprefix=X
-W=180
+W=120
 L=1
-nf=36}
+nf=24}
 C {lab_pin.sym} 1120 350 0 1 {name=l_M4_D lab=OUTP}
 C {lab_pin.sym} 1080 320 0 0 {name=l_M4_G lab=CGP}
 C {lab_pin.sym} 1120 290 0 1 {name=l_M4_S lab=n4}
@@ -103,19 +103,19 @@ T {matched to M3} 1060 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 320 0 0 {name=M7
 model=nfet_01v8
 spiceprefix=X
-W=24
-L=1
+W=36
+L=1.5
 nf=12}
 C {lab_pin.sym} 1570 290 0 1 {name=l_M7_D lab=OUTN}
 C {lab_pin.sym} 1530 320 0 0 {name=l_M7_G lab=VBNC}
 C {lab_pin.sym} 1570 350 0 1 {name=l_M7_S lab=n1}
 C {lab_pin.sym} 1570 320 0 1 {name=l_M7_B lab=VSS}
-T {gm ro near 150 so the NMOS half has the higher output resistance} 1510 380 0 0 0.2 0.2 {}
+T {gm ro near 250 so the NMOS half has the higher output resistance} 1510 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 640 0 0 {name=M8
 model=nfet_01v8
 spiceprefix=X
-W=24
-L=1
+W=36
+L=1.5
 nf=12}
 C {lab_pin.sym} 220 610 0 1 {name=l_M8_D lab=OUTP}
 C {lab_pin.sym} 180 640 0 0 {name=l_M8_G lab=VBNC}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 670 930 0 1 {name=l_M12_D lab=PFN}
 C {lab_pin.sym} 630 960 0 0 {name=l_M12_G lab=VBPF}
 C {lab_pin.sym} 670 990 0 1 {name=l_M12_S lab=n1}
 C {lab_pin.sym} 670 960 0 1 {name=l_M12_B lab=VSS}
-T {common gate at 1.2 uA, its 1/gm sets most of the n1 impedance} 610 1020 0 0 0.2 0.2 {}
+T {common gate at 1.2 uA, takes about 60% of the n1 current swing} 610 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 960 0 0 {name=M13
 model=nfet_01v8
 spiceprefix=X
@@ -191,22 +191,40 @@ T {matched to M12} 1060 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1550 960 0 0 {name=M14
 model=pfet_01v8_lvt
 spiceprefix=X
-W=0.75
+W=1.5
 L=4
 nf=1}
 C {lab_pin.sym} 1570 990 0 1 {name=l_M14_D lab=PFN}
 C {lab_pin.sym} 1530 960 0 0 {name=l_M14_G lab=PFN}
-C {lab_pin.sym} 1570 930 0 1 {name=l_M14_S lab=VDD}
+C {lab_pin.sym} 1570 930 0 1 {name=l_M14_S lab=pfsn}
 C {lab_pin.sym} 1570 960 0 1 {name=l_M14_B lab=VDD}
-T {long diode, Vsg near 0.95 V sets the cascode gate and Vsd of M5} 1510 1020 0 0 0.2 0.2 {}
+T {diode in moderate inversion, Vsg falls with temperature as that of M3 does} 1510 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1280 0 0 {name=M15
 model=pfet_01v8_lvt
 spiceprefix=X
-W=0.75
+W=1.5
 L=4
 nf=1}
 C {lab_pin.sym} 220 1310 0 1 {name=l_M15_D lab=PFP}
 C {lab_pin.sym} 180 1280 0 0 {name=l_M15_G lab=PFP}
-C {lab_pin.sym} 220 1250 0 1 {name=l_M15_S lab=VDD}
+C {lab_pin.sym} 220 1250 0 1 {name=l_M15_S lab=pfsp}
 C {lab_pin.sym} 220 1280 0 1 {name=l_M15_B lab=VDD}
 T {matched to M14} 160 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 650 1280 0 0 {name=R14
+model=res_high_po_0p35
+spiceprefix=X
+L=70
+mult=1}
+C {lab_pin.sym} 650 1250 0 0 {name=l_R14_P lab=VDD}
+C {lab_pin.sym} 650 1310 0 0 {name=l_R14_M lab=pfsn}
+C {lab_pin.sym} 630 1280 0 0 {name=l_R14_B lab=VSS}
+T {73 kohm, sets most of the sense node impedance and holds Vsd of M5 near 0.25 V} 610 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 1280 0 0 {name=R15
+model=res_high_po_0p35
+spiceprefix=X
+L=70
+mult=1}
+C {lab_pin.sym} 1100 1250 0 0 {name=l_R15_P lab=VDD}
+C {lab_pin.sym} 1100 1310 0 0 {name=l_R15_M lab=pfsp}
+C {lab_pin.sym} 1080 1280 0 0 {name=l_R15_B lab=VSS}
+T {matched to R14} 1060 1340 0 0 0.2 0.2 {}

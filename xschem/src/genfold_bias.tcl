@@ -1,11 +1,11 @@
 # Bias network
 block genfold_bias {VDD VSS IREF RATE VBN VBNC VBP VBPF VCMB}
-note "Every current scales with the master leg, 10 uA at RATE = 1 and 2.5 uA at RATE = 0, so the OTA runs at a quarter of its current at 1.25 MS/s."
+note "Every current scales with the master leg, 10 uA at RATE = 1 and 7.5 uA at RATE = 0, so the OTA runs at three quarters of its current at 1.25 MS/s."
 
 # reference and master leg
 fet MR0 nfet_01v8 {IREF IREF VSS VSS} {W 4 L 2} "takes the 10 uA reference"
-fet MR1 nfet_01v8 {vbpm IREF VSS VSS} {W 1 L 2} "2.5 uA, always on"
-fet MR2 nfet_01v8 {nsw IREF VSS VSS} {W 3 L 2 nf 1} "7.5 uA more at RATE = 1"
+fet MR1 nfet_01v8 {vbpm IREF VSS VSS} {W 3 L 2} "7.5 uA, always on, keeps the fold node conductance and L near their 5 MS/s values"
+fet MR2 nfet_01v8 {nsw IREF VSS VSS} {W 1 L 2 nf 1} "2.5 uA more at RATE = 1"
 fet MRS nfet_01v8 {vbpm RATE nsw VSS} {W 2 L 0.15} "series switch of the RATE leg, Ron small against the mirror"
 fet MP0 pfet_01v8 {vbpm vbpm VDD VDD} {W 4 L 2} "master PMOS diode"
 
@@ -18,12 +18,13 @@ fet MPN pfet_01v8 {VBN vbpm VDD VDD} {W 3.5 L 2} "8.75 uA"
 fet MNB nfet_01v8 {VBN VBN VSS VSS} {W 4 L 1} "density of the tail M11, 2.2 uA/um"
 
 # replica of the PMOS cascode gate
-fet MX14 pfet_01v8_lvt {xr xr VDD VDD} {W 0.75 L 4} "copy of M14 at the sense current, so xr sits at the OTA cascode gate"
+fet MX14 pfet_01v8_lvt {xr xr xrs VDD} {W 1.5 L 4} "copy of M14 at the sense current, so xr sits at the OTA cascode gate"
+res RX14 res_high_po_0p35 {VDD xrs VSS} {L 70} "copy of R14"
 fet MXS nfet_01v8 {xr VBN VSS VSS} {W 0.63 L 1.2} "1.2 uA from the VBN density"
 
 # source bias VBP, low-voltage cascode so the diode sees the Vsd of M5
 fet MNP nfet_01v8 {VBP VBN VSS VSS} {W 3.2 L 1} "7 uA from the VBN density"
-fet MPC3 pfet_01v8_lvt {VBP xr vbpd VDD} {W 24 L 1 nf 4} "M3 density, holds the diode drain where n3 sits"
+fet MPC3 pfet_01v8_lvt {VBP xr vbpd VDD} {W 16 L 1 nf 4} "near M3 density, holds the diode drain where n3 sits"
 fet MPB pfet_01v8 {vbpd VBP VDD VDD} {W 30 L 1.5 nf 6} "density of M5, 0.23 uA/um"
 
 # CMFB reference VCMB from a third of one OTA half
@@ -31,8 +32,8 @@ fet MPB pfet_01v8 {vbpd VBP VDD VDD} {W 30 L 1.5 nf 6} "density of M5, 0.23 uA/u
 # the model bin of its OTA device. The replica output drives the gate of the M9b copy, so VCMB
 # settles at the CMC that balances a half.
 fet MCR5 pfet_01v8 {vcr5 VBP VDD VDD} {W 150 L 1.5 nf 16} "16 of the 48 fingers of M5"
-fet MCR3 pfet_01v8_lvt {VCMB xr vcr5 VDD} {W 60 L 1 nf 12} "12 of the 36 fingers of M3"
-fet MCR7 nfet_01v8 {VCMB VBNC vcr1 VSS} {W 8 L 1 nf 4} "4 of the 12 fingers of M7"
+fet MCR3 pfet_01v8_lvt {VCMB xr vcr5 VDD} {W 40 L 1 nf 8} "8 of the 24 fingers of M3"
+fet MCR7 nfet_01v8 {VCMB VBNC vcr1 VSS} {W 12 L 1.5 nf 4} "4 of the 12 fingers of M7"
 fet MCR1L nfet_01v8_lvt {vcr5 VBNC vct VSS} {W 8 L 0.5 nf 2} "stands for M1, draws on the fold node"
 fet MCR1 nfet_01v8 {vct VBN VSS VSS} {W 8 L 1 nf 4} "4 of the 24 fingers of M11, the input device's share"
 fet MCR9A nfet_01v8 {vcr1 VBN VSS VSS} {W 8 L 2.5 nf 4} "4 of the 12 fingers of M9a"
@@ -48,7 +49,8 @@ mim CCR {VCMB VSS} {W 10 L 10} "0.2 pF holds VCMB while the CMFB draws on it in 
 
 # cascode bias VBNC
 fet MPK pfet_01v8 {VBNC vbpk VDD VDD} {W 1 L 2} "2.5 uA in both modes, so n1 keeps its room at 1.25 MS/s"
-fet MNK nfet_01v8 {VBNC VBNC VSS VSS} {W 0.42 L 4} "weak diode puts VBNC near 1.05 V, so n1 sits near 0.32 V"
+fet MNK nfet_01v8 {VBNC VBNC vbs VSS} {W 2.1 L 1.5} "M7 density, so n1 follows the drop on RB and not the temperature"
+res RB res_high_po_0p35 {vbs VSS VSS} {L 120} "125 kohm, n1 near 0.25 V at every corner"
 
 # sense bias VBPF from a replica of n1
 # Six copies of the master device in series keep the same model bin as MP0, so the sense
@@ -60,7 +62,7 @@ fet MPF4 pfet_01v8 {pf4 vbpm pf3 VDD} {W 4 L 2} "stack"
 fet MPF5 pfet_01v8 {pf5 vbpm pf4 VDD} {W 4 L 2} "stack"
 fet MPF6 pfet_01v8 {VBPF vbpm pf5 VDD} {W 4 L 2} "stack"
 fet MF12 nfet_01v8 {VBPF VBPF n1r VSS} {W 1.5 L 2} "replica of M12, diode"
-fet MF7 nfet_01v8 {VDD VBNC n1r VSS} {W 1.7 L 1} "replica of M7 at its density"
+fet MF7 nfet_01v8 {VDD VBNC n1r VSS} {W 2.55 L 1.5} "replica of M7 at its density"
 fet MF9 nfet_01v8 {n1r VBN VSS VSS} {W 4 L 2} "replica of the sinks at a tenth of one side"
 
 # wire loads
