@@ -13,10 +13,12 @@ set unitGap 0.6
 set ringMargin 0.8
 set rowWidth 64
 set capGap 2.0
+set resSegment 18
 
 # read the block descriptions
 set fets [dict create]
 set mims [dict create]
+set resistors [dict create]
 set ports {}
 set netBlocks [dict create]
 
@@ -45,6 +47,16 @@ proc takeMim {name nets size args} {
     dict set mims $name [dict create top $top bottom $bottom w [dict get $size W] l [dict get $size L]]
 }
 
+# The width of a poly resistor is in its model name, 0p35 for 0.35 um
+proc takeRes {name model nets size args} {
+    global resistors
+    takeNets $nets
+    lassign $nets plus minus body
+    if {![regexp {_(\d+)p(\d+)$} $model -> whole fraction]} {error "$name: no width in $model"}
+    dict set resistors $name [dict create model $model plus $plus minus $minus body $body \
+        w $whole.$fraction l [dict get $size L]]
+}
+
 proc takeBlock {name pins} {
     global ports
     if {$name eq "genfold_core"} {set ports $pins}
@@ -56,6 +68,7 @@ foreach block {genfold_core genfold_ota genfold_cmfb} {
     set reader [interp create -safe]
     $reader alias fet takeFet
     $reader alias mim takeMim
+    $reader alias res takeRes
     $reader alias block takeBlock
     $reader alias note skip
     $reader alias cell skip
@@ -69,7 +82,7 @@ foreach block {genfold_core genfold_ota genfold_cmfb} {
 dict for {net blocks} $netBlocks {
     if {$net ni $ports && [llength $blocks] > 1} {error "inner net $net is in [join $blocks { and }]"}
 }
-puts "read [dict size $fets] transistors, [dict size $mims] capacitors, [llength $ports] ports"
+puts "read [dict size $fets] transistors, [dict size $resistors] resistors, [dict size $mims] capacitors, [llength $ports] ports"
 
 # drawing helpers, in um
 proc snapped {value} {expr {round($value / 0.005) * 0.005}}
@@ -162,6 +175,17 @@ proc kitCell {device args} {
             lappend gates [list [expr {($x1 + $x2) / 2}] $y1 $y2]
         }
     }
+
+    # Wire a resistor's upper heads up like strips and its lower heads down like gates. Stubs
+    # start at the middle of a head, because its metal1 pad stops short of the contact's ends.
+    if {[dict exists $layers xpolycontact]} {
+        foreach r [dict get $layers xpolycontact] {
+            lassign $r x1 y1 x2 y2
+            set middle [expr {($y1 + $y2) / 2}]
+            if {$middle > 0} {set list strips} else {set list gates}
+            lappend $list [list [expr {($x1 + $x2) / 2}] $middle $middle]
+        }
+    }
     set body {}
     dict for {layer rects} $layers {
         if {$layer ni {checkpaint nwell properties}} {lappend body {*}$rects}
@@ -176,6 +200,23 @@ proc kitCell {device args} {
 proc fetCell {model w l fingers} {
     kitCell sky130_fd_pr__$model w [format %.3f [snapped $w]] l $l nf $fingers \
         guard 0 topc 0 botc 1
+}
+
+proc resCell {model w l segments} {
+    kitCell sky130_fd_pr__$model w [format %.3f $w] l [format %.3f [snapped $l]] nx $segments guard 0
+}
+
+proc unitCell {unit} {
+    if {[dict exists $unit ends]} {
+        return [resCell [dict get $unit model] [dict get $unit w] [dict get $unit l] [llength [dict get $unit ends]]]
+    }
+    fetCell [dict get $unit model] [dict get $unit w] [dict get $unit l] [dict get $unit fingers]
+}
+
+# nets of the terminals wired down: a transistor's gate, or each lower head of a resistor
+proc lowNets {unit count} {
+    if {[dict exists $unit ends]} {return [dict get $unit ends]}
+    lrepeat $count [dict get $unit gate]
 }
 
 # units of a row: one kit cell each, with the nets of its strips and gate
@@ -202,7 +243,7 @@ proc dummy {device} {
 
 proc unitWidth {unit} {
     global unitGap
-    set cell [fetCell [dict get $unit model] [dict get $unit w] [dict get $unit l] [dict get $unit fingers]]
+    set cell [unitCell $unit]
     lassign [dict get $cell body] x1 y1 x2 y2
     expr {$x2 - $x1 + $unitGap}
 }
@@ -273,6 +314,49 @@ proc pairUnits {first second} {
         [unit $second [dict get $::fets $second nf]] [dummy $first]
 }
 
+# Split a matched pair of resistors into equal segments of one kit cell, interleaved ABBA with a
+# dummy at each end. Each resistor runs in series through its segments, which turn at alternate
+# heads. Every segment adds a head resistance (rcon, near 0.6 kohm), so take the fewest that keep
+# a segment within resSegment.
+proc resistorPair {first second} {
+    global resistors resSegment
+    set a [dict get $resistors $first]
+    set b [dict get $resistors $second]
+    foreach key {model w l body} {
+        if {[dict get $a $key] ne [dict get $b $key]} {error "$first and $second differ in $key"}
+    }
+    set count [expr {2 * int(ceil([dict get $a l] / (2.0 * $resSegment)))}]
+    set body [dict get $a body]
+
+    # chain of nets through the segments of each resistor
+    set chains [dict create]
+    foreach name [list $first $second] {
+        set resistor [dict get $resistors $name]
+        set chain [list [dict get $resistor plus]]
+        for {set index 1} {$index < $count} {incr index} {lappend chain $name.$index}
+        dict set chains $name [lappend chain [dict get $resistor minus]]
+    }
+
+    # nets of the upper and lower heads, from left to right
+    set highs [list $body]
+    set lows [list $body]
+    set used [dict create $first 0 $second 0]
+    for {set position 0} {$position < 2 * $count} {incr position} {
+        set name [expr {($position % 4 == 0 || $position % 4 == 3) ? $first : $second}]
+        set index [dict get $used $name]
+        dict incr used $name
+        set near [lindex [dict get $chains $name] $index]
+        set far [lindex [dict get $chains $name] $index+1]
+        if {$index % 2} {lassign [list $far $near] near far}
+        lappend lows $near
+        lappend highs $far
+    }
+    lappend highs $body
+    lappend lows $body
+    list [dict create device "$first $second" model [dict get $a model] w [dict get $a w] \
+        l [expr {double([dict get $a l]) / $count}] strips $highs ends $lows bulk $body]
+}
+
 # floor plan
 load genfold_core
 row nmos [single M11] [pairUnits M12 M13]
@@ -282,7 +366,8 @@ pairRows M7 M8
 pairRows M1 M2 unit 1 rows 2
 pairRows M5 M6
 pairRows M3 M4
-row pmos [pairUnits M14 M15] [each MS1PP MS1NP MS2PP MS2NP MS3PP MS3NP MS4PP MS4NP]
+row pmos [each MS1PP MS1NP MS2PP MS2NP] [pairUnits M14 M15] [each MS3PP MS3NP MS4PP MS4NP]
+row resistor [resistorPair R14 R15]
 row nmos [each MS1P MS1N MS2P MS2N MS3P MS3N MS4P MS4N]
 puts "[llength $rows] rows"
 
@@ -311,7 +396,7 @@ foreach row $rows {
     set gateNets {}
     set stripNets {}
     foreach unit $units {
-        if {[dict get $unit gate] ni $gateNets} {lappend gateNets [dict get $unit gate]}
+        foreach net [lowNets $unit 1] {if {$net ni $gateNets} {lappend gateNets $net}}
         foreach net [dict get $unit strips] {if {$net ni $stripNets} {lappend stripNets $net}}
     }
     set bulk [dict get [lindex $units 0] bulk]
@@ -332,7 +417,7 @@ foreach row $rows {
     set x [expr {-($width - $unitGap) / 2}]
     set bodyTop $bodyBottom
     foreach unit $units {
-        set cell [fetCell [dict get $unit model] [dict get $unit w] [dict get $unit l] [dict get $unit fingers]]
+        set cell [unitCell $unit]
         lassign [dict get $cell body] bx1 by1 bx2 by2
         set originX [expr {$x - $bx1}]
         set originY [expr {$bodyBottom - $by1}]
@@ -347,9 +432,10 @@ foreach row $rows {
             lassign $strip sx sy1 sy2
             terminal $above $net [expr {$originX + $sx}] [expr {$originY + $sy2}] metal1
         }
-        foreach gate [dict get $cell gates] {
+        set gates [dict get $cell gates]
+        foreach gate $gates net [lowNets $unit [llength $gates]] {
             lassign $gate gx gy1 gy2
-            terminal $below [dict get $unit gate] [expr {$originX + $gx}] [expr {$originY + $gy1}] metal1
+            terminal $below $net [expr {$originX + $gx}] [expr {$originY + $gy1}] metal1
         }
         set x [expr {$x + $bx2 - $bx1 + $unitGap}]
     }
@@ -360,7 +446,7 @@ foreach row $rows {
     set ringBottom [expr {$bodyBottom - $ringMargin}]
     set ringTop [expr {$bodyTop + $ringMargin}]
     setBox $ringLeft $ringBottom $ringRight $ringTop
-    if {$type eq "nmos"} {sky130::subconn_guard_draw} else {sky130::nwell_draw}
+    if {$type eq "pmos"} {sky130::nwell_draw} else {sky130::subconn_guard_draw}
     foreach side [list $ringLeft $ringRight] {
         setBox [expr {$side - 0.085}] [expr {$ringBottom + 0.6}] [expr {$side + 0.085}] [expr {$ringTop - 0.6}]
         sky130::mcon_draw vert
@@ -472,7 +558,7 @@ for {set k 0} {$k < 60} {incr k} {
     if {$clear} {lappend columns $x}
 }
 # pairs from the axis out, with PFN beside CGP and PFP beside CGN
-set pairs {{INP INN} {n3 n4} {OUTN OUTP} {n1 n2} {CGP CGN} {PFN PFP} {rp rn} {rcp rcn} {PH1 PH2} {PH1B PH2B}}
+set pairs {{INP INN} {n3 n4} {OUTN OUTP} {n1 n2} {CGP CGN} {PFN PFP} {pfsn pfsp} {rp rn} {rcp rcn} {PH1 PH2} {PH1B PH2B}}
 set trunkX [dict create]
 set column 0
 foreach pair $pairs {
