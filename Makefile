@@ -19,7 +19,7 @@ schematics:
 	@for source in $(SOURCES); do tclsh tools/schgen.tcl $$source xschem || exit 1; done
 
 # Netlist every schematic with xschem
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/genfold_core_r2x.spice
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -28,6 +28,10 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@echo "netlisted $*"
 
 build/netlist/genfold_core.spice: xschem/genfold_ota.sch xschem/genfold_cmfb.sch
+
+# Known-answer variant of the core for pf_double, R14 and R15 twice as long
+build/netlist/genfold_core_r2x.spice: build/netlist/genfold_core.spice tools/variant.tcl
+	@tclsh tools/variant.tcl $< $@ _r2x R14:L=140 R15:L=140
 
 # Draw the core in Magic from its block descriptions
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc

@@ -1,9 +1,10 @@
-* pf_double: loop gain with M12 and M13 twice as wide, beside the drawn core
-* A second genfold_core gets its M12 and M13 doubled by the device multiplier of the kit's
-* transistor inside them (m = 2, two equal devices in parallel), set by alter before the
-* operating point. This is a known-answer variant for the loop measurement, never a design.
+* pf_double: loop gain with R14 and R15 twice as long, beside the drawn core
+* The variant is a netlist copy of the core with only those two lengths changed, written by
+* tools/variant.tcl, so the bench needs no device names and runs beside an extracted core too.
+* It is a known-answer case for the loop-gain expression, never a design.
 
 .include $ROOT/benches/core_fixture.spice
+.include $ROOT/build/netlist/genfold_core_r2x.spice
 
 * drawn core, both joins routed through the bench as in ota_pf
 xc vdd 0 inp inn outp outn cmc vbn vbnc vbp vbpf pfp pfn cgp cgn vcm vcmb ph1 ph1b ph2 ph2b genfold_core
@@ -25,7 +26,7 @@ eip inp inc vd 0 0.5
 ein inn inc vd 0 -0.5
 
 * the variant, on its own servos; the CMFB capacitors play no part at 10 Hz
-xd vdd 0 dinp dinn doutp doutn dcmc vbn vbnc vbp vbpf dpfp dpfn dcgp dcgn vcm vcmb ph1 ph1b ph2 ph2b genfold_core
+xd vdd 0 dinp dinn doutp doutn dcmc vbn vbnc vbp vbpf dpfp dpfn dcgp dcgn vcm vcmb ph1 ph1b ph2 ph2b genfold_core_r2x
 ldjoinp dpfp dcgn 1G
 ldjoinn dpfn dcgp 1G
 cdinjp dcgn dinjp 1
@@ -43,26 +44,14 @@ edip dinp inc dvd 0 0.5
 edin dinn inc dvd 0 -0.5
 
 .control
-* M12 and M13 of the variant twice as wide
-alter @m.xd.xota.xm12.msky130_fd_pr__nfet_01v8[m]=2
-alter @m.xd.xota.xm13.msky130_fd_pr__nfet_01v8[m]=2
 * return ratios at mid-scale, 5 MS/s
 op
 let vod = (v(outp)-v(outn))*1e3
 let dvod = (v(doutp)-v(doutn))*1e3
+let vsd5 = (v(vdd)-v(xc.xota.n3))*1e3
+let dvsd5 = (v(vdd)-v(xd.xota.n3))*1e3
 echo "Vod $&vod mV drawn, $&dvod mV variant"
-
-* sense current, gm12/gm14 and the sink's conductance at n1 in both cores
-let id12 = @m.xc.xota.xm12.msky130_fd_pr__nfet_01v8[id]*1e6
-let did12 = @m.xd.xota.xm12.msky130_fd_pr__nfet_01v8[id]*1e6
-let gm12 = @m.xc.xota.xm12.msky130_fd_pr__nfet_01v8[gm]*1e6
-let dgm12 = @m.xd.xota.xm12.msky130_fd_pr__nfet_01v8[gm]*1e6
-let ratio14 = gm12/(@m.xc.xota.xm14.msky130_fd_pr__pfet_01v8_lvt[gm]*1e6)
-let dratio14 = dgm12/(@m.xd.xota.xm14.msky130_fd_pr__pfet_01v8_lvt[gm]*1e6)
-let gds9 = @m.xc.xota.xm9a.msky130_fd_pr__nfet_01v8[gds]*1e6
-echo "sense current $&id12 uA drawn, $&did12 uA variant"
-echo "gm12 $&gm12 uS drawn, $&dgm12 uS variant, M9a gds $&gds9 uS"
-echo "gm12/gm14 $&ratio14 drawn, $&dratio14 variant"
+echo "Vsd5 $&vsd5 mV drawn, $&dvsd5 mV variant"
 ac dec 1 1 10
 let ratio = real((v(pfp)-v(pfn))/(v(cgn)-v(cgp)))
 let dratio = real((v(dpfp)-v(dpfn))/(v(dcgn)-v(dcgp)))
@@ -70,8 +59,10 @@ let low = ratio[0]
 let high = ratio[1]
 let dlow = dratio[0]
 let dhigh = dratio[1]
+let rise = dhigh-high
 echo "loop gain $&low and $&dlow at 1 Hz"
 echo "loop_mid_5m = $&high"
-echo "loop_mid_5m_double = $&dhigh"
+echo "loop_mid_5m_r2x = $&dhigh"
+echo "loop_rise_r2x = $&rise"
 .endc
 .end

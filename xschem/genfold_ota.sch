@@ -198,7 +198,7 @@ C {lab_pin.sym} 1570 990 0 1 {name=l_M14_D lab=PFN}
 C {lab_pin.sym} 1530 960 0 0 {name=l_M14_G lab=PFN}
 C {lab_pin.sym} 1570 930 0 1 {name=l_M14_S lab=pfsn}
 C {lab_pin.sym} 1570 960 0 1 {name=l_M14_B lab=VDD}
-T {diode in moderate inversion, Vsg falls with temperature as that of M3 does} 1510 1020 0 0 0.2 0.2 {}
+T {diode, 1/gm near 165 kohm, with R14 sets the sense node impedance and so L} 1510 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1280 0 0 {name=M15
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -218,7 +218,7 @@ mult=1}
 C {lab_pin.sym} 650 1250 0 0 {name=l_R14_P lab=VDD}
 C {lab_pin.sym} 650 1310 0 0 {name=l_R14_M lab=pfsn}
 C {lab_pin.sym} 630 1280 0 0 {name=l_R14_B lab=VSS}
-T {73 kohm, sets most of the sense node impedance and holds Vsd of M5 near 0.25 V} 610 1340 0 0 0.2 0.2 {}
+T {70 kohm, its drop lets M14 be wider, so Vsd of M5 moves less with temperature} 610 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1100 1280 0 0 {name=R15
 model=res_high_po_0p35
 spiceprefix=X
