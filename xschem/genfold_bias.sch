@@ -238,7 +238,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 200 1600 0 0 {name=MCR9A
 model=nfet_01v8
 spiceprefix=X
 W=8
-L=2.5
+L=5
 nf=4}
 C {lab_pin.sym} 220 1570 0 1 {name=l_MCR9A_D lab=vcr1}
 C {lab_pin.sym} 180 1600 0 0 {name=l_MCR9A_G lab=VBN}

@@ -126,13 +126,13 @@ C {sky130_fd_pr/nfet_01v8.sym} 650 640 0 0 {name=M9a
 model=nfet_01v8
 spiceprefix=X
 W=24
-L=2.5
+L=5
 nf=12}
 C {lab_pin.sym} 670 610 0 1 {name=l_M9a_D lab=n1}
 C {lab_pin.sym} 630 640 0 0 {name=l_M9a_G lab=VBN}
 C {lab_pin.sym} 670 670 0 1 {name=l_M9a_S lab=VSS}
 C {lab_pin.sym} 670 640 0 1 {name=l_M9a_B lab=VSS}
-T {fixed 60% of the sink, leaves CMC room under mismatch at 1.25 MS/s} 610 700 0 0 0.2 0.2 {}
+T {fixed third of the sink, L 5 um keeps its gds low so n1 stays near 10 uS of sink conductance} 610 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 640 0 0 {name=M9b
 model=nfet_01v8
 spiceprefix=X
@@ -143,12 +143,12 @@ C {lab_pin.sym} 1120 610 0 1 {name=l_M9b_D lab=n1}
 C {lab_pin.sym} 1080 640 0 0 {name=l_M9b_G lab=CMC}
 C {lab_pin.sym} 1120 670 0 1 {name=l_M9b_S lab=VSS}
 C {lab_pin.sym} 1120 640 0 1 {name=l_M9b_B lab=VSS}
-T {CMFB half of the sink, short so its gate loads CMC with only 0.2 pF} 1060 700 0 0 0.2 0.2 {}
+T {CMFB share, two thirds of the sink for about 0.4 mS of CM transconductance, short so its gate loads CMC with only 0.12 pF} 1060 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 640 0 0 {name=M10a
 model=nfet_01v8
 spiceprefix=X
 W=24
-L=2.5
+L=5
 nf=12}
 C {lab_pin.sym} 1570 610 0 1 {name=l_M10a_D lab=n2}
 C {lab_pin.sym} 1530 640 0 0 {name=l_M10a_G lab=VBN}

@@ -17,9 +17,9 @@ fet M4 pfet_01v8_lvt {OUTP CGP n4 VDD} {W 120 L 1 nf 24} "matched to M3"
 # NMOS cascodes and sinks
 fet M7 nfet_01v8 {OUTN VBNC n1 VSS} {W 36 L 1.5 nf 12} "gm ro near 250 so the NMOS half has the higher output resistance"
 fet M8 nfet_01v8 {OUTP VBNC n2 VSS} {W 36 L 1.5 nf 12} "matched to M7"
-fet M9a nfet_01v8 {n1 VBN VSS VSS} {W 24 L 2.5 nf 12} "fixed 60% of the sink, leaves CMC room under mismatch at 1.25 MS/s"
-fet M9b nfet_01v8 {n1 CMC VSS VSS} {W 24 L 1 nf 12} "CMFB half of the sink, short so its gate loads CMC with only 0.2 pF"
-fet M10a nfet_01v8 {n2 VBN VSS VSS} {W 24 L 2.5 nf 12} "matched to M9a"
+fet M9a nfet_01v8 {n1 VBN VSS VSS} {W 24 L 5 nf 12} "fixed third of the sink, L 5 um keeps its gds low so n1 stays near 10 uS of sink conductance"
+fet M9b nfet_01v8 {n1 CMC VSS VSS} {W 24 L 1 nf 12} "CMFB share, two thirds of the sink for about 0.4 mS of CM transconductance, short so its gate loads CMC with only 0.12 pF"
+fet M10a nfet_01v8 {n2 VBN VSS VSS} {W 24 L 5 nf 12} "matched to M9a"
 fet M10b nfet_01v8 {n2 CMC VSS VSS} {W 24 L 1 nf 12} "matched to M9b"
 
 # positive-feedback sense devices and diodes
