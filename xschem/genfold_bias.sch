@@ -484,16 +484,18 @@ C {lab_pin.sym} 1120 3170 0 1 {name=l_MNK_D lab=VBNC}
 C {lab_pin.sym} 1080 3200 0 0 {name=l_MNK_G lab=VBNC}
 C {lab_pin.sym} 1120 3230 0 1 {name=l_MNK_S lab=vbs}
 C {lab_pin.sym} 1120 3200 0 1 {name=l_MNK_B lab=VSS}
-T {M7 density, so n1 follows the drop on RB and not the temperature} 1060 3260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1550 3200 0 0 {name=RB
-model=res_high_po_0p35
+T {M7 density, so n1 sits where vbs does} 1060 3260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1550 3200 0 0 {name=MNS
+model=nfet_01v8
 spiceprefix=X
-L=120
-mult=1}
-C {lab_pin.sym} 1550 3170 0 0 {name=l_RB_P lab=vbs}
-C {lab_pin.sym} 1550 3230 0 0 {name=l_RB_M lab=VSS}
-C {lab_pin.sym} 1530 3200 0 0 {name=l_RB_B lab=VSS}
-T {125 kohm, n1 near 0.25 V at every corner} 1510 3260 0 0 0.2 0.2 {}
+W=0.8
+L=5
+nf=1}
+C {lab_pin.sym} 1570 3170 0 1 {name=l_MNS_D lab=vbs}
+C {lab_pin.sym} 1530 3200 0 0 {name=l_MNS_G lab=VBNC}
+C {lab_pin.sym} 1570 3230 0 1 {name=l_MNS_S lab=VSS}
+C {lab_pin.sym} 1570 3200 0 1 {name=l_MNS_B lab=VSS}
+T {M9a length in triode, its drop follows the sink's Vdsat over temperature and process} 1510 3260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 3520 0 0 {name=MPF1
 model=pfet_01v8
 spiceprefix=X
