@@ -1,4 +1,4 @@
-* ota_pf: positive-feedback loop gain, broken in place at the joins
+* ota_pf: positive-feedback loop gain and pf node time constant, loop broken in place at the joins
 
 .include $ROOT/benches/core_fixture.spice
 
@@ -13,8 +13,19 @@ cinjn cgp injn 1
 vinjp injp 0 dc 0 ac 0.5
 vinjn injn 0 dc 0 ac -0.5
 
+* differential current injection on the sense outputs, off but for their admittance
+iinjp 0 pfp dc 0 ac 0
+iinjn 0 pfn dc 0 ac 0
+
+* outputs grounded at AC while the cascode gates' capacitance is measured, open otherwise
+* In hold the feedback holds the outputs within its bandwidth, so M3's gate sees no Miller gain
+* there. Left open, the bench's open-loop gain would multiply M3's gate-drain capacitance.
+cacp outp 0 1e-18
+cacn outn 0 1e-18
+
 * CMC servo bounded to the supply range, AC ground on CMC
-esense ocm 0 value={(v(outp)+v(outn))/2-0.9}
+vocm ocmt 0 dc 0.9
+esense ocm 0 value={(v(outp)+v(outn))/2-v(ocmt)}
 ecmc cme 0 value={0.9+0.9*tanh(1000*v(ocm)/0.9)}
 lcmc cme cmc 1G
 ccmc cmc 0 1
@@ -30,7 +41,12 @@ eip inp inc vd 0 0.5
 ein inn inc vd 0 -0.5
 
 .control
-save outp outn pfp pfn cgp cgn
+save outp outn pfp pfn cgp cgn vinjp#branch vinjn#branch
+
+* common-mode cases in mV, as in ota_dc: the centre, then the corners of the hold stage's range
+compose out_cm_mv values 900 870 870 930 930
+compose in_cm_mv values 900 810 990 810 990
+let case_number = 0
 
 foreach level 1 0
   if $level = 1
@@ -40,46 +56,100 @@ foreach level 1 0
   end
   alter erate gain=$level
 
-  * return ratio at 1 Hz and 10 Hz at mid-scale and both ends of the swing
-  foreach target 0 0.8 -0.8
-    set point = "mid"
-    if $target > 0.1
-      set point = "top"
-    end
-    if $target < -0.1
-      set point = "bot"
-    end
-    alter vtarget dc=$target
-    op
-    let vod = v(outp)-v(outn)
-    set vod = "$&vod"
-    ac dec 1 1 10
-    let ratio = real((v(pfp)-v(pfn))/(v(cgn)-v(cgp)))
-    let low = ratio[0]
-    let high = ratio[1]
-    let spread_pct = 100*abs(low/high-1)
-    echo "rate $rate, $point: Vod $vod V, loop gain $&low at 1 Hz, $&high at 10 Hz"
-    if spread_pct < 1
-      echo "loop_{$point}_{$rate} = $&high"
-    else
-      echo "loop_{$point}_{$rate} differs by $&spread_pct % between 1 Hz and 10 Hz, so it is not given"
-    end
-  end
+  let case_number = 0
+  while case_number < length(out_cm_mv)
+    let out_cm = out_cm_mv[case_number]/1000
+    let in_cm = in_cm_mv[case_number]/1000
+    let out_tag = out_cm_mv[case_number]
+    let in_tag = in_cm_mv[case_number]
+    set case = o{$&out_tag}_i{$&in_tag}
+    alter vocm dc=$&out_cm
+    alter vic dc=$&in_cm
 
-  * gain with the loop broken, input driven at mid-scale
-  alter vtarget dc=0
-  alter vinjp ac=0
-  alter vinjn ac=0
-  alter vin ac=1
-  ac dec 1 1 10
-  let gain = db(v(outp)-v(outn))
-  let low = gain[0]
-  let high = gain[1]
-  echo "rate $rate, base gain $&low dB at 1 Hz, $&high dB at 10 Hz"
-  echo "base_{$rate}_db = $&high"
-  alter vinjp ac=0.5
-  alter vinjn ac=-0.5
-  alter vin ac=0
+    * return ratio at 1 Hz and 10 Hz at mid-scale and both ends of the swing
+    foreach target 0 0.8 -0.8
+      set point = "mid"
+      if $target > 0.1
+        set point = "top"
+      end
+      if $target < -0.1
+        set point = "bot"
+      end
+      alter vtarget dc=$target
+      op
+      let vod = v(outp)-v(outn)
+      set vod = "$&vod"
+      ac dec 1 1 10
+      let ratio = real((v(pfp)-v(pfn))/(v(cgn)-v(cgp)))
+      let low = ratio[0]
+      let high = ratio[1]
+      let spread_pct = 100*abs(low/high-1)
+      echo "rate $rate, case $case, $point: Vod $vod V, loop gain $&low at 1 Hz, $&high at 10 Hz"
+      if spread_pct < 1
+        echo "loop_{$point}_{$rate}_{$case} = $&high"
+      else
+        echo "loop_{$point}_{$rate}_{$case} differs by $&spread_pct % between 1 Hz and 10 Hz, so it is not given"
+      end
+
+      * pf node time constant
+      * With the outputs grounded at AC the loop is open there, so one run gives both parts of
+      * each joined node. The cascode gate's capacitance comes from the current through the
+      * injection capacitor, the sense output's capacitance and the diode's conductance from a
+      * current injected there. That current is 1 uA, so each sense output moves about as far as
+      * its cascode gate and neither leaks into the other through the joins. At 10 kHz and 100 kHz
+      * the joins' inductors are open and the poles inside each admittance lie far above, so each
+      * is a conductance beside a capacitance.
+      alter cacp 1
+      alter cacn 1
+      alter iinjp ac=1e-6
+      alter iinjn ac=-1e-6
+      ac dec 1 10k 100k
+      let gate_p = imag(-vinjp#branch/v(cgn))/(2*pi*frequency)
+      let gate_n = imag(-vinjn#branch/v(cgp))/(2*pi*frequency)
+      let sense_p = 1e-6/v(pfp)
+      let sense_n = -1e-6/v(pfn)
+      let cap_p = imag(sense_p)/(2*pi*frequency)
+      let cap_n = imag(sense_n)/(2*pi*frequency)
+      let spread_pct = 100*(abs(gate_p[0]/gate_p[1]-1)+abs(gate_n[0]/gate_n[1]-1)+abs(cap_p[0]/cap_p[1]-1)+abs(cap_n[0]/cap_n[1]-1))
+      let spread_pct = spread_pct+100*(abs(real(sense_p[0])/real(sense_p[1])-1)+abs(real(sense_n[0])/real(sense_n[1])-1))
+      let cgn_ff = gate_p[1]*1e15
+      let cgp_ff = gate_n[1]*1e15
+      let pfp_ff = cap_p[1]*1e15
+      let pfn_ff = cap_n[1]*1e15
+      let gp_us = real(sense_p[1])*1e6
+      let gn_us = real(sense_n[1])*1e6
+      let tau_p = (cgn_ff+pfp_ff)/gp_us
+      let tau_n = (cgp_ff+pfn_ff)/gn_us
+      echo "rate $rate, case $case, $point: PFP-CGN $&cgn_ff + $&pfp_ff fF on $&gp_us uS, PFN-CGP $&cgp_ff + $&pfn_ff fF on $&gn_us uS"
+      if spread_pct < 1
+        echo "tau_pfp_{$point}_{$rate}_{$case}_ns = $&tau_p"
+        echo "tau_pfn_{$point}_{$rate}_{$case}_ns = $&tau_n"
+      else
+        echo "tau_pfp_{$point}_{$rate}_{$case}_ns and tau_pfn_{$point}_{$rate}_{$case}_ns are not given, the capacitances and conductances move by $&spread_pct % in all between 10 kHz and 100 kHz"
+      end
+      alter iinjp ac=0
+      alter iinjn ac=0
+      alter cacp 1e-18
+      alter cacn 1e-18
+    end
+
+    * gain with the loop broken, input driven at mid-scale
+    alter vtarget dc=0
+    alter vinjp ac=0
+    alter vinjn ac=0
+    alter vin ac=1
+    ac dec 1 1 10
+    let gain = db(v(outp)-v(outn))
+    let low = gain[0]
+    let high = gain[1]
+    echo "rate $rate, case $case, base gain $&low dB at 1 Hz, $&high dB at 10 Hz"
+    echo "base_{$rate}_{$case}_db = $&high"
+    alter vinjp ac=0.5
+    alter vinjn ac=-0.5
+    alter vin ac=0
+
+    let case_number = case_number + 1
+  end
 end
 .endc
 .end

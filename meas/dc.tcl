@@ -59,40 +59,63 @@ proc dc::crossing {input output name} {
     return [list $offset $slope $count]
 }
 
-proc dc::main {} {
+# Figures of one sweep pair: crossing, gain and hysteresis
+proc dc::pair {dir rate case} {
+    set upName dc_${rate}_${case}_up.dat
+    set downName dc_${rate}_${case}_down.dat
+    lassign [sweep [file join $dir $upName]] upInput upOutput
+    lassign [sweep [file join $dir $downName]] downInput downOutput
+    if {![wave::rising $upInput]} {
+        wave::fail "the input of $upName does not rise"
+    }
+    if {![wave::rising [lreverse $downInput]]} {
+        wave::fail "the input of $downName does not fall"
+    }
+
+    lassign [crossing $upInput $upOutput $upName] crossing slope count
+    set gain [expr {20.0 * log10(abs($slope))}]
+    set hysteresis [wave::hysteresis $upInput $upOutput $downInput $downOutput]
+    puts [format "rate %s, case %s: crossing at %.4f mV, gain fitted over %d points, %d and %d sweep points" \
+        $rate $case [expr {$crossing * 1e3}] $count [llength $upInput] [llength $downInput]]
+    return [list $crossing $gain $hysteresis]
+}
+
+# Each case's figures, then the worst gain and hysteresis over the cases and the first case's offset
+proc dc::main {cases} {
     set dir [wave::env SIGNOFF_DIR]
     set figures {}
+    set worst {}
     set offset ""
     foreach rate {5m 1m25} {
-        set upName dc_${rate}_up.dat
-        set downName dc_${rate}_down.dat
-        lassign [sweep [file join $dir $upName]] upInput upOutput
-        lassign [sweep [file join $dir $downName]] downInput downOutput
-        if {![wave::rising $upInput]} {
-            wave::fail "the input of $upName does not rise"
+        set gains {}
+        set hystereses {}
+        foreach case $cases {
+            lassign [pair $dir $rate $case] crossing gain hysteresis
+            set hysteresis [expr {$hysteresis * 1e3}]
+            lappend gains $gain
+            lappend hystereses $hysteresis
+            lappend figures gain_${rate}_${case}_db $gain hyst_${rate}_${case}_mv $hysteresis
+            if {$rate eq "5m" && $offset eq ""} {
+                set offset [expr {$crossing * 1e3}]
+            }
         }
-        if {![wave::rising [lreverse $downInput]]} {
-            wave::fail "the input of $downName does not fall"
-        }
-
-        lassign [crossing $upInput $upOutput $upName] crossing slope count
-        set gain [expr {20.0 * log10(abs($slope))}]
-        set hysteresis [wave::hysteresis $upInput $upOutput $downInput $downOutput]
-        puts [format "rate %s crossing at %.4f mV, gain fitted over %d points, %d and %d sweep points" \
-            $rate [expr {$crossing * 1e3}] $count [llength $upInput] [llength $downInput]]
-
-        lappend figures gain_${rate}_db $gain hyst_${rate}_mv [expr {$hysteresis * 1e3}]
-        if {$rate eq "5m"} {
-            set offset [expr {$crossing * 1e3}]
-        }
+        lappend worst gain_${rate}_db [wave::worst min $gains] hyst_${rate}_mv [wave::worst max $hystereses]
     }
-    lappend figures offset_5m_mv $offset
-    wave::report $figures
+    lappend worst offset_5m_mv $offset
+    wave::report [concat $figures $worst]
 }
 
 wave::run dc.tcl {
-    if {[llength $argv] != 0} {
-        wave::fail "dc.tcl takes no arguments"
+    if {[llength $argv] == 0} {
+        wave::fail "usage: dc.tcl CASE ..., the first case giving the offset"
     }
-    dc::main
+    foreach case $argv {
+        if {![regexp {^\w+$} $case]} {
+            wave::fail "bad case name '$case'"
+        }
+    }
+    if {[llength [lsort -unique $argv]] != [llength $argv]} {
+        wave::fail "a case is named twice in '$argv'"
+    }
+    dc::main $argv
 }

@@ -74,4 +74,35 @@ test worst-12 {missing log, arguments and environment} -body {
         [fails [measure worst.tcl [signoffEnv ""] min:pm_deg:pm_5m_deg] SIGNOFF_DIR]
 } -result {fails fails fails}
 
+# Worst over the common-mode cases and swing ends, as the ota_pf and ota_dc posts take it
+set loopCases loop_mid_5m_o900_i900,loop_mid_5m_o870_i810,loop_mid_5m_o870_i990,loop_mid_5m_o930_i810,loop_mid_5m_o930_i990
+set baseCases base_5m_o900_i900_db,base_5m_o870_i810_db,base_5m_o870_i990_db,base_5m_o930_i810_db,base_5m_o930_i990_db
+set tauNodes tau_pfp_mid_5m_o900_i900_ns,tau_pfn_mid_5m_o900_i900_ns,tau_pfp_top_5m_o900_i900_ns,tau_pfn_top_5m_o900_i900_ns,tau_pfp_bot_5m_o900_i900_ns,tau_pfn_bot_5m_o900_i900_ns
+set headrooms m12_headroom_top_5m_mv,m13_headroom_top_5m_mv,m12_headroom_bot_5m_mv,m13_headroom_bot_5m_mv
+
+test worst-13 {bench figures: loop, base gain, time constant and headroom} -body {
+    set result [runWorst [withLog worst-13 pf_run.log] max:loop_mid_5m:$loopCases min:base_5m_db:$baseCases \
+        max:tau_pf_5m_ns:$tauNodes min:m12_headroom_5m_mv:$headrooms]
+    list [figure $result loop_mid_5m] [figure $result base_5m_db] [figure $result tau_pf_5m_ns] \
+        [figure $result m12_headroom_5m_mv]
+} -result {0.932096 33.0292 160.5 -35.193}
+
+test worst-14 {bench figures in the reverse order} -body {
+    set reverse [lmap names [list $loopCases $baseCases $tauNodes $headrooms] {join [lreverse [split $names ,]] ,}]
+    lassign $reverse loops bases taus headroomsReversed
+    set result [runWorst [withLog worst-14 pf_run.log] max:loop_mid_5m:$loops min:base_5m_db:$bases \
+        max:tau_pf_5m_ns:$taus min:m12_headroom_5m_mv:$headroomsReversed]
+    list [figure $result loop_mid_5m] [figure $result base_5m_db] [figure $result tau_pf_5m_ns] \
+        [figure $result m12_headroom_5m_mv]
+} -result {0.932096 33.0292 160.5 -35.193}
+
+test worst-15 {a figure the bench did not give} -body {
+    set dir [withLog worst-15 pf_not_given.log]
+    list [fails [runWorst $dir max:loop_mid_5m:loop_mid_5m_o900_i900,loop_mid_5m_o870_i810] "loop_mid_5m_o870_i810 is not in"] \
+        [fails [runWorst $dir max:tau_pf_5m_ns:tau_pfp_mid_5m_o900_i900_ns,tau_pfp_top_5m_o900_i900_ns] \
+            "tau_pfp_top_5m_o900_i900_ns is not in"] \
+        [fails [runWorst $dir min:m12_headroom_5m_mv:m12_headroom_top_5m_mv,m12_headroom_bot_5m_mv] \
+            "m12_headroom_bot_5m_mv is not in"]
+} -result {fails fails fails}
+
 cleanupTests
