@@ -204,14 +204,14 @@ T {8 of the 24 fingers of M3} 160 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 650 1280 0 0 {name=MCR7
 model=nfet_01v8
 spiceprefix=X
-W=12
+W=18
 L=1.5
-nf=4}
+nf=6}
 C {lab_pin.sym} 670 1250 0 1 {name=l_MCR7_D lab=VCMB}
 C {lab_pin.sym} 630 1280 0 0 {name=l_MCR7_G lab=VBNC}
 C {lab_pin.sym} 670 1310 0 1 {name=l_MCR7_S lab=vcr1}
 C {lab_pin.sym} 670 1280 0 1 {name=l_MCR7_B lab=VSS}
-T {4 of the 12 fingers of M7} 610 1340 0 0 0.2 0.2 {}
+T {6 of the 18 fingers of M7} 610 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1280 0 0 {name=MCR1L
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -477,7 +477,7 @@ T {2.5 uA in both modes, so n1 keeps its room at 1.25 MS/s} 610 3260 0 0 0.2 0.2
 C {sky130_fd_pr/nfet_01v8.sym} 1100 3200 0 0 {name=MNK
 model=nfet_01v8
 spiceprefix=X
-W=2.1
+W=3.15
 L=1.5
 nf=1}
 C {lab_pin.sym} 1120 3170 0 1 {name=l_MNK_D lab=VBNC}
@@ -488,7 +488,7 @@ T {M7 density, so n1 sits where vbs does} 1060 3260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 3200 0 0 {name=MNS
 model=nfet_01v8
 spiceprefix=X
-W=0.8
+W=0.9
 L=5
 nf=1}
 C {lab_pin.sym} 1570 3170 0 1 {name=l_MNS_D lab=vbs}
@@ -576,7 +576,7 @@ T {replica of M12, diode} 1060 3900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 3840 0 0 {name=MF7
 model=nfet_01v8
 spiceprefix=X
-W=2.55
+W=3.8
 L=1.5
 nf=1}
 C {lab_pin.sym} 1570 3810 0 1 {name=l_MF7_D lab=VDD}

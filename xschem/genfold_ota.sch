@@ -37,18 +37,18 @@ T {tail near 95 uA, Vdsat 0.13 V leaves room at 0.8 V input CM} 160 60 0 0 0.2 0
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 650 0 0 0 {name=M1
 model=nfet_01v8_lvt
 spiceprefix=X
-W=24
+W=36
 L=0.5
 nf=6}
 C {lab_pin.sym} 670 -30 0 1 {name=l_M1_D lab=n3}
 C {lab_pin.sym} 630 0 0 0 {name=l_M1_G lab=INP}
 C {lab_pin.sym} 670 30 0 1 {name=l_M1_S lab=tail}
 C {lab_pin.sym} 670 0 0 1 {name=l_M1_B lab=VSS}
-T {gm 0.85 mS near weak inversion, Cgg 55 fF keeps beta above 0.9} 610 60 0 0 0.2 0.2 {}
+T {gm 0.9 mS near weak inversion, Cgg 80 fF keeps beta above 0.9} 610 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 0 0 0 {name=M2
 model=nfet_01v8_lvt
 spiceprefix=X
-W=24
+W=36
 L=0.5
 nf=6}
 C {lab_pin.sym} 1120 -30 0 1 {name=l_M2_D lab=n4}
@@ -103,20 +103,20 @@ T {matched to M3} 1060 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 320 0 0 {name=M7
 model=nfet_01v8
 spiceprefix=X
-W=36
+W=54
 L=1.5
-nf=12}
+nf=18}
 C {lab_pin.sym} 1570 290 0 1 {name=l_M7_D lab=OUTN}
 C {lab_pin.sym} 1530 320 0 0 {name=l_M7_G lab=VBNC}
 C {lab_pin.sym} 1570 350 0 1 {name=l_M7_S lab=n1}
 C {lab_pin.sym} 1570 320 0 1 {name=l_M7_B lab=VSS}
-T {gm ro near 250 so the NMOS half has the higher output resistance} 1510 380 0 0 0.2 0.2 {}
+T {gm ro near 250, wide so it stays saturated at the bottom of the swing when hot} 1510 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 640 0 0 {name=M8
 model=nfet_01v8
 spiceprefix=X
-W=36
+W=54
 L=1.5
-nf=12}
+nf=18}
 C {lab_pin.sym} 220 610 0 1 {name=l_M8_D lab=OUTP}
 C {lab_pin.sym} 180 640 0 0 {name=l_M8_G lab=VBNC}
 C {lab_pin.sym} 220 670 0 1 {name=l_M8_S lab=n2}

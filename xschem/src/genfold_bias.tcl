@@ -33,7 +33,7 @@ fet MPB pfet_01v8 {vbpd VBP VDD VDD} {W 30 L 1.5 nf 6} "density of M5, 0.23 uA/u
 # settles at the CMC that balances a half.
 fet MCR5 pfet_01v8 {vcr5 VBP VDD VDD} {W 150 L 1.5 nf 16} "16 of the 48 fingers of M5"
 fet MCR3 pfet_01v8_lvt {VCMB xr vcr5 VDD} {W 40 L 1 nf 8} "8 of the 24 fingers of M3"
-fet MCR7 nfet_01v8 {VCMB VBNC vcr1 VSS} {W 12 L 1.5 nf 4} "4 of the 12 fingers of M7"
+fet MCR7 nfet_01v8 {VCMB VBNC vcr1 VSS} {W 18 L 1.5 nf 6} "6 of the 18 fingers of M7"
 fet MCR1L nfet_01v8_lvt {vcr5 VBNC vct VSS} {W 8 L 0.5 nf 2} "stands for M1, draws on the fold node"
 fet MCR1 nfet_01v8 {vct VBN VSS VSS} {W 8 L 1 nf 4} "4 of the 24 fingers of M11, the input device's share"
 fet MCR9A nfet_01v8 {vcr1 VBN VSS VSS} {W 8 L 5 nf 4} "4 of the 12 fingers of M9a"
@@ -49,8 +49,8 @@ mim CCR {VCMB VSS} {W 10 L 10} "0.2 pF holds VCMB while the CMFB draws on it in 
 
 # cascode bias VBNC
 fet MPK pfet_01v8 {VBNC vbpk VDD VDD} {W 1 L 2} "2.5 uA in both modes, so n1 keeps its room at 1.25 MS/s"
-fet MNK nfet_01v8 {VBNC VBNC vbs VSS} {W 2.1 L 1.5} "M7 density, so n1 sits where vbs does"
-fet MNS nfet_01v8 {vbs VBNC VSS VSS} {W 0.8 L 5} "M9a length in triode, its drop follows the sink's Vdsat over temperature and process"
+fet MNK nfet_01v8 {VBNC VBNC vbs VSS} {W 3.15 L 1.5} "M7 density, so n1 sits where vbs does"
+fet MNS nfet_01v8 {vbs VBNC VSS VSS} {W 0.9 L 5} "M9a length in triode, its drop follows the sink's Vdsat over temperature and process"
 
 # sense bias VBPF from a replica of n1
 # Six copies of the master device in series keep the same model bin as MP0, so the sense
@@ -62,7 +62,7 @@ fet MPF4 pfet_01v8 {pf4 vbpm pf3 VDD} {W 4 L 2} "stack"
 fet MPF5 pfet_01v8 {pf5 vbpm pf4 VDD} {W 4 L 2} "stack"
 fet MPF6 pfet_01v8 {VBPF vbpm pf5 VDD} {W 4 L 2} "stack"
 fet MF12 nfet_01v8 {VBPF VBPF n1r VSS} {W 1.5 L 2} "replica of M12, diode"
-fet MF7 nfet_01v8 {VDD VBNC n1r VSS} {W 2.55 L 1.5} "replica of M7 at its density"
+fet MF7 nfet_01v8 {VDD VBNC n1r VSS} {W 3.8 L 1.5} "replica of M7 at its density"
 fet MF9 nfet_01v8 {n1r VBN VSS VSS} {W 4 L 2} "replica of the sinks at a tenth of one side"
 
 # wire loads

@@ -5,8 +5,8 @@ note "PFP and PFN sense OUTP and OUTN. The top cell joins PFP to CGN and PFN to 
 
 # input pair and tail
 fet M11 nfet_01v8 {tail VBN VSS VSS} {W 48 L 1 nf 24} "tail near 95 uA, Vdsat 0.13 V leaves room at 0.8 V input CM"
-fet M1 nfet_01v8_lvt {n3 INP tail VSS} {W 24 L 0.5 nf 6} "gm 0.85 mS near weak inversion, Cgg 55 fF keeps beta above 0.9"
-fet M2 nfet_01v8_lvt {n4 INN tail VSS} {W 24 L 0.5 nf 6} "matched to M1"
+fet M1 nfet_01v8_lvt {n3 INP tail VSS} {W 36 L 0.5 nf 6} "gm 0.9 mS near weak inversion, Cgg 80 fF keeps beta above 0.9"
+fet M2 nfet_01v8_lvt {n4 INN tail VSS} {W 36 L 0.5 nf 6} "matched to M1"
 
 # PMOS sources and cascodes
 fet M5 pfet_01v8 {n3 VBP VDD VDD} {W 450 L 1.5 nf 48} "Vdsat 0.10 V, the top swing leaves about 0.4 V for M5 and M3"
@@ -15,8 +15,8 @@ fet M3 pfet_01v8_lvt {OUTN CGN n3 VDD} {W 120 L 1 nf 24} "lvt keeps the cascode 
 fet M4 pfet_01v8_lvt {OUTP CGP n4 VDD} {W 120 L 1 nf 24} "matched to M3"
 
 # NMOS cascodes and sinks
-fet M7 nfet_01v8 {OUTN VBNC n1 VSS} {W 36 L 1.5 nf 12} "gm ro near 250 so the NMOS half has the higher output resistance"
-fet M8 nfet_01v8 {OUTP VBNC n2 VSS} {W 36 L 1.5 nf 12} "matched to M7"
+fet M7 nfet_01v8 {OUTN VBNC n1 VSS} {W 54 L 1.5 nf 18} "gm ro near 250, wide so it stays saturated at the bottom of the swing when hot"
+fet M8 nfet_01v8 {OUTP VBNC n2 VSS} {W 54 L 1.5 nf 18} "matched to M7"
 fet M9a nfet_01v8 {n1 VBN VSS VSS} {W 24 L 5 nf 12} "fixed third of the sink, L 5 um keeps its gds low so n1 stays near 10 uS of sink conductance"
 fet M9b nfet_01v8 {n1 CMC VSS VSS} {W 24 L 1 nf 12} "CMFB share, two thirds of the sink for about 0.4 mS of CM transconductance, short so its gate loads CMC with only 0.12 pF"
 fet M10a nfet_01v8 {n2 VBN VSS VSS} {W 24 L 5 nf 12} "matched to M9a"
