@@ -10,7 +10,7 @@ SOURCES := $(BLOCKS:%=xschem/src/%.tcl)
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all schematics netlists main test signoff check clean layout layout-png
+.PHONY: all schematics netlists main test signoff check clean layout layout-png crossings
 
 all: netlists
 
@@ -60,10 +60,22 @@ main: netlists
 test:
 	tclsh tests/run.tcl
 
-# The skewed-corner rows first, so that the last verdict is the specification's
-signoff: netlists
+# The skewed-corner rows and the drawn core first, so that the last verdict is the specification's
+signoff: netlists layout
 	signoff run signoff/genfold_skew.toml
+	signoff run signoff/genfold_core.toml
 	signoff run signoff/genfold.toml
+
+# Each block's shortest bench where the specification's ranges cross, outside CI
+CROSSINGS := ss_cold ff_hot_lowv sf_cold_x fs_hot_x ss_low_rc ff_high_rc
+CROSSING_BENCHES := clk ron ota_pf cm_pm hold_pm sh_5m
+
+crossings: netlists layout
+	@mkdir -p build
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench at $$corner"; \
+	  signoff sim checks/crossings.toml $$bench --corner $$corner 2>&1 | grep -E "^(row|$$bench )" || echo "$$bench at $$corner did not run"; \
+	done; done | tee build/crossings.log
 
 check: netlists test signoff
 

@@ -48,6 +48,17 @@ xm d g s 0 sky130_fd_pr__nfet_01v8 L=2 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.2
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 .ends
 
+* copy of the PMOS source M5 for its Vdsat at mid-scale
+* W, L and nf follow the line of M5 in xschem/src/genfold_ota.tcl; change them together.
+.subckt source_copy d g s
+xm d g s s sky130_fd_pr__pfet_01v8 L=1.5 W=450 nf=48 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+.ends
+vm5_d m5_d 0 dc 1.4
+vm5_g m5_g 0 dc 1
+vm5_s m5_s 0 dc 1.8
+xm5 m5_d m5_g m5_s source_copy
+
 * copies set to the node voltages of M12 at mid-scale, and of M12 and M13 at Vod = +0.8 V and -0.8 V
 vmid_d mid_d 0 dc 0.8
 vmid_g mid_g 0 dc 1
@@ -77,7 +88,7 @@ x13bot d13bot g13bot s13bot sense_copy
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn inp inn cmc os ocmt pfn pfp vbpf vdd xc.xota.n1 xc.xota.n2 xc.xota.n3
+save outp outn inp inn cmc os ocmt pfn pfp vbpf vbp vdd xc.xota.n1 xc.xota.n2 xc.xota.n3
 
 * sweep span each side of the crossing, in steps of the map
 * Steps of 0.2 uV put at least 7 points inside 10 mV of Vod at 82 dB, 5 needed for the gain fit,
@@ -185,6 +196,12 @@ foreach level 1 0
       alter vmid_d dc=$&held_drain
       alter vmid_g dc=$&held_gate
       alter vmid_s dc=$&held_source
+      let held_fold = v(xc.xota.n3)
+      let held_vbp = v(vbp)
+      let held_vdd = v(vdd)
+      alter vm5_d dc=$&held_fold
+      alter vm5_g dc=$&held_vbp
+      alter vm5_s dc=$&held_vdd
     end
 
     * hold CMC and the offset for the sweeps
@@ -211,6 +228,9 @@ foreach level 1 0
       let id_na = @m.xmid.xm.msky130_fd_pr__nfet_01v8[id]*1e9
       set vdsat = "$&vdsat_mv"
       set id = "$&id_na"
+      let vdsat5_mv = abs(@m.xm5.xm.msky130_fd_pr__pfet_01v8[vdsat])*1e3
+      let room5_mv = $vsd5 - vdsat5_mv
+      set room5 = "$&room5_mv"
       let room12[0] = vds12_mv[0]-@m.x12top.xm.msky130_fd_pr__nfet_01v8[vdsat]*1e3
       let room12[1] = vds12_mv[1]-@m.x12bot.xm.msky130_fd_pr__nfet_01v8[vdsat]*1e3
       let room13[0] = vds13_mv[0]-@m.x13top.xm.msky130_fd_pr__nfet_01v8[vdsat]*1e3
@@ -234,6 +254,7 @@ foreach level 1 0
   echo "m12_vdsat{$tag}_mv = $vdsat"
   echo "m12_id_{$rate}_na = $id"
   echo "vsd5{$tag}_mv = $vsd5"
+  echo "m5_headroom_{$rate}_mv = $room5"
 
   * Vds - Vdsat of M12 and M13 at both swing ends
   let k = 0
