@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Figures come
-from schematic simulations at the corner named.
+Each entry is a failure met while building the design, with its cause and the fix. Figures come
+from schematic simulations at the corner named unless an entry says the extracted core.
 
 PMOS source in triode
 ---------------------
@@ -120,10 +120,9 @@ against 1.02 uA), and M14 with it. gm12/gm14 did rise, from 3.5 to 4.5, but gm12
 core) already outweighs the sink's output conductance at n1 (M9a's gds is 5.2 uS). M12's source
 therefore sets the NMOS half's output resistance, which falls as gm12 grows, and the NMOS half is the
 lower of the two output resistances, against the plan. L then hardly depends on gm12 and falls as
-gm14 rises with the current. No fix is built yet. The sense devices must load n1 well below the
-sinks, with the sense current set by the replica and the RATE legs for a given geometry, so that a
-wider M12 raises L. Until then the planted pf sizing fault cannot be caught by ota_pf, and the case
-stays on the pending list.
+gm14 rises with the current. The known-answer run now changes the device that the loop-gain
+expression of the present sizing says sets L, the sense resistors R14 and R15 (see "The loop gain
+moved with temperature and skew" below), and the planted pf sizing fault is a slip on them.
 
 DC sweeps blind to their direction
 ----------------------------------
@@ -143,3 +142,123 @@ The input map was a B source that gave the input directly. Newton accepts that n
 tolerance, and the error ran opposite ways in the two directions, which showed as 0.04 mV of false
 hysteresis in a run at tt. The B source now maps a sweep node in volts, and a linear source scales
 it down by 1000.
+
+The loop gain moved with temperature and skew
+---------------------------------------------
+
+In the first cut, L at the swing ends reached 1.011 at fs_hot and 1.25 MS/s (ota_pf), and L at
+mid-scale ran from 0.58 at sf_cold to 0.87 at fs_hot. Operating points of the core at those corners
+show the loop gain following
+
+    L = alpha (gds5 + gds1) (R14 + 1/gm14) Rp / (Rn + Rp),   alpha = gm12 / (gm12 + gds9)
+
+where Rn and Rp are the output resistances of the NMOS and PMOS halves. Three causes moved it. The
+diode M14 ran in strong inversion, so 1/gm14 followed the PMOS mobility over temperature and the skewed
+corners. The fold node conductance gds5 rose steeply wherever Vsd5 = Vsg14 - Vsg3 ran short, and Vsd5
+rose by 125 mV from cold to hot. And n1, set by a strong-inversion diode for VBNC, rose by 120 mV from
+cold to hot and by 65 mV more at 1.25 MS/s, so M7 left saturation at the low end of the swing and the
+sense path saw the output almost directly. Three recorded attempts:
+
+1. Sense current 1.5 times larger, M14 and M12 1.5 times wider, M3 at 1.5 um: L stayed under 0.83
+   at the nine corners (ota_pf), but the end-of-hold error at ss_hot rose from 0.090 % to 0.145 %
+   (sh_5m at ss_hot), because Vsd5 grew to 0.40 V and left M4 0.04 V at a 1.3 V output.
+2. VBNC from a diode at M7's density over a 125 kohm poly resistor, so n1 follows the resistor rather
+   than the temperature, and a 70 kohm poly resistor in series with each diode, with M14 twice as wide:
+   L at the five corners and four skews was 0.68 to 0.85 and the worst error 0.046 % (sh_5m at
+   ss_hot). The crossings then showed L = 0.93 at mid-scale and 1.02 near the swing end with ff
+   devices and high resistors at 125 C, because n1 rose to 0.39 V with the resistor corner.
+3. The resistor under the VBNC diode replaced by a triode copy of the sink (MNS, L 5 um), so n1 tracks
+   the sink's Vdsat over temperature and process and not the resistor corner, with M7 wider for room
+   at the low end of the swing: L stays at or under 0.87 at every corner, skew, crossing and common
+   mode checked (ota_pf), see the results in the README.
+
+Time constant of the positive-feedback node
+-------------------------------------------
+
+The joined sense node carries M3's gate, and its time constant is that capacitance over the diode
+network's conductance. It sets the slow tail of every hold. The budget of an eighth of the hold window
+(12 ns at 5 MS/s) needs about 17 uS on that node, against the 4 uS that the loop gain allows: with
+L = alpha (gds5 + gds1) Z, a node impedance Z four times lower needs a fold node conductance four
+times higher, which takes the base gain with it. Three recorded attempts, with ota_pf's tau_pf figure
+or an operating-point estimate:
+
+1. First cut: Cgg3 of 0.47 pF on 1/gm14 of 214 kohm, about 100 ns at tt and 150 ns at ss_hot
+   (operating point).
+2. M3 at 270 um by 1.5 um for more gain: about 136 ns at tt and 182 ns at ss_hot (operating point),
+   and the error tail grew with it.
+3. M3 at 120 um by 1 um and the sense resistor: 52 ns at tt and 94 ns at ss_hot (ota_pf, worst
+   common modes).
+
+The tail's amplitude fell enough that the end-of-hold error meets its limit with room (see the
+README), so the rows tau_pf_5m and tau_pf_1m25 stay on the pending list with their figures.
+
+Output common mode kicked as S2 opened
+--------------------------------------
+
+sh_5m read 43.5 mV of common-mode error at ff_hot and 26.5 mV at ss_hot, and the worst point of every
+hold was its last one. S2 turns off while PH2 is still above mid-supply, the NMOS near 1.35 V and the
+PMOS as PH2B passes about 0.45 V, so the charge it releases falls inside the hold window. The outputs
+are then loaded only by C1, the amplifier and the next stage's floating plate. The 60 um PMOS
+outweighed the 15 um NMOS, and the common mode rose by 36 mV at ff_hot before PH2 reached mid-supply
+(a run with a 0.02 ns step showed the same). Half-size dummies do not help, because they turn on after
+the crossing. S2 is now 20 um NMOS and 20 um PMOS. The kick is within 8 mV at every corner, and S2
+reaches 0.78 kohm at ss_cold, which lowers hold_pm at ss_cold from 76.7 to 75.5 deg.
+
+Common-mode loop too slow after the start of hold
+-------------------------------------------------
+
+When PH2L closes the next stage's input switch, its channel charge pulls the output common mode down
+by 120 to 200 mV within 0.2 ns. S4 opening, earlier in the gap, raises it by about 50 mV and is not
+the cause. With 38 % of the sink on CMC, the loop reached 8.1 MHz in hold at ss_hot (cm_pm) and left
+-22 mV at mid-hold, and the 0.8 to 1.0 V input common mode moved the held common mode by about
++/-9 mV through the tail's output conductance. M9a and M10a, and the replica copy MCR9A, are now 5 um
+long, so M9b carries 64 % of the sink and its gm rises from 274 to 411 uS at tt while the sink
+conductance at n1 stays near 10 uS. The loop reaches 12.2 MHz at ss_hot with 73 deg of margin.
+
+PH2E edges too slow
+-------------------
+
+After the next stage's input switches moved to PH2L, the PH2E pair was first set to minimum size, and
+PH2E rose in 0.48 ns at ss_cold (clk). The phase side is now 0.84/2 then 2/5 um and the complement
+0.84/2, 1/2.5, 2/5 um, so the edges take 0.07 to 0.11 ns and the complement skew is at most 39 ps.
+
+Held value read at the wrong time
+---------------------------------
+
+sh.tcl read the next stage's capacitor 1 ns after PH2E fell. With the plate resets on PH2LB, the
+resets start 0.77 ns after PH2E falls at ff_cold, so that read was no longer valid. Reading when PH2
+falls was no better: S2 opening kicks the outputs by about 50 mV, and the released plate's parasitic
+turned that into 0.63 mV at full scale (sh_5m at ff_cold), which read as 0.03 % instead of 0.007 %.
+The script now reads halfway between the PH2E fall and the PH2 fall, where the load is flat.
+
+Layout script drew fingers too narrow
+-------------------------------------
+
+The layout script computed W/nf with Tcl integer division, so M5 and M6 were drawn at 9.0 um a finger
+(432 um) instead of 9.375 um. LVS caught the width. It now divides in floating point. It also read the
+kit cells' saved .mag files as 5 nm units, where Magic writes 10 nm units without a magscale line, so
+cells were placed at half their width and overlapped (licon.5, li.3). It now honours magscale.
+
+Resistor heads left open
+------------------------
+
+The first drawn R14 and R15 had metal1 spacing errors (met1.2, 180 marks) and LVS left pfsn and pfsp
+unmatched. The wiring stubs started at the outer end of each resistor contact, while the generator's
+metal1 pad stops 0.03 um short of it. The stubs now start in the middle of each contact.
+
+Sense-current copy kept an old width
+------------------------------------
+
+ota_dc reads M12's Vdsat and current from a bench copy of the device. The copy stayed at W 1.5 um
+while M12 was briefly 2.25 um, and m12_id_na read 1239 nA against 1907 nA at tt. The copies are now one
+subcircuit each whose comment names the description line it copies.
+
+Cascode gate capacitance read high
+----------------------------------
+
+The first measurement of the pf node time constant injected 0.5 A into the sense outputs, which then
+reached the cascode gates through the 1 GH joins, and read CGN's capacitance 32 % high at 10 kHz. With
+the outputs left open, the open-loop gain also multiplied M3's gate-drain capacitance (0.98 pF at low
+frequency against 0.62 pF above 1 MHz). The bench now injects 1 uA, grounds the outputs at AC for this
+measurement only, as the hold loop does, and refuses a figure that differs by more than 1 % between 10
+kHz and 100 kHz.
