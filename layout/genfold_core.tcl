@@ -371,6 +371,9 @@ row resistor [resistorPair R14 R15]
 row nmos [each MS1P MS1N MS2P MS2N MS3P MS3N MS4P MS4N]
 puts "[llength $rows] rows"
 
+# The input pair's gates, routed apart from every trunk
+set inputs [list [dict get $fets M1 g] [dict get $fets M2 g]]
+
 # Terminals: each is a net, a column x and the y where its stub starts, in a bus region.
 # Region 2k is below row k (gates), 2k+1 above it (diffusion and ring ties).
 set terminals {}
@@ -401,6 +404,18 @@ foreach row $rows {
     }
     set bulk [dict get [lindex $units 0] bulk]
     if {$bulk ni $stripNets} {lappend stripNets $bulk}
+
+    # In the input pair's rows the bulk track goes between the two inputs' tracks and at the top
+    # of the tracks above, so that both inputs have ground beside them. The first such row has
+    # the channel for the input escapes below it.
+    if {[llength [lmap net $inputs {expr {$net in $gateNets ? $net : [continue]}}]]} {
+        set gateNets [linsert [lsearch -all -inline -not -exact $gateNets $bulk] 1 $bulk]
+        set stripNets [concat [lsearch -all -inline -not -exact $stripNets $bulk] [list $bulk]]
+        if {![info exists channelY]} {
+            set channelY [expr {$cursor + 0.3}]
+            set cursor [expr {$channelY + 1.5}]
+        }
+    }
 
     # tracks below
     set tracks {}
@@ -540,10 +555,40 @@ foreach item $terminals {
 }
 set trunkNets {}
 foreach net [dict keys $netRegions] {
+    if {$net in $inputs} continue
     if {$net in $ports || [llength [dict get $netRegions $net]] > 1} {lappend trunkNets $net}
 }
 foreach net $ports {
     if {![dict exists $netRegions $net]} {error "port $net reaches no device"}
+}
+
+proc trackYs {net} {
+    global netRegions regionY
+    lmap region [dict get $netRegions $net] {dict get $regionY $region $net}
+}
+
+# Input routes. Each input's gate buses join on metal3 just outside the pair, beside grounded
+# metal3, and the input leaves the core on metal1 under a grounded metal2 plane in the channel,
+# so that no other signal runs beside or across it.
+set gateReach 0.0
+foreach item $terminals {
+    lassign $item region net x
+    if {$net in $inputs} {set gateReach [expr {max($gateReach, abs($x))}]}
+}
+set riserX [expr {$gateReach + 0.6}]
+set joinX [expr {$gateReach + 1.3}]
+set shieldX [expr {$gateReach + 2.3}]
+set inputSide [dict create [lindex $inputs 0] -1 [lindex $inputs 1] 1]
+set zoneBottom [expr {$channelY - 0.6}]
+set zoneTop [expr {max([tcl::mathfunc::max {*}[trackYs [lindex $inputs 0]]], \
+    [tcl::mathfunc::max {*}[trackYs [lindex $inputs 1]]]) + 0.5}]
+set pinY -1.5
+
+proc crossesInputs {net} {
+    global ports pinY zoneBottom zoneTop
+    set ys [trackYs $net]
+    if {$net in $ports} {lappend ys $pinY}
+    expr {[tcl::mathfunc::max {*}$ys] > $zoneBottom - 1.0 && [tcl::mathfunc::min {*}$ys] < $zoneTop + 1.0}
 }
 
 # Trunk columns, mirrored about the axis. Columns keep clear of the capacitor stubs, whose
@@ -557,23 +602,50 @@ for {set k 0} {$k < 60} {incr k} {
     }
     if {$clear} {lappend columns $x}
 }
-# pairs from the axis out, with PFN beside CGP and PFP beside CGN
-set pairs {{INP INN} {n3 n4} {OUTN OUTP} {n1 n2} {CGP CGN} {PFN PFP} {pfsn pfsp} {rp rn} {rcp rcn} {PH1 PH2} {PH1B PH2B}}
-set trunkX [dict create]
-set column 0
-foreach pair $pairs {
-    lassign $pair left right
-    if {$left ni $trunkNets || $right ni $trunkNets} continue
-    dict set trunkX $left [expr {-[lindex $columns $column]}]
-    dict set trunkX $right [lindex $columns $column]
-    incr column
+
+# Trunks that pass the input pair take the columns outside its shields. The columns inside go
+# to n1 and n2, which end below it, and to single trunks that keep clear of it.
+set pools [dict create inner {} outer {}]
+foreach x $columns {dict lappend pools [expr {$x < $shieldX + 1.0 ? "inner" : "outer"}] $x}
+
+proc takeColumn {pool} {
+    global pools
+    if {![llength [dict get $pools $pool]]} {error "no $pool trunk column left"}
+    set x [lindex [dict get $pools $pool] 0]
+    dict set pools $pool [lrange [dict get $pools $pool] 1 end]
+    return $x
 }
-set side -1
+
+# pairs from the axis out, with the supplies between the outputs and the cascode gates, and
+# PFN beside CGP and PFP beside CGN
+set pairs {{n3 n4} {OUTN OUTP} {VDD VSS} {CGP CGN} {PFN PFP} {pfsn pfsp} {rp rn} {rcp rcn} {PH1 PH2} {PH1B PH2B}}
+set innerPairs {{n1 n2}}
+set trunkX [dict create]
+foreach pool {inner outer} list [list $innerPairs $pairs] {
+    foreach pair $list {
+        lassign $pair left right
+        if {$left ni $trunkNets || $right ni $trunkNets} continue
+        if {$pool eq "inner" && ([crossesInputs $left] || [crossesInputs $right])} {
+            error "$left and $right pass the input pair"
+        }
+        set x [takeColumn $pool]
+        dict set trunkX $left [expr {-$x}]
+        dict set trunkX $right $x
+    }
+}
+set spares [dict create]
 foreach net $trunkNets {
     if {[dict exists $trunkX $net]} continue
-    dict set trunkX $net [expr {$side * [lindex $columns $column]}]
-    if {$side > 0} {incr column}
-    set side [expr {-$side}]
+    set inner [expr {[llength [dict get $pools inner]] || [dict exists $spares inner]}]
+    set pool [expr {[crossesInputs $net] || !$inner ? "outer" : "inner"}]
+    if {[dict exists $spares $pool]} {
+        dict set trunkX $net [dict get $spares $pool]
+        dict unset spares $pool
+    } else {
+        set x [takeColumn $pool]
+        dict set trunkX $net [expr {-$x}]
+        dict set spares $pool $x
+    }
 }
 puts "[llength $trunkNets] trunks"
 
@@ -599,6 +671,7 @@ dict for {region nets} $regionNets {
             if {[lindex $item 0] == $region && [lindex $item 1] eq $net} {lappend xs [lindex $item 2]}
         }
         if {[dict exists $trunkX $net]} {lappend xs [dict get $trunkX $net]}
+        if {$net in $inputs} {lappend xs [expr {[dict get $inputSide $net] * $joinX}]}
         set y [dict get $regionY $region $net]
         rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.2}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.2}]
@@ -606,11 +679,11 @@ dict for {region nets} $regionNets {
             via2 [dict get $trunkX $net] $y
             dict lappend netSpan $net $y
         }
+        if {$net in $inputs} {via2 [expr {[dict get $inputSide $net] * $joinX}] $y}
     }
 }
 
 # trunks, the ports' down to the pin line
-set pinY -1.5
 foreach net $trunkNets {
     set ys [dict get $netSpan $net]
     if {$net in $ports} {lappend ys $pinY}
@@ -619,12 +692,38 @@ foreach net $trunkNets {
         [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
 }
 
-# port labels in a line at the bottom
+# inputs out to the core's sides
+select top cell
+lassign [box values] x1 y1 x2 y2
+set edge [snapped [expr {max(-$x1, $x2) * 0.005}]]
+set ground [dict get $fets M1 b]
+foreach net $inputs {
+    set side [dict get $inputSide $net]
+    set ys [trackYs $net]
+    set low [tcl::mathfunc::min {*}$ys]
+    rect metal3 [expr {$side * $joinX - 0.15}] [expr {$low - 0.2}] \
+        [expr {$side * $joinX + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    rect metal1 [expr {$side * $riserX - 0.115}] [expr {$channelY - 0.15}] [expr {$side * $riserX + 0.115}] $low
+    via1 [expr {$side * $riserX}] $low
+    rect metal1 [expr {$side * $riserX}] [expr {$channelY - 0.15}] [expr {$side * $edge}] [expr {$channelY + 0.15}]
+    rect metal3 [expr {$side * $shieldX - 0.15}] $zoneBottom [expr {$side * $shieldX + 0.15}] $zoneTop
+    via2 [expr {$side * $shieldX}] $channelY
+}
+rect metal2 [expr {-$edge}] $zoneBottom $edge [expr {$channelY + 0.6}]
+via2 [dict get $trunkX $ground] $channelY
+
+# port labels in a line at the bottom, the inputs' at the sides
 set index 1
 foreach net $ports {
-    set x [dict get $trunkX $net]
-    setBox [expr {$x - 0.15}] [expr {$pinY - 0.2}] [expr {$x + 0.15}] [expr {$pinY + 0.2}]
-    label $net c metal3
+    if {$net in $inputs} {
+        set side [dict get $inputSide $net]
+        setBox [expr {$side * $edge}] [expr {$channelY - 0.15}] [expr {$side * ($edge - 0.3)}] [expr {$channelY + 0.15}]
+        label $net c metal1
+    } else {
+        set x [dict get $trunkX $net]
+        setBox [expr {$x - 0.15}] [expr {$pinY - 0.2}] [expr {$x + 0.15}] [expr {$pinY + 0.2}]
+        label $net c metal3
+    }
     port make $index
     incr index
 }
