@@ -488,7 +488,7 @@ T {M7 density, so n1 sits where vbs does} 1060 3260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 3200 0 0 {name=MNS
 model=nfet_01v8
 spiceprefix=X
-W=0.9
+W=1.0
 L=5
 nf=1}
 C {lab_pin.sym} 1570 3170 0 1 {name=l_MNS_D lab=vbs}

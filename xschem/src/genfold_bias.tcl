@@ -50,7 +50,7 @@ mim CCR {VCMB VSS} {W 10 L 10} "0.2 pF holds VCMB while the CMFB draws on it in 
 # cascode bias VBNC
 fet MPK pfet_01v8 {VBNC vbpk VDD VDD} {W 1 L 2} "2.5 uA in both modes, so n1 keeps its room at 1.25 MS/s"
 fet MNK nfet_01v8 {VBNC VBNC vbs VSS} {W 3.15 L 1.5} "M7 density, so n1 sits where vbs does"
-fet MNS nfet_01v8 {vbs VBNC VSS VSS} {W 0.9 L 5} "M9a length in triode, its drop follows the sink's Vdsat over temperature and process"
+fet MNS nfet_01v8 {vbs VBNC VSS VSS} {W 1.0 L 5} "M9a length in triode, its drop follows the sink's Vdsat over temperature and process"
 
 # sense bias VBPF from a replica of n1
 # Six copies of the master device in series keep the same model bin as MP0, so the sense
