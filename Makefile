@@ -66,15 +66,17 @@ signoff: netlists layout
 	signoff run signoff/genfold_core.toml
 	signoff run signoff/genfold.toml
 
-# Each block's shortest bench where the specification's ranges cross, outside CI
+# Each block's shortest bench where the specification's ranges cross, outside CI, one run folder each
 CROSSINGS := ss_cold ff_hot_lowv sf_cold_x fs_hot_x ss_low_rc ff_high_rc
 CROSSING_BENCHES := clk ron ota_pf cm_pm hold_pm sh_5m
 
 crossings: netlists layout
-	@mkdir -p build
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$corner $$bench"; done; done | \
+	  xargs -P 6 -n 2 sh -c 'signoff sim checks/crossings.toml $$1 --corner $$0 --samples 0 --out build/crossings/$$0_$$1 \
+	    > build/crossings/$$0_$$1.log 2>&1 || echo "$$1 at $$0 did not run"'
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  echo "== $$bench at $$corner"; \
-	  signoff sim checks/crossings.toml $$bench --corner $$corner 2>&1 | grep -E "^(row|$$bench )" || echo "$$bench at $$corner did not run"; \
+	  grep -E "^row" build/crossings/$${corner}_$$bench.log | grep -v "_mc," || echo "$$bench at $$corner gave no row"; \
 	done; done | tee build/crossings.log
 
 check: netlists test signoff

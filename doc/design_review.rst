@@ -33,27 +33,27 @@ Findings R1 to R10
      - Makes six rows meaningless
      - The loop is broken in place on one core through the PFP-CGN and PFN-CGP joins, with a DC-only
        input servo placing Vod.
-     - ota_pf, 16 mismatch samples in the signoff run. Known-answer run pf_double at tt, 5 MS/s, with
-       M12 and M13 twice as wide: L fell from 0.696 to 0.589 instead of rising, because M12 is biased
-       by a gate voltage and its source conductance (15.9 uS) sets the NMOS half's output resistance
-       (pf_double, tt). Open, with the design failure written up.
+     - ota_pf, 16 mismatch samples in the signoff run: L at most 0.718 at mid-scale. The known-answer
+       run pf_double now doubles R14 and R15, which the loop-gain expression says set L, in a netlist
+       copy of the core: L rises by 0.080 to 0.164 at the five corners (row pf_known_answer, see V5).
    * - R3
      - A 62 dB base gain with L = 0.6 gives 70 dB against the 72 dB limit, and M12 loads the cascode
        source.
      - Fails gain rows
      - Base gain of at least 66 dB with M12/M13 in place and the loop broken, L at mid-scale 0.6 to
        0.85.
-     - ota_pf prints the base gain with the loop broken: 64.9 to 66.5 dB at 5 MS/s and 64.2 to 65.5 dB
-       at 1.25 MS/s over the five corners (ota_pf, signoff run), so the 66 dB base is open at 1.25
-       MS/s. L at mid-scale is 0.63 to 0.77 at 5 MS/s and 0.54 to 0.72 at 1.25 MS/s.
+     - ota_pf prints the base gain with the loop broken, about 66 to 67 dB at tt (schematic), and L at
+       mid-scale is 0.66 to 0.75 at 5 MS/s and 0.67 to 0.77 at 1.25 MS/s over the five corners. The gain
+       rows are met with 72.8 dB or more (see V3).
    * - R4
      - Vsd5 = Vsg14 - Vsg3 moves with RATE and temperature, and where it runs short L can pass 1.
      - Blocks the design
      - VBPF comes from a replica of the n1 node at a sense current that scales with RATE, and VBP from
-       a low-voltage cascode diode whose drain sits where n3 sits. The Vsd5 servo and the RATE legs
-       of M12 to M15 are not built yet (open).
-     - ota_dc prints vsd5_mv: Vsd5 at mid-scale is 251 mV (5 MS/s) and 149 mV (1.25 MS/s) at ss_cold,
-       and 336 mV and 201 mV at tt (ota_dc, signoff run). Vdsat5 is not printed yet.
+       a low-voltage cascode diode whose drain sits where n3 sits. No servo and no RATE legs are built:
+       the poly resistor in each diode's source and the 3/4 bias at 1.25 MS/s keep Vsd5 above Vdsat5
+       with room, which rows now hold.
+     - Rows m5_headroom_5m and m5_headroom_1m25 hold Vsd5 - Vdsat5 to 50 mV: at least 167 mV and 139 mV
+       (ss_cold), and 153 mV and 123 mV at sf_cold (genfold_skew).
    * - R5
      - Regular-threshold gates do not conduct near 0.9 V at ss, -40 C and 1.7 V.
      - Blocks the design
@@ -69,23 +69,22 @@ Findings R1 to R10
      - M3/M4 and M14/M15 are lvt.
      - ota_dc at ss_cold prints M12's operating point: at mid-scale M12 has 470 mV of Vds against a
        Vdsat of 82 mV at 5 MS/s, and 615 mV against 48 mV at 1.25 MS/s (ota_dc at ss_cold, signoff
-       run). The swing ends are not printed yet (open).
+       run, first cut). The swing ends are now rows (see V7).
    * - R7
      - At the bottom of the swing M8 enters triode, M13's current grows and the DC curve can fold.
      - Fails hysteresis rows
      - L below 1 along the whole sweep, hysteresis judged over a sweep that drives both outputs rail
-       to rail in steps of 1 uV or less.
-     - ota_dc at every corner in the signoff run: the sweep drives each output from 0.21 to 1.79 V at
-       the widest (ff_cold) and from 0.37 to 1.46 V at the narrowest (ss_hot), and the largest
-       difference between directions is 0.016 mV (ff_cold, 5 MS/s); 16 mismatch samples give at most
-       0.0009 mV.
+       to rail, in input steps of 0.2 uV at the crossing growing to 16 uV where the outputs sit at
+       their limits.
+     - ota_dc at every corner and five common-mode cases: the largest difference between directions is
+       0.024 mV (ss_hot, 1.25 MS/s), and 16 mismatch samples give at most 0.023 mV.
    * - R8
      - The pf node time constant Cx/gm14 can approach the hold window and leave a slow tail at the end
        of hold.
      - Eats the error budget
-     - Cx/gm14 at most an eighth of the hold window. Open: no bench prints the time constant yet.
-     - sh_5m and sh_1m25 meet all four error rows at every corner, worst 0.082 % (sh_5m, ss_hot,
-       signoff run).
+     - Cx/gm14 at most an eighth of the hold window, printed by ota_pf (rows tau_pf_5m, tau_pf_1m25).
+       Open: out of reach with this loop, see V2.
+     - sh_5m and sh_1m25 meet all four error rows at every corner, worst 0.090 % (sh_5m, ss_hot).
    * - R9
      - Noise in the model's compared step run would add a random error near the 0.02 % agreement
        limit.
@@ -126,9 +125,8 @@ Cases from the second reading
      - Fails error and common-mode rows
      - sh_5m and sh_1m25 run every full-scale step at input common modes of 0.8, 0.9 and 1.0 V and
        report the worst.
-     - sh_5m and sh_1m25 meet all four error rows at every corner (signoff run). The common-mode
-       error, the worst of the three groups, is over 30 mV at ff_hot at 5 MS/s and at ss_cold,
-       ss_hot and ff_hot at 1.25 MS/s (open, vcm_5m and vcm_1m25).
+     - sh_5m and sh_1m25 meet all four error rows and both common-mode rows at every corner, the
+       common-mode error at most 18.8 mV (see V4).
    * - C3
      - A DC sweep with the servo closed forces Vod, and a coarse sweep can step over a narrow fold, so
        a latching core could read zero hysteresis.
@@ -144,9 +142,9 @@ Cases from the second reading
      - Risk of latch
      - The skewed corners run in a configuration of their own, signoff/genfold_skew.toml, whose rows
        hold L, hysteresis and gain to the specification's limits at sf and fs, cold at 1.7 V and
-       hot at 1.9 V. Open: no circuit fix yet.
-     - genfold_skew run: L at the swing ends at 1.25 MS/s reaches 1.011 at fs_hot, over 0.9, and the
-       gain at 1.25 MS/s is 69.96 dB at sf_cold, under 72 dB. The rows stand on the pending list.
+       hot at 1.9 V. The circuit fix is V1's.
+     - genfold_skew run: every row met, L at most 0.873 (sf_hot, swing end, 1.25 MS/s), gain at least
+       74.1 dB.
    * - C5
      - In PH1 the common-mode loop sees only C1 and wiring, so its gain-bandwidth rises and its phase
        margin falls, and vcm looks only at the hold phase.
@@ -155,3 +153,149 @@ Cases from the second reading
        reports the lower margin at each rate.
      - cm_pm: the PH1 margin is the lower one at every corner, 81.1 to 83.6 deg at 5 MS/s and 81.0 to
        84.2 deg at 1.25 MS/s; PH2 gives 85.5 to 94.7 deg (signoff run).
+
+Review of the first cut, V1 to V10
+----------------------------------
+
+These cases came from a reading of the first cut's netlists and benches and from waveforms of the
+whole circuit. Every result below comes from the extracted core in the CI run of signoff/genfold.toml
+and signoff/genfold_skew.toml (commit noted in the README) unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - V1
+     - L mixed NMOS and PMOS quantities, so the skewed corners moved it: L = 1.011 at the swing ends
+       at fs_hot, 1.9 V and 1.25 MS/s.
+     - Risk of latch
+     - The expression that holds for the sizing, L = alpha (gds5 + gds1) (R14 + 1/gm14) Rp / (Rn +
+       Rp), is in doc/failures.rst. A 70 kohm poly resistor now sits in series with each diode, VBNC
+       comes from a triode copy of the sink under an M7-density diode so that n1 follows the sink's
+       Vdsat, M7 is wider, and the 1.25 MS/s mode runs at three quarters of the bias.
+     - ota_pf at the five corners, 16 mismatch samples and five common-mode cases: L at most 0.768
+       at mid-scale and 0.815 at the swing ends (ff_hot, 1.25 MS/s); skewed corners at most 0.873
+       (sf_hot, 1.25 MS/s, genfold_skew). Known answer at tt on the schematic, common modes at 0.9 V:
+       the expression gives 0.67 and 0.81 for R14 as drawn and twice as long, ota_pf and pf_double
+       0.65 and 0.79.
+   * - V2
+     - A slow tail followed slewing in every hold, 1.2 mV off at the end of hold at ss_hot.
+     - Eats the error budget
+     - ota_pf prints the joined node's time constant (tau_pf rows). Its budget of an eighth of the hold
+       window is out of reach with this loop (three attempts in doc/failures.rst) and stays pending.
+     - tau_pf 62.8 to 133.8 ns at 5 MS/s and 74.5 to 121.0 ns at 1.25 MS/s (ss_hot worst). Worst
+       end-of-hold error 0.090 % at ss_hot, 5 MS/s (sh_5m), 0.056 % on the schematic; the aim of
+       0.05 % is not met.
+   * - V3
+     - The base gain at 1.25 MS/s was 64.2 to 65.5 dB, and the gain 70.9 dB at ss_cold.
+     - Fails gain rows
+     - The 1.25 MS/s bias is three quarters of the 5 MS/s bias, which keeps the fold node and L near
+       their 5 MS/s values, and M7 is longer.
+     - ota_dc at the worst of five common-mode cases: gain at least 74.6 dB at 1.25 MS/s and 72.8 dB
+       at 5 MS/s (ss_hot), mismatch samples at least 74.8 and 73.0 dB; skewed corners at least 74.1
+       dB.
+   * - V4
+     - The output common mode fell over 100 mV at the start of every hold and was 39 mV off in the
+       second half at ff_hot and ss_hot.
+     - Fails common-mode rows
+     - S2's NMOS and PMOS are both 20 um so its opening kick cancels, and M9b carries two thirds of the
+       sink, which raises the CM loop's bandwidth from 8.1 to 12.2 MHz at ss_hot.
+     - sh_5m and sh_1m25: at most 18.8 mV (ff_hot, 5 MS/s); start-up within 2.2 us and 6.2 us at every
+       corner (start_5m, start_1m25).
+   * - V5
+     - The planted pf fault and pf_double assumed a wider M12 raises L.
+     - Makes a fault meaningless
+     - The slip follows the expression: R14 and R15 three times too long (tests/faults). pf_double
+       places a netlist copy of the core with R14 and R15 twice as long, written by tools/variant.tcl,
+       beside the drawn core, so it needs no device names.
+     - faults check of the CI run: the slip is caught by pf_mid_5m. pf_known_answer: L rises by 0.080
+       to 0.164 at the five corners.
+   * - V6
+     - The OTA's RATE port was connected to nothing.
+     - Remark
+     - The port is removed from genfold_ota and genfold_core. The sense current scales with the bias.
+     - ota_dc prints m12_id_5m_na and m12_id_1m25_na, about 1.12 uA and 0.84 uA at tt, in the ratio of
+       the bias.
+   * - V7
+     - No bench printed M12's headroom at the swing ends.
+     - Risk of lost gain
+     - ota_dc prints Vds - Vdsat of M12 and M13 at Vod = +/-0.8 V at the worse output common mode, and
+       rows hold it to 50 mV.
+     - m12_headroom rows: at least 401 mV (5 MS/s) and 459 mV (1.25 MS/s) at ss_cold, 362 mV at
+       sf_cold (genfold_skew).
+   * - V8
+     - The next stage's input switch ran from bench pulses, and its far plate kept the previous
+       sample.
+     - Wrong held value at the next stage
+     - PH2L and PH2LB are pins, a buffered copy of PH2. The bench's next stage runs from IP pins only,
+       and both its plates are reset to VCM while PH2L is low.
+     - clk: PH2L falls 0.78 to 1.32 ns after PH2E; sh_levels, sh_5m and sh_1m25 judge the captured
+       value.
+   * - V9
+     - No row judged the clock generator, and clk loaded PH2E 60 times more than the transient benches.
+     - Unguarded timing
+     - Rows for both gaps, the PH1E, PH2E and PH2L leads and the complement skew at every corner, and
+       one specified pin load in clk and the transient fixture.
+     - clk: gaps at least 0.94 ns, leads at least 0.61 ns, skew at most 36 ps (ff_cold, ss_hot).
+   * - V10
+     - L, gain and hysteresis ran only at an ideal common mode.
+     - Hides a latch
+     - ota_dc and ota_pf run the centre and the four corners of 0.87 to 0.93 V out and 0.81 to 0.99 V
+       in, and the rows judge the worst case.
+     - L at the swing ends is worst at 0.87 V out and 0.99 V in, the gain at 0.93 V out and 0.81 V
+       in. The figures of V1 and V3 are the worst cases.
+
+Review of the changed OTA
+-------------------------
+
+The change (sense resistors, resized cascodes, the resistor-set VBNC, RATE removed from the core, the
+PH2L pins) was written up and read by a reviewer who was given only the specification and that text,
+hunting faults at the worst corner. The findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - F1
+     - The kit resistor might make no noise in .noise, so the held-noise estimate would leave R14,
+       R15 and the bias resistor out.
+     - Margin
+     - None needed: not confirmed here.
+     - A 70 um kit resistor on 0.1 pF at 125 C gives 233 uV of noise in .noise, the same as a plain 70
+       kohm resistor (234 uV), in a two-resistor deck run with the project's ngspice settings.
+   * - F2
+     - Resistor corners were only paired with their process corners, and L rose with high resistors.
+     - Risk of latch
+     - With high resistors and ff devices at 125 C, n1 rose to 0.39 V and L reached 0.93 at mid-scale
+       and 1.02 near the swing end (schematic). The resistor under the VBNC diode was replaced by a
+       triode copy of the sink, so n1 no longer follows the resistor corner.
+     - make crossings (doc/crossings.rst): ss devices with low resistors and ff devices with high
+       resistors, fs at 1.9 V and -40 C.
+   * - F3
+     - The swing ends were checked only at an output common mode of 0.9 V.
+     - Risk of latch
+     - The common-mode cases of V10.
+     - See V1 and V10.
+   * - F4
+     - The written resistor values and the n1 range did not add up.
+     - Remark
+     - R14 is 70.6 kohm at tt in the operating point (its drop over the sense current), and n1 now
+       comes from the triode copy.
+     - ota_dc prints Vsd5 and the M5 headroom rows: at least 167 mV (5 MS/s) and 139 mV (1.25 MS/s),
+       ss_cold.
+   * - F5
+     - A next stage that does not reset its capacitors would kick the output with its last residue.
+     - Margin
+     - None: the pins are specified for a next stage that resets both plates of its capacitors while
+       PH2L is low (README). A next stage that keeps its residue is outside that specification.
+     - sh_5m at ss_hot with both plates reset: 0.090 %.

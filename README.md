@@ -5,12 +5,13 @@ in SKY130 from 1.8 V devices. Two 1 pF MIM capacitors sample a 1.6 Vpp different
 high and are flipped around the amplifier while CLK is low. The amplifier is a folded-cascode OTA
 whose DC gain is raised by cross-coupled positive feedback onto its PMOS cascode gates: small
 common-gate devices sense each output through its NMOS cascode and drive the opposite side's cascode
-gate through a PMOS diode. The IP runs at 5 MS/s or 1.25 MS/s (RATE pin) from 1.7 to 1.9 V over
--40 to 125 C.
+gate through a PMOS diode with a poly resistor in its source. The IP runs at 5 MS/s or 1.25 MS/s (RATE
+pin) from 1.7 to 1.9 V over -40 to 125 C.
 
-This is a first cut at transistor level. Every block is drawn as a schematic and the whole circuit
-works at the typical corner. The layout and the real-number model are not built yet, a few rows still
-miss at some corners, and signoff/pending lists every row that is not met yet.
+The core (the OTA with its positive-feedback devices and the CMFB) is drawn in Magic, and every row
+below is simulated with its extracted netlist. The bias, switches and clock generator are schematics.
+The real-number model and the datasheet are not built yet, and signoff/pending lists every row that
+is not met yet.
 
 ## Block diagram
 
@@ -26,7 +27,7 @@ miss at some corners, and signoff/pending lists every row that is not met yet.
   PFP -> CGN and PFN -> CGP are joined in genfold_sh.
   IREF, RATE --> genfold_bias --> VBN VBNC VBP VBPF VCMB --> core
   CLK -------> genfold_clkgen --> PH1 PH1B PH1E PH1EB PH2 PH2B --> switches, CMFB
-                              --> PH2E PH2EB (pins, the next stage's sampling phase)
+                              --> PH2E PH2EB PH2L PH2LB (pins, the next stage's phases)
 ```
 
 ## Pins
@@ -39,61 +40,90 @@ miss at some corners, and signoff/pending lists every row that is not met yet.
 | VCM | 0.9 V reference (CMFB target, top-plate reset) |
 | IREF | 10 uA reference current, sunk by the IP |
 | CLK | sample clock at the sample rate, 50% duty (high tracks, low holds) |
-| RATE | static mode pin (1 selects 5 MS/s, 0 selects 1.25 MS/s at a quarter of the bias) |
+| RATE | static mode pin (1 selects 5 MS/s, 0 selects 1.25 MS/s at three quarters of the bias) |
 | PH2E, PH2EB | the next stage's sampling phase and its complement |
+| PH2L, PH2LB | the next stage's input-switch phase and its complement |
 
-The next stage must sample on the falling edge of PH2E. PH2E is high only inside the hold phase and
-falls 0.52 to 0.95 ns before S2 opens and S4 shorts the outputs (clk bench at ff_cold and ss_cold), so
-the output is still held when the next stage takes it.
+The next stage runs from PH2E, PH2EB, PH2L and PH2LB alone. A rising PH2L closes its input switches,
+so that its capacitors track OUTP and OUTN through the hold phase. A falling PH2L opens them, and
+PH2LB then resets both plates of each capacitor to VCM until the next hold. PH2E is high only in the
+hold phase and closes the bottom-plate switches to VCM. Its falling edge is the sampling edge. It
+comes 0.61 to 1.07 ns before PH2 falls and S2 opens, and 0.78 to 1.32 ns before PH2L falls (clk, every
+corner), so the output is still held when the next stage takes it. PH2L follows PH2 by 0.15 to 0.25
+ns through its own drivers, so its load does not slow S2 or the CMFB.
 
-## Results at typical
+The pins are specified for this load: the gates of two genfold_tg_in and four genfold_tg_cm on PH2L
+and PH2LB (at most about 0.25 pF and 1.7 pF), and the gates of two genfold_tg_cm on PH2E and PH2EB
+(about 15 fF and 25 fF). Each pin also has 20 fF of wiring inside the IP. The next stage must reset
+both plates of its capacitors while PH2L is low.
 
-All figures come from the schematic (no layout is drawn yet), at tt, 1.8 V and 27 C, from the bench
-named beside each in the run `signoff run signoff/genfold.toml`. The limits are the specification's.
+## Results
 
-| figure | 5 MS/s | 1.25 MS/s | limit | bench |
+Every figure comes from the CI run of `make check` on commit 793ea6d (`signoff run` on
+signoff/genfold.toml and signoff/genfold_skew.toml), with the core extracted from its layout and the
+other blocks as schematics. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
+The limits are the specification's. Figures at tt are at 1.8 V and 27 C.
+
+| figure | 5 MS/s, tt | 5 MS/s, worst | 1.25 MS/s, tt | 1.25 MS/s, worst | limit | bench |
+|---|---|---|---|---|---|---|
+| staircase error, worst of nine levels | 0.025 % | 0.086 % (ss_hot) | | | 0.1 % | sh_levels |
+| end-of-hold error, -FS to +FS | 0.023 % | 0.090 % (ss_hot) | 0.012 % | 0.039 % (ss_hot) | 0.1 % | sh_5m, sh_1m25 |
+| end-of-hold error, +FS to -FS | 0.015 % | 0.081 % (ss_hot) | 0.012 % | 0.037 % (ss_hot) | 0.1 % | sh_5m, sh_1m25 |
+| output common-mode error in hold | 9.6 mV | 18.8 mV (ff_hot) | 6.3 mV | 15.3 mV (ss_hot) | 30 mV | sh_5m, sh_1m25 |
+| supply current | 0.259 mA | | 0.188 mA | | 1.2 mA, 0.35 mA | sh_5m, sh_1m25 |
+| DC gain at mid-scale | 75.3 dB | 72.8 dB (ss_hot) | 76.1 dB | 74.6 dB (ss_hot) | 72 dB | ota_dc |
+| DC gain, 16 mismatch samples at tt | | 73.0 dB | | 74.8 dB | 72 dB | ota_dc |
+| hysteresis of the DC sweep | 0.0009 mV | 0.014 mV (ss_cold) | 0.020 mV | 0.024 mV (ss_hot) | 1 mV | ota_dc |
+| pf loop gain L, mid-scale | 0.678 | 0.752 (ff_hot) | 0.693 | 0.768 (ff_hot) | 0.9 | ota_pf |
+| pf loop gain L, Vod = +/-0.8 V | 0.532 | 0.680 (ff_cold) | 0.638 | 0.815 (ff_hot) | 0.9 | ota_pf |
+| phase margin, hold | 71.6 deg | 68.4 deg (ff_hot) | 72.3 deg | 69.3 deg (ff_hot) | 55 deg | hold_pm |
+| phase margin, common mode | 79.4 deg | 74.2 deg (ss_cold) | 77.5 deg | 75.5 deg (ss_hot) | 45 deg | cm_pm |
+| held noise, estimate, 27 C and 125 C | 175, 206 uV | | 173, 203 uV | | 250 uV | noise |
+| start-up from a supply ramp | 1.8 us | 2.2 us (ss_cold) | 5.4 us | 6.2 us (ss_cold) | 10 us, 20 us | start_5m, start_1m25 |
+
+L, gain and hysteresis are the worst of five common-mode cases: the output common mode at 0.87, 0.90
+and 0.93 V against the amplifier's input common mode at 0.81, 0.90 and 0.99 V. The step benches run
+each full-scale step at input common modes of 0.8, 0.9 and 1.0 V and report the worst. The end-of-hold
+error is judged on the value that the next stage captures when PH2E falls.
+
+The skewed corners (sf and fs, -40 C at 1.7 V and 125 C at 1.9 V) hold L, gain, hysteresis and the
+headroom rows in signoff/genfold_skew.toml: L at most 0.873 (sf_hot, swing end, 1.25 MS/s) and gain
+at least 74.1 dB (fs_cold, 5 MS/s). The rows still open, with their figures, are in signoff/pending: the model's SFDR
+and agreement rows, and the time constant of the positive-feedback node (134 ns at ss_hot against a
+budget of 12 ns).
+
+The drawn core measures 60.5 um by 444.8 um (26,924 um2). The extracted core against the schematic,
+in runs of the same benches with `signoff sim --schematic`:
+
+| figure | schematic, tt | extracted, tt | schematic, worst | extracted, worst |
 |---|---|---|---|---|
-| staircase error, worst of nine levels | 0.0094 % | | 0.1 % | sh_levels |
-| end-of-hold error, -FS to +FS step | 0.0092 % | 0.0069 % | 0.1 % | sh_5m, sh_1m25 |
-| end-of-hold error, +FS to -FS step | 0.0186 % | 0.0100 % | 0.1 % | sh_5m, sh_1m25 |
-| output common-mode error in hold | 22.7 mV | 21.6 mV | 30 mV | sh_5m, sh_1m25 |
-| supply current | 0.249 mA | 0.063 mA | 1.2 mA, 0.35 mA | sh_5m, sh_1m25 |
-| output offset | 0.076 mV | 0.029 mV | reported | sh_5m, sh_1m25 |
-| DC gain at mid-scale | 76.7 dB | 73.6 dB | 72 dB | ota_dc |
-| hysteresis of the DC sweep | 0.0002 mV | 0.0002 mV | 1 mV | ota_dc |
-| pf loop gain L, mid-scale | 0.696 | 0.607 | 0.9 | ota_pf |
-| pf loop gain L, Vod = +/-0.8 V | 0.465 | 0.673 | 0.9 | ota_pf |
-| phase margin, hold | 76.7 deg | 79.4 deg | 55 deg | hold_pm |
-| phase margin, common mode (lower of PH1 and PH2) | 82.3 deg | 81.9 deg | 45 deg | cm_pm |
-| held noise, estimate, 27 C and 125 C | 173, 204 uV | 161, 188 uV | 250 uV | noise |
-| start-up from a supply ramp | 2.0 us | 7.8 us | 10 us, 20 us | start_5m, start_1m25 |
+| DC gain, 5 MS/s | 75.1 dB | 75.3 dB | 73.4 dB (ss_hot) | 72.8 dB (ss_hot) |
+| L at the swing ends, 1.25 MS/s | 0.635 | 0.638 | 0.775 (ff_hot) | 0.815 (ff_hot) |
+| phase margin, hold, 5 MS/s | 74.6 deg | 71.6 deg | 71.9 deg (ff_hot) | 68.4 deg (ff_hot) |
+| end-of-hold error, -FS to +FS, 5 MS/s | 0.009 % | 0.023 % | 0.058 % (ss_hot) | 0.090 % (ss_hot) |
 
-The step benches run each full-scale step at input common modes of 0.8, 0.9 and 1.0 V and report the
-worst. The end-of-hold error is judged on the value that the next stage captures when PH2E falls.
-
-Every transistor row is also run at ss_cold, ss_hot, ff_cold and ff_hot, and the gain and loop-gain
-rows at 16 mismatch samples. The rows not met at every corner are listed with their figures in
-signoff/pending: the gain at 1.25 MS/s (70.9 dB at ss_cold), the common-mode error (up to 39 mV at
-the hot corners) and, through it, start-up at ff_hot. A second configuration,
-signoff/genfold_skew.toml, holds the loop gain, hysteresis and gain to the same limits at the kit's
-skewed sf and fs corners, where L at the swing ends reaches 1.01 at fs_hot and 1.25 MS/s.
+![The drawn core](doc/genfold_core_layout.png)
 
 ## Using it
 
-You need the SKY130A kit under $PDK_ROOT, xschem, ngspice, tclsh with tcllib, and `signoff`, the
-project's sign-off tool. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. A last
-line of SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+You need the SKY130A kit under $PDK_ROOT, xschem, ngspice, Magic, tclsh with tcllib, and `signoff`,
+the project's sign-off tool. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. A
+last line of SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
 Run the whole circuit at typical and 5 MS/s, printing each held value against its input:
 
     make main
 
-Run everything that CI runs (netlists from the schematics, the project's own tests, then `signoff run`
-on the skewed-corner configuration and on the whole configuration, the latter last):
+Run everything that CI runs (netlists from the schematics, the layout, the project's own tests, then
+`signoff run` on the skewed corners, on the drawn core and on the whole configuration, the latter
+last):
 
     make check
 
-`make schematics` types the schematics out again after you edit a block description in xschem/src.
+`make schematics` types the schematics out again after you edit a block description in xschem/src,
+and `make layout` draws the core again from the same descriptions. `make layout-png` renews the
+layout picture (KLayout's Python module, in $PYTHON_EXE). `make crossings` runs each block's shortest
+bench where the specification's ranges cross, outside CI; doc/crossings.rst records the last run.
 
 ## Layout of the repository
 
@@ -101,9 +131,12 @@ on the skewed-corner configuration and on the whole configuration, the latter la
 |---|---|
 | xschem/src/*.tcl | hand-written block descriptions, one block a file, with the reason for each size |
 | xschem/*.sch, *.sym | xschem schematics and symbols, written from the descriptions by tools/schgen.tcl |
+| layout/ | the Magic script that draws genfold_core from the descriptions, and the picture script |
 | spice/genfold_sh.spice | the hand-written top cell |
 | benches/ | ngspice testbenches, one for each row group, and the fixtures that they include |
 | meas/ | measurement scripts that the benches' post steps run |
-| tests/ | tests of the measurement scripts and the schematic writer |
-| signoff/ | the sign-off configurations (the specification's and the skewed corners', with the part they share in signoff/include), the locked limits (an exact copy) and the pending list |
-| doc/ | the design review table and the design failures |
+| tools/ | the schematic writer and the netlist variant writer for the known-answer bench |
+| tests/ | tests of the measurement scripts and writers, and the planted faults |
+| signoff/ | the sign-off configurations (the specification's, the skewed corners' and the drawn core's, with shared parts in signoff/include), the locked limits (exact copies) and the pending list |
+| checks/ | the crossings configuration that `make crossings` runs |
+| doc/ | the design review table, the design failures, the crossings and the layout picture |
