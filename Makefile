@@ -76,7 +76,7 @@ crossings: netlists layout
 	  xargs -P 6 -n 2 sh -c 'signoff sim checks/crossings.toml $$1 --corner $$0 --samples 0 --out build/crossings/$$0_$$1 \
 	    > build/crossings/$$0_$$1.log 2>&1 || echo "$$1 at $$0 did not run"'
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  grep -E "^row" build/crossings/$${corner}_$$bench.log | grep -v "_mc," || echo "$$bench at $$corner gave no row"; \
+	  grep -E "^(row|$$bench )" build/crossings/$${corner}_$$bench.log | grep -v "_mc," || echo "$$bench at $$corner gave no row"; \
 	done; done | tee build/crossings.log
 
 check: netlists test signoff
