@@ -189,7 +189,7 @@ and signoff/genfold_skew.toml (commit noted in the README) unless it names anoth
      - ota_pf prints the joined node's time constant (tau_pf rows). Its budget of an eighth of the hold
        window is out of reach with this loop (three attempts in doc/failures.rst) and stays pending.
      - tau_pf 62.8 to 133.8 ns at 5 MS/s and 74.5 to 121.0 ns at 1.25 MS/s (ss_hot worst). Worst
-       end-of-hold error 0.090 % at ss_hot, 5 MS/s (sh_5m), 0.056 % on the schematic; the aim of
+       end-of-hold error 0.090 % at ss_hot, 5 MS/s (sh_5m), 0.058 % on the schematic; the aim of
        0.05 % is not met.
    * - V3
      - The base gain at 1.25 MS/s was 64.2 to 65.5 dB, and the gain 70.9 dB at ss_cold.
@@ -279,8 +279,8 @@ hunting faults at the worst corner. The findings and what became of them:
      - With high resistors and ff devices at 125 C, n1 rose to 0.39 V and L reached 0.93 at mid-scale
        and 1.02 near the swing end (schematic). The resistor under the VBNC diode was replaced by a
        triode copy of the sink, so n1 no longer follows the resistor corner.
-     - make crossings (doc/crossings.rst): ss devices with low resistors and ff devices with high
-       resistors, fs at 1.9 V and -40 C.
+     - make crossings (doc/crossings.rst): L at most 0.828 with ff devices and high resistors at
+       125 C, 0.631 with ss devices and low resistors; genfold_skew: 0.873 at sf_hot.
    * - F3
      - The swing ends were checked only at an output common mode of 0.9 V.
      - Risk of latch
