@@ -262,3 +262,19 @@ the outputs left open, the open-loop gain also multiplied M3's gate-drain capaci
 frequency against 0.62 pF above 1 MHz). The bench now injects 1 uA, grounds the outputs at AC for this
 measurement only, as the hold loop does, and refuses a figure that differs by more than 1 % between 10
 kHz and 100 kHz.
+
+Extracted core away from its schematic at the skewed corners
+------------------------------------------------------------
+
+At sf_hot, 1.25 MS/s and the worst common-mode case, L at the swing ends read 0.938 on the extracted
+core against 0.828 on the schematic (ota_pf in genfold_skew, --schematic for the second). Operating
+points of the two netlists show n1 7 mV higher, CMC 15 mV lower and the pf nodes 25 mV higher on the
+extracted core, with 9 % less sense current. At tt, at 27 C and at 125 C, the two agree within 3 mV,
+so wiring and temperature are not the cause. A two-device deck at sf_hot shows it: an nfet_01v8 of W
+24 um, L 1 um, nf 12 carries 5.5 % less current than twelve separate 2 um devices at the same bias, a
+W 54 um, nf 18 device 2.4 % less, and a pfet_01v8_lvt of 120 um in 24 fingers 3.3 % more than 24
+separate 5 um devices (at tt the two agree within 0.2 %). The extracted netlist has one device a
+finger, while the bias replicas that set VBNC, VBP, VBPF and VCMB stay multi-finger schematics, so at
+the skewed corners the replicas no longer match the drawn devices. n1 was lowered a little more (MNS
+1 um wide), which brought L at that corner to 0.873 on the extracted core. Writing the replicas as
+single-finger devices, so that they are modelled as the drawn core is, is not done.
