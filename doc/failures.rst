@@ -276,5 +276,7 @@ W 54 um, nf 18 device 2.4 % less, and a pfet_01v8_lvt of 120 um in 24 fingers 3.
 separate 5 um devices (at tt the two agree within 0.2 %). The extracted netlist has one device a
 finger, while the bias replicas that set VBNC, VBP, VBPF and VCMB stay multi-finger schematics, so at
 the skewed corners the replicas no longer match the drawn devices. n1 was lowered a little more (MNS
-1 um wide), which brought L at that corner to 0.873 on the extracted core. Writing the replicas as
-single-finger devices, so that they are modelled as the drawn core is, is not done.
+1 um wide), which brought L at that corner to 0.873 on the extracted core. A trial with every replica
+written finger by finger (not kept) moved L at that corner only to 0.851, the ss_hot error from 0.090 %
+to 0.089 % and the ss_hot gain from 72.83 to 72.70 dB (extracted core, signoff sim), so most of the
+drift lies in the core's own devices, drawn finger by finger, against their multi-finger schematic.
