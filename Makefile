@@ -31,7 +31,7 @@ build/netlist/genfold_core.spice: xschem/genfold_ota.sch xschem/genfold_cmfb.sch
 
 # Known-answer variant of the core for pf_double, R14 and R15 twice as long
 build/netlist/genfold_core_r2x.spice: build/netlist/genfold_core.spice tools/variant.tcl
-	@tclsh tools/variant.tcl $< $@ _r2x R14:L=140 R15:L=140
+	@tclsh tools/variant.tcl $< $@ _r2x R14:L*2 R15:L*2
 
 # Draw the core in Magic from its block descriptions
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc

@@ -17,6 +17,14 @@ test variant-known {cells renamed, one parameter set} -body {
         [regexp {XM1 A B C C \S+ L=2 W=1.5} $text] [regexp {L=70} $text]
 } -result {1 1 1 1 1 0}
 
+# A scaled parameter, doubled from its own value
+test variant-scaled {parameter scaled by a factor} -body {
+    set dir [scratch variant-scaled]
+    writeVariant tests/cases/variant_core.spice $dir/out.spice _v R1:L*2 M1:W*0.5
+    set text [readFile $dir/out.spice]
+    list [regexp {XR1 A mid VSS \S+ L=140 } $text] [regexp {XM1 A B C C \S+ L=2 W=0.75 } $text]
+} -result {1 1}
+
 # A device that is not in the netlist must fail
 test variant-nodevice {unknown device fails} -body {
     set dir [scratch variant-nodevice]

@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # Core netlist variant
 #
-# Usage: tclsh tools/variant.tcl IN OUT SUFFIX DEVICE:PARAM=VALUE ...
-# Copies every subcircuit of IN under its name plus SUFFIX, sets the given instance parameters, and
+# Usage: tclsh tools/variant.tcl IN OUT SUFFIX DEVICE:PARAM=VALUE|DEVICE:PARAM*FACTOR ...
+# Copies every subcircuit of IN under its name plus SUFFIX, sets or scales the given instance parameters, and
 # writes OUT. The variant carries its own copies of the child cells, so a bench can place it beside
 # a drawn core whose extracted netlist has no child cells left.
 
@@ -12,7 +12,7 @@ proc fail {message} {
 }
 
 if {[llength $argv] < 4} {
-    fail "usage: variant.tcl IN OUT SUFFIX DEVICE:PARAM=VALUE ..."
+    fail "usage: variant.tcl IN OUT SUFFIX DEVICE:PARAM=VALUE|DEVICE:PARAM*FACTOR ..."
 }
 lassign $argv input output suffix
 set changes [lrange $argv 3 end]
@@ -39,10 +39,11 @@ if {[llength $names] == 0} {
 # Parse the requested changes
 set wanted {}
 foreach change $changes {
-    if {![regexp {^(\w+):(\w+)=([0-9.eE+-]+)$} $change -> device param value]} {
-        fail "bad change '$change', expected DEVICE:PARAM=VALUE"
+    if {![regexp {^(\w+):(\w+)([=*])([0-9.eE+-]+)$} $change -> device param how value]
+            || ![string is double -strict $value]} {
+        fail "bad change '$change', expected DEVICE:PARAM=VALUE or DEVICE:PARAM*FACTOR"
     }
-    dict set wanted [string toupper $device] [string toupper $param] $value
+    dict set wanted [string toupper $device] [string toupper $param] [list $how $value]
 }
 set done {}
 
@@ -60,13 +61,22 @@ foreach line $lines {
         }
         set device [string toupper [string range [lindex $fields 0] 1 end]]
         if {[dict exists $wanted $device]} {
-            dict for {param value} [dict get $wanted $device] {
+            dict for {param change} [dict get $wanted $device] {
+                lassign $change how value
                 set found 0
                 for {set i 1} {$i < [llength $fields]} {incr i} {
-                    if {[string toupper [lindex [split [lindex $fields $i] =] 0]] eq $param} {
-                        lset fields $i "[lindex [split [lindex $fields $i] =] 0]=$value"
-                        set found 1
+                    lassign [split [lindex $fields $i] =] key old
+                    if {[string toupper $key] ne $param} {
+                        continue
                     }
+                    if {$how eq "*"} {
+                        if {![string is double -strict $old]} {
+                            fail "instance [lindex $fields 0] has $key=$old, which is no number to scale"
+                        }
+                        set value [expr {$old * $value}]
+                    }
+                    lset fields $i "$key=$value"
+                    set found 1
                 }
                 if {!$found} {
                     fail "instance [lindex $fields 0] has no parameter $param"
