@@ -78,6 +78,7 @@ crossings: netlists layout
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  grep -E "^(row|$$bench )" build/crossings/$${corner}_$$bench.log | grep -v "_mc," || echo "$$bench at $$corner gave no row"; \
 	done; done | tee build/crossings.log
+	@! grep -E "did not run|gave no row" build/crossings.log
 
 check: netlists test signoff
 
