@@ -387,6 +387,17 @@ proc terminal {region net x y layer} {
     }
 }
 
+# Tracks of a bus region, one a net from y upwards; returns them and the y above the last
+proc trackSet {nets y} {
+    global trackPitch
+    set tracks {}
+    foreach net $nets {
+        dict set tracks $net $y
+        set y [expr {$y + $trackPitch}]
+    }
+    return [list $tracks $y]
+}
+
 # place the rows
 set cursor 0.0
 set regionY [dict create]
@@ -418,11 +429,7 @@ foreach row $rows {
     }
 
     # tracks below
-    set tracks {}
-    foreach net $gateNets {
-        dict set tracks $net $cursor
-        set cursor [expr {$cursor + $trackPitch}]
-    }
+    lassign [trackSet $gateNets $cursor] tracks cursor
     dict set regionY $below $tracks
     set bodyBottom [expr {$cursor - $trackPitch + 0.9 + $ringMargin}]
 
@@ -470,11 +477,7 @@ foreach row $rows {
 
     # tracks above
     set cursor [expr {$ringTop + 0.9}]
-    set tracks {}
-    foreach net $stripNets {
-        dict set tracks $net $cursor
-        set cursor [expr {$cursor + $trackPitch}]
-    }
+    lassign [trackSet $stripNets $cursor] tracks cursor
     dict set regionY $above $tracks
     set cursor [expr {$cursor + 1.2}]
     set devices {}
@@ -496,11 +499,7 @@ foreach name $capOrder {
         if {$net ni $capNets} {lappend capNets $net}
     }
 }
-set tracks {}
-foreach net $capNets {
-    dict set tracks $net $cursor
-    set cursor [expr {$cursor + $trackPitch}]
-}
+lassign [trackSet $capNets $cursor] tracks cursor
 dict set regionY $capRegion $tracks
 
 set capStubs {}
