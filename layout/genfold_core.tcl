@@ -71,7 +71,7 @@ foreach block {genfold_core genfold_ota genfold_cmfb} {
     $reader alias res takeRes
     $reader alias block takeBlock
     $reader alias note skip
-    $reader alias cell skip
+    foreach command {cell place mirror port wire rail label} {$reader alias $command skip}
     set file [open [file join $root xschem src $block.tcl]]
     $reader eval [read $file]
     close $file

@@ -4,618 +4,778 @@ K {}
 V {}
 S {}
 E {}
-T {genfold_bias} 0 -200 0 0 0.6 0.6 {}
-T {Written by tools/schgen.tcl from xschem/src/genfold_bias.tcl. Edit that file, then run make schematics.} 0 -160 0 0 0.25 0.25 {}
-T {Every current scales with the master leg, 10 uA at RATE = 1 and 7.5 uA at RATE = 0, so the OTA runs at three quarters of its current at 1.25 MS/s.} 0 -130 0 0 0.25 0.25 {}
-C {iopin.sym} -200 0 0 0 {name=p_VDD lab=VDD}
-C {iopin.sym} -200 40 0 0 {name=p_VSS lab=VSS}
-C {iopin.sym} -200 80 0 0 {name=p_IREF lab=IREF}
-C {iopin.sym} -200 120 0 0 {name=p_RATE lab=RATE}
-C {iopin.sym} -200 160 0 0 {name=p_VBN lab=VBN}
-C {iopin.sym} -200 200 0 0 {name=p_VBNC lab=VBNC}
-C {iopin.sym} -200 240 0 0 {name=p_VBP lab=VBP}
-C {iopin.sym} -200 280 0 0 {name=p_VBPF lab=VBPF}
-C {iopin.sym} -200 320 0 0 {name=p_VCMB lab=VCMB}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MR0
+T {genfold_bias} -160 -525 0 0 0.6 0.6 {}
+T {Written by tools/schgen.tcl from xschem/src/genfold_bias.tcl. Edit that file, then run make schematics.} -160 -475 0 0 0.25 0.25 {}
+T {Every current scales with the master leg, 10 uA at RATE = 1 and 7.5 uA at RATE = 0, so the OTA runs at three quarters of its current at 1.25 MS/s.} -160 -435 0 0 0.25 0.25 {}
+C {iopin.sym} -100 -360 0 1 {name=p_VDD lab=VDD}
+C {iopin.sym} -100 360 0 1 {name=p_VSS lab=VSS}
+C {iopin.sym} -100 220 0 1 {name=p_IREF lab=IREF}
+C {iopin.sym} 460 200 0 1 {name=p_RATE lab=RATE}
+C {iopin.sym} 1220 20 0 0 {name=p_VBN lab=VBN}
+C {iopin.sym} 1460 860 0 0 {name=p_VBNC lab=VBNC}
+C {iopin.sym} 1800 20 0 0 {name=p_VBP lab=VBP}
+C {iopin.sym} 1820 1060 0 0 {name=p_VBPF lab=VBPF}
+C {iopin.sym} 900 780 0 0 {name=p_VCMB lab=VCMB}
+C {sky130_fd_pr/nfet_01v8.sym} 0 280 0 0 {name=MR0
 model=nfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 220 -30 0 1 {name=l_MR0_D lab=IREF}
-C {lab_pin.sym} 180 0 0 0 {name=l_MR0_G lab=IREF}
-C {lab_pin.sym} 220 30 0 1 {name=l_MR0_S lab=VSS}
-C {lab_pin.sym} 220 0 0 1 {name=l_MR0_B lab=VSS}
-T {takes the 10 uA reference} 160 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 650 0 0 0 {name=MR1
+C {sky130_fd_pr/nfet_01v8.sym} 260 280 0 0 {name=MR1
 model=nfet_01v8
 spiceprefix=X
 W=3
 L=2
 nf=1}
-C {lab_pin.sym} 670 -30 0 1 {name=l_MR1_D lab=vbpm}
-C {lab_pin.sym} 630 0 0 0 {name=l_MR1_G lab=IREF}
-C {lab_pin.sym} 670 30 0 1 {name=l_MR1_S lab=VSS}
-C {lab_pin.sym} 670 0 0 1 {name=l_MR1_B lab=VSS}
-T {7.5 uA, always on, keeps the fold node conductance and L near their 5 MS/s values} 610 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MR2
+C {sky130_fd_pr/nfet_01v8.sym} 500 280 0 0 {name=MR2
 model=nfet_01v8
 spiceprefix=X
 W=1
 L=2
 nf=1}
-C {lab_pin.sym} 1120 -30 0 1 {name=l_MR2_D lab=nsw}
-C {lab_pin.sym} 1080 0 0 0 {name=l_MR2_G lab=IREF}
-C {lab_pin.sym} 1120 30 0 1 {name=l_MR2_S lab=VSS}
-C {lab_pin.sym} 1120 0 0 1 {name=l_MR2_B lab=VSS}
-T {2.5 uA more at RATE = 1} 1060 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 0 0 0 {name=MRS
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MRS
 model=nfet_01v8
 spiceprefix=X
 W=2
 L=0.15
 nf=1}
-C {lab_pin.sym} 1570 -30 0 1 {name=l_MRS_D lab=vbpm}
-C {lab_pin.sym} 1530 0 0 0 {name=l_MRS_G lab=RATE}
-C {lab_pin.sym} 1570 30 0 1 {name=l_MRS_S lab=nsw}
-C {lab_pin.sym} 1570 0 0 1 {name=l_MRS_B lab=VSS}
-T {series switch of the RATE leg, Ron small against the mirror} 1510 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 320 0 0 {name=MP0
+C {sky130_fd_pr/pfet_01v8.sym} 260 -280 0 0 {name=MP0
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 220 350 0 1 {name=l_MP0_D lab=vbpm}
-C {lab_pin.sym} 180 320 0 0 {name=l_MP0_G lab=vbpm}
-C {lab_pin.sym} 220 290 0 1 {name=l_MP0_S lab=VDD}
-C {lab_pin.sym} 220 320 0 1 {name=l_MP0_B lab=VDD}
-T {master PMOS diode} 160 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 650 320 0 0 {name=MR3
+C {sky130_fd_pr/nfet_01v8.sym} 760 280 0 0 {name=MR3
 model=nfet_01v8
 spiceprefix=X
 W=1
 L=2
 nf=1}
-C {lab_pin.sym} 670 290 0 1 {name=l_MR3_D lab=vbpk}
-C {lab_pin.sym} 630 320 0 0 {name=l_MR3_G lab=IREF}
-C {lab_pin.sym} 670 350 0 1 {name=l_MR3_S lab=VSS}
-C {lab_pin.sym} 670 320 0 1 {name=l_MR3_B lab=VSS}
-T {2.5 uA in both modes} 610 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 320 0 0 {name=MP1
+C {sky130_fd_pr/pfet_01v8.sym} 760 -280 0 0 {name=MP1
 model=pfet_01v8
 spiceprefix=X
 W=1
 L=2
 nf=1}
-C {lab_pin.sym} 1120 350 0 1 {name=l_MP1_D lab=vbpk}
-C {lab_pin.sym} 1080 320 0 0 {name=l_MP1_G lab=vbpk}
-C {lab_pin.sym} 1120 290 0 1 {name=l_MP1_S lab=VDD}
-C {lab_pin.sym} 1120 320 0 1 {name=l_MP1_B lab=VDD}
-T {fixed PMOS diode} 1060 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 320 0 0 {name=MPN
+C {sky130_fd_pr/pfet_01v8.sym} 1020 -280 0 0 {name=MPN
 model=pfet_01v8
 spiceprefix=X
 W=3.5
 L=2
 nf=1}
-C {lab_pin.sym} 1570 350 0 1 {name=l_MPN_D lab=VBN}
-C {lab_pin.sym} 1530 320 0 0 {name=l_MPN_G lab=vbpm}
-C {lab_pin.sym} 1570 290 0 1 {name=l_MPN_S lab=VDD}
-C {lab_pin.sym} 1570 320 0 1 {name=l_MPN_B lab=VDD}
-T {8.75 uA} 1510 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 640 0 0 {name=MNB
+C {sky130_fd_pr/nfet_01v8.sym} 1020 280 0 0 {name=MNB
 model=nfet_01v8
 spiceprefix=X
 W=4
 L=1
 nf=1}
-C {lab_pin.sym} 220 610 0 1 {name=l_MNB_D lab=VBN}
-C {lab_pin.sym} 180 640 0 0 {name=l_MNB_G lab=VBN}
-C {lab_pin.sym} 220 670 0 1 {name=l_MNB_S lab=VSS}
-C {lab_pin.sym} 220 640 0 1 {name=l_MNB_B lab=VSS}
-T {density of the tail M11, 2.2 uA/um} 160 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 640 0 0 {name=MX14
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -200 0 0 {name=MX14
 model=pfet_01v8_lvt
 spiceprefix=X
 W=1.5
 L=4
 nf=1}
-C {lab_pin.sym} 670 670 0 1 {name=l_MX14_D lab=xr}
-C {lab_pin.sym} 630 640 0 0 {name=l_MX14_G lab=xr}
-C {lab_pin.sym} 670 610 0 1 {name=l_MX14_S lab=xrs}
-C {lab_pin.sym} 670 640 0 1 {name=l_MX14_B lab=VDD}
-T {copy of M14 at the sense current, so xr sits at the OTA cascode gate} 610 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1100 640 0 0 {name=RX14
+C {sky130_fd_pr/res_high_po_0p35.sym} 1360 -280 0 0 {name=RX14
 model=res_high_po_0p35
 spiceprefix=X
 L=70
 mult=1}
-C {lab_pin.sym} 1100 610 0 0 {name=l_RX14_P lab=VDD}
-C {lab_pin.sym} 1100 670 0 0 {name=l_RX14_M lab=xrs}
-C {lab_pin.sym} 1080 640 0 0 {name=l_RX14_B lab=VSS}
-T {copy of R14} 1060 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 640 0 0 {name=MXS
+C {sky130_fd_pr/nfet_01v8.sym} 1340 280 0 0 {name=MXS
 model=nfet_01v8
 spiceprefix=X
 W=0.63
 L=1.2
 nf=1}
-C {lab_pin.sym} 1570 610 0 1 {name=l_MXS_D lab=xr}
-C {lab_pin.sym} 1530 640 0 0 {name=l_MXS_G lab=VBN}
-C {lab_pin.sym} 1570 670 0 1 {name=l_MXS_S lab=VSS}
-C {lab_pin.sym} 1570 640 0 1 {name=l_MXS_B lab=VSS}
-T {1.2 uA from the VBN density} 1510 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 960 0 0 {name=MNP
+C {sky130_fd_pr/nfet_01v8.sym} 1600 280 0 0 {name=MNP
 model=nfet_01v8
 spiceprefix=X
 W=3.2
 L=1
 nf=1}
-C {lab_pin.sym} 220 930 0 1 {name=l_MNP_D lab=VBP}
-C {lab_pin.sym} 180 960 0 0 {name=l_MNP_G lab=VBN}
-C {lab_pin.sym} 220 990 0 1 {name=l_MNP_S lab=VSS}
-C {lab_pin.sym} 220 960 0 1 {name=l_MNP_B lab=VSS}
-T {7 uA from the VBN density} 160 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 960 0 0 {name=MPC3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=MPC3
 model=pfet_01v8_lvt
 spiceprefix=X
 W=16
 L=1
 nf=4}
-C {lab_pin.sym} 670 990 0 1 {name=l_MPC3_D lab=VBP}
-C {lab_pin.sym} 630 960 0 0 {name=l_MPC3_G lab=xr}
-C {lab_pin.sym} 670 930 0 1 {name=l_MPC3_S lab=vbpd}
-C {lab_pin.sym} 670 960 0 1 {name=l_MPC3_B lab=VDD}
-T {near M3 density, holds the diode drain where n3 sits} 610 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 960 0 0 {name=MPB
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -280 0 0 {name=MPB
 model=pfet_01v8
 spiceprefix=X
 W=30
 L=1.5
 nf=6}
-C {lab_pin.sym} 1120 990 0 1 {name=l_MPB_D lab=vbpd}
-C {lab_pin.sym} 1080 960 0 0 {name=l_MPB_G lab=VBP}
-C {lab_pin.sym} 1120 930 0 1 {name=l_MPB_S lab=VDD}
-C {lab_pin.sym} 1120 960 0 1 {name=l_MPB_B lab=VDD}
-T {density of M5, 0.23 uA/um} 1060 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 960 0 0 {name=MCR5
+C {sky130_fd_pr/pfet_01v8.sym} 680 620 0 0 {name=MCR5
 model=pfet_01v8
 spiceprefix=X
 W=150
 L=1.5
 nf=16}
-C {lab_pin.sym} 1570 990 0 1 {name=l_MCR5_D lab=vcr5}
-C {lab_pin.sym} 1530 960 0 0 {name=l_MCR5_G lab=VBP}
-C {lab_pin.sym} 1570 930 0 1 {name=l_MCR5_S lab=VDD}
-C {lab_pin.sym} 1570 960 0 1 {name=l_MCR5_B lab=VDD}
-T {16 of the 48 fingers of M5} 1510 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1280 0 0 {name=MCR3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 700 0 0 {name=MCR3
 model=pfet_01v8_lvt
 spiceprefix=X
 W=40
 L=1
 nf=8}
-C {lab_pin.sym} 220 1310 0 1 {name=l_MCR3_D lab=VCMB}
-C {lab_pin.sym} 180 1280 0 0 {name=l_MCR3_G lab=xr}
-C {lab_pin.sym} 220 1250 0 1 {name=l_MCR3_S lab=vcr5}
-C {lab_pin.sym} 220 1280 0 1 {name=l_MCR3_B lab=VDD}
-T {8 of the 24 fingers of M3} 160 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 650 1280 0 0 {name=MCR7
+C {sky130_fd_pr/nfet_01v8.sym} 680 860 0 0 {name=MCR7
 model=nfet_01v8
 spiceprefix=X
 W=18
 L=1.5
 nf=6}
-C {lab_pin.sym} 670 1250 0 1 {name=l_MCR7_D lab=VCMB}
-C {lab_pin.sym} 630 1280 0 0 {name=l_MCR7_G lab=VBNC}
-C {lab_pin.sym} 670 1310 0 1 {name=l_MCR7_S lab=vcr1}
-C {lab_pin.sym} 670 1280 0 1 {name=l_MCR7_B lab=VSS}
-T {6 of the 18 fingers of M7} 610 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1280 0 0 {name=MCR1L
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1100 0 0 {name=MCR1L
 model=nfet_01v8_lvt
 spiceprefix=X
 W=8
 L=0.5
 nf=2}
-C {lab_pin.sym} 1120 1250 0 1 {name=l_MCR1L_D lab=vcr5}
-C {lab_pin.sym} 1080 1280 0 0 {name=l_MCR1L_G lab=VBNC}
-C {lab_pin.sym} 1120 1310 0 1 {name=l_MCR1L_S lab=vct}
-C {lab_pin.sym} 1120 1280 0 1 {name=l_MCR1L_B lab=VSS}
-T {stands for M1, draws on the fold node} 1060 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 1280 0 0 {name=MCR1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1180 0 0 {name=MCR1
 model=nfet_01v8
 spiceprefix=X
 W=8
 L=1
 nf=4}
-C {lab_pin.sym} 1570 1250 0 1 {name=l_MCR1_D lab=vct}
-C {lab_pin.sym} 1530 1280 0 0 {name=l_MCR1_G lab=VBN}
-C {lab_pin.sym} 1570 1310 0 1 {name=l_MCR1_S lab=VSS}
-C {lab_pin.sym} 1570 1280 0 1 {name=l_MCR1_B lab=VSS}
-T {4 of the 24 fingers of M11, the input device's share} 1510 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1600 0 0 {name=MCR9A
+C {sky130_fd_pr/nfet_01v8.sym} 680 1180 0 0 {name=MCR9A
 model=nfet_01v8
 spiceprefix=X
 W=8
 L=5
 nf=4}
-C {lab_pin.sym} 220 1570 0 1 {name=l_MCR9A_D lab=vcr1}
-C {lab_pin.sym} 180 1600 0 0 {name=l_MCR9A_G lab=VBN}
-C {lab_pin.sym} 220 1630 0 1 {name=l_MCR9A_S lab=VSS}
-C {lab_pin.sym} 220 1600 0 1 {name=l_MCR9A_B lab=VSS}
-T {4 of the 12 fingers of M9a} 160 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 650 1600 0 0 {name=MCR9B
+C {sky130_fd_pr/nfet_01v8.sym} 440 1180 0 0 {name=MCR9B
 model=nfet_01v8
 spiceprefix=X
 W=8
 L=1
 nf=4}
-C {lab_pin.sym} 670 1570 0 1 {name=l_MCR9B_D lab=vcr1}
-C {lab_pin.sym} 630 1600 0 0 {name=l_MCR9B_G lab=VCMB}
-C {lab_pin.sym} 670 1630 0 1 {name=l_MCR9B_S lab=VSS}
-C {lab_pin.sym} 670 1600 0 1 {name=l_MCR9B_B lab=VSS}
-T {4 of the 12 fingers of M9b, its gate closes the replica loop} 610 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1600 0 0 {name=MCRS1
+C {sky130_fd_pr/pfet_01v8.sym} 0 620 0 0 {name=MCRS1
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 1120 1630 0 1 {name=l_MCRS1_D lab=cs1}
-C {lab_pin.sym} 1080 1600 0 0 {name=l_MCRS1_G lab=vbpm}
-C {lab_pin.sym} 1120 1570 0 1 {name=l_MCRS1_S lab=VDD}
-C {lab_pin.sym} 1120 1600 0 1 {name=l_MCRS1_B lab=VDD}
-T {stack, 0.48 uA at 5 MS/s} 1060 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 1600 0 0 {name=MCRS2
+C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MCRS2
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 1570 1630 0 1 {name=l_MCRS2_D lab=cs2}
-C {lab_pin.sym} 1530 1600 0 0 {name=l_MCRS2_G lab=vbpm}
-C {lab_pin.sym} 1570 1570 0 1 {name=l_MCRS2_S lab=cs1}
-C {lab_pin.sym} 1570 1600 0 1 {name=l_MCRS2_B lab=VDD}
-T {stack, 0.48 uA at 5 MS/s} 1510 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1920 0 0 {name=MCRS3
+C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MCRS3
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 220 1950 0 1 {name=l_MCRS3_D lab=cs3}
-C {lab_pin.sym} 180 1920 0 0 {name=l_MCRS3_G lab=vbpm}
-C {lab_pin.sym} 220 1890 0 1 {name=l_MCRS3_S lab=cs2}
-C {lab_pin.sym} 220 1920 0 1 {name=l_MCRS3_B lab=VDD}
-T {stack, 0.48 uA at 5 MS/s} 160 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 650 1920 0 0 {name=MCRS4
+C {sky130_fd_pr/pfet_01v8.sym} 0 860 0 0 {name=MCRS4
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 670 1950 0 1 {name=l_MCRS4_D lab=cs4}
-C {lab_pin.sym} 630 1920 0 0 {name=l_MCRS4_G lab=vbpm}
-C {lab_pin.sym} 670 1890 0 1 {name=l_MCRS4_S lab=cs3}
-C {lab_pin.sym} 670 1920 0 1 {name=l_MCRS4_B lab=VDD}
-T {stack, 0.48 uA at 5 MS/s} 610 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1920 0 0 {name=MCRS5
+C {sky130_fd_pr/pfet_01v8.sym} 0 940 0 0 {name=MCRS5
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 1120 1950 0 1 {name=l_MCRS5_D lab=cs5}
-C {lab_pin.sym} 1080 1920 0 0 {name=l_MCRS5_G lab=vbpm}
-C {lab_pin.sym} 1120 1890 0 1 {name=l_MCRS5_S lab=cs4}
-C {lab_pin.sym} 1120 1920 0 1 {name=l_MCRS5_B lab=VDD}
-T {stack, 0.48 uA at 5 MS/s} 1060 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 1920 0 0 {name=MCRS6
+C {sky130_fd_pr/pfet_01v8.sym} 0 1020 0 0 {name=MCRS6
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 1570 1950 0 1 {name=l_MCRS6_D lab=cs6}
-C {lab_pin.sym} 1530 1920 0 0 {name=l_MCRS6_G lab=vbpm}
-C {lab_pin.sym} 1570 1890 0 1 {name=l_MCRS6_S lab=cs5}
-C {lab_pin.sym} 1570 1920 0 1 {name=l_MCRS6_B lab=VDD}
-T {stack, 0.48 uA at 5 MS/s} 1510 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 2240 0 0 {name=MCRS7
+C {sky130_fd_pr/pfet_01v8.sym} 220 1020 2 1 {name=MCRS7
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 220 2270 0 1 {name=l_MCRS7_D lab=cs7}
-C {lab_pin.sym} 180 2240 0 0 {name=l_MCRS7_G lab=vbpm}
-C {lab_pin.sym} 220 2210 0 1 {name=l_MCRS7_S lab=cs6}
-C {lab_pin.sym} 220 2240 0 1 {name=l_MCRS7_B lab=VDD}
-T {stack, 0.48 uA at 5 MS/s} 160 2300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 650 2240 0 0 {name=MCRS8
+C {sky130_fd_pr/pfet_01v8.sym} 220 940 2 1 {name=MCRS8
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 670 2270 0 1 {name=l_MCRS8_D lab=cs8}
-C {lab_pin.sym} 630 2240 0 0 {name=l_MCRS8_G lab=vbpm}
-C {lab_pin.sym} 670 2210 0 1 {name=l_MCRS8_S lab=cs7}
-C {lab_pin.sym} 670 2240 0 1 {name=l_MCRS8_B lab=VDD}
-T {stack, 0.48 uA at 5 MS/s} 610 2300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 2240 0 0 {name=MCRS9
+C {sky130_fd_pr/pfet_01v8.sym} 220 860 2 1 {name=MCRS9
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 1120 2270 0 1 {name=l_MCRS9_D lab=cs9}
-C {lab_pin.sym} 1080 2240 0 0 {name=l_MCRS9_G lab=vbpm}
-C {lab_pin.sym} 1120 2210 0 1 {name=l_MCRS9_S lab=cs8}
-C {lab_pin.sym} 1120 2240 0 1 {name=l_MCRS9_B lab=VDD}
-T {stack, 0.48 uA at 5 MS/s} 1060 2300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 2240 0 0 {name=MCRS10
+C {sky130_fd_pr/pfet_01v8.sym} 220 780 2 1 {name=MCRS10
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 1570 2270 0 1 {name=l_MCRS10_D lab=cs10}
-C {lab_pin.sym} 1530 2240 0 0 {name=l_MCRS10_G lab=vbpm}
-C {lab_pin.sym} 1570 2210 0 1 {name=l_MCRS10_S lab=cs9}
-C {lab_pin.sym} 1570 2240 0 1 {name=l_MCRS10_B lab=VDD}
-T {stack, 0.48 uA at 5 MS/s} 1510 2300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 2560 0 0 {name=MCRS11
+C {sky130_fd_pr/pfet_01v8.sym} 220 700 2 1 {name=MCRS11
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 220 2590 0 1 {name=l_MCRS11_D lab=cs11}
-C {lab_pin.sym} 180 2560 0 0 {name=l_MCRS11_G lab=vbpm}
-C {lab_pin.sym} 220 2530 0 1 {name=l_MCRS11_S lab=cs10}
-C {lab_pin.sym} 220 2560 0 1 {name=l_MCRS11_B lab=VDD}
-T {stack, 0.48 uA at 5 MS/s} 160 2620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 650 2560 0 0 {name=MCRS12
+C {sky130_fd_pr/pfet_01v8.sym} 220 620 2 1 {name=MCRS12
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 670 2590 0 1 {name=l_MCRS12_D lab=cs12}
-C {lab_pin.sym} 630 2560 0 0 {name=l_MCRS12_G lab=vbpm}
-C {lab_pin.sym} 670 2530 0 1 {name=l_MCRS12_S lab=cs11}
-C {lab_pin.sym} 670 2560 0 1 {name=l_MCRS12_B lab=VDD}
-T {stack, 0.48 uA at 5 MS/s} 610 2620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 2560 0 0 {name=MCRS13
+C {sky130_fd_pr/pfet_01v8.sym} 440 620 0 0 {name=MCRS13
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 1120 2590 0 1 {name=l_MCRS13_D lab=cs13}
-C {lab_pin.sym} 1080 2560 0 0 {name=l_MCRS13_G lab=vbpm}
-C {lab_pin.sym} 1120 2530 0 1 {name=l_MCRS13_S lab=cs12}
-C {lab_pin.sym} 1120 2560 0 1 {name=l_MCRS13_B lab=VDD}
-T {stack, 0.48 uA at 5 MS/s} 1060 2620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 2560 0 0 {name=MCRS14
+C {sky130_fd_pr/pfet_01v8.sym} 440 700 0 0 {name=MCRS14
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 1570 2590 0 1 {name=l_MCRS14_D lab=cs14}
-C {lab_pin.sym} 1530 2560 0 0 {name=l_MCRS14_G lab=vbpm}
-C {lab_pin.sym} 1570 2530 0 1 {name=l_MCRS14_S lab=cs13}
-C {lab_pin.sym} 1570 2560 0 1 {name=l_MCRS14_B lab=VDD}
-T {stack, 0.48 uA at 5 MS/s} 1510 2620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 2880 0 0 {name=MCRS15
+C {sky130_fd_pr/pfet_01v8.sym} 440 780 0 0 {name=MCRS15
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 220 2910 0 1 {name=l_MCRS15_D lab=cs15}
-C {lab_pin.sym} 180 2880 0 0 {name=l_MCRS15_G lab=vbpm}
-C {lab_pin.sym} 220 2850 0 1 {name=l_MCRS15_S lab=cs14}
-C {lab_pin.sym} 220 2880 0 1 {name=l_MCRS15_B lab=VDD}
-T {stack, 0.48 uA at 5 MS/s} 160 2940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 650 2880 0 0 {name=MCRS16
+C {sky130_fd_pr/pfet_01v8.sym} 440 860 0 0 {name=MCRS16
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 670 2910 0 1 {name=l_MCRS16_D lab=cs16}
-C {lab_pin.sym} 630 2880 0 0 {name=l_MCRS16_G lab=vbpm}
-C {lab_pin.sym} 670 2850 0 1 {name=l_MCRS16_S lab=cs15}
-C {lab_pin.sym} 670 2880 0 1 {name=l_MCRS16_B lab=VDD}
-T {stack, 0.48 uA at 5 MS/s} 610 2940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 2880 0 0 {name=MCRS17
+C {sky130_fd_pr/pfet_01v8.sym} 440 940 0 0 {name=MCRS17
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 1120 2910 0 1 {name=l_MCRS17_D lab=cs17}
-C {lab_pin.sym} 1080 2880 0 0 {name=l_MCRS17_G lab=vbpm}
-C {lab_pin.sym} 1120 2850 0 1 {name=l_MCRS17_S lab=cs16}
-C {lab_pin.sym} 1120 2880 0 1 {name=l_MCRS17_B lab=VDD}
-T {stack, 0.48 uA at 5 MS/s} 1060 2940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 2880 0 0 {name=MCRS18
+C {sky130_fd_pr/pfet_01v8.sym} 440 1020 0 0 {name=MCRS18
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 1570 2910 0 1 {name=l_MCRS18_D lab=vcr1}
-C {lab_pin.sym} 1530 2880 0 0 {name=l_MCRS18_G lab=vbpm}
-C {lab_pin.sym} 1570 2850 0 1 {name=l_MCRS18_S lab=cs17}
-C {lab_pin.sym} 1570 2880 0 1 {name=l_MCRS18_B lab=VDD}
-T {stack, 0.48 uA at 5 MS/s} 1510 2940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3200 0 0 {name=CCR
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 840 0 0 {name=CCR
 model=cap_mim_m3_1
 spiceprefix=X
 MF=1
 W=10
 L=10}
-C {lab_pin.sym} 200 3170 0 0 {name=l_CCR_c0 lab=VCMB}
-C {lab_pin.sym} 200 3230 0 0 {name=l_CCR_c1 lab=VSS}
-T {0.2 pF holds VCMB while the CMFB draws on it in PH1} 160 3260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 650 3200 0 0 {name=MPK
+C {sky130_fd_pr/pfet_01v8.sym} 1260 620 0 0 {name=MPK
 model=pfet_01v8
 spiceprefix=X
 W=1
 L=2
 nf=1}
-C {lab_pin.sym} 670 3230 0 1 {name=l_MPK_D lab=VBNC}
-C {lab_pin.sym} 630 3200 0 0 {name=l_MPK_G lab=vbpk}
-C {lab_pin.sym} 670 3170 0 1 {name=l_MPK_S lab=VDD}
-C {lab_pin.sym} 670 3200 0 1 {name=l_MPK_B lab=VDD}
-T {2.5 uA in both modes, so n1 keeps its room at 1.25 MS/s} 610 3260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 3200 0 0 {name=MNK
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1100 0 0 {name=MNK
 model=nfet_01v8
 spiceprefix=X
 W=3.15
 L=1.5
 nf=1}
-C {lab_pin.sym} 1120 3170 0 1 {name=l_MNK_D lab=VBNC}
-C {lab_pin.sym} 1080 3200 0 0 {name=l_MNK_G lab=VBNC}
-C {lab_pin.sym} 1120 3230 0 1 {name=l_MNK_S lab=vbs}
-C {lab_pin.sym} 1120 3200 0 1 {name=l_MNK_B lab=VSS}
-T {M7 density, so n1 sits where vbs does} 1060 3260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 3200 0 0 {name=MNS
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1180 0 0 {name=MNS
 model=nfet_01v8
 spiceprefix=X
 W=1.0
 L=5
 nf=1}
-C {lab_pin.sym} 1570 3170 0 1 {name=l_MNS_D lab=vbs}
-C {lab_pin.sym} 1530 3200 0 0 {name=l_MNS_G lab=VBNC}
-C {lab_pin.sym} 1570 3230 0 1 {name=l_MNS_S lab=VSS}
-C {lab_pin.sym} 1570 3200 0 1 {name=l_MNS_B lab=VSS}
-T {M9a length in triode, its drop follows the sink's Vdsat over temperature and process} 1510 3260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 3520 0 0 {name=MPF1
+C {sky130_fd_pr/pfet_01v8.sym} 1600 620 0 0 {name=MPF1
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 220 3550 0 1 {name=l_MPF1_D lab=pf1}
-C {lab_pin.sym} 180 3520 0 0 {name=l_MPF1_G lab=vbpm}
-C {lab_pin.sym} 220 3490 0 1 {name=l_MPF1_S lab=VDD}
-C {lab_pin.sym} 220 3520 0 1 {name=l_MPF1_B lab=VDD}
-T {sense current, 1.45 uA at 5 MS/s} 160 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 650 3520 0 0 {name=MPF2
+C {sky130_fd_pr/pfet_01v8.sym} 1600 700 0 0 {name=MPF2
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 670 3550 0 1 {name=l_MPF2_D lab=pf2}
-C {lab_pin.sym} 630 3520 0 0 {name=l_MPF2_G lab=vbpm}
-C {lab_pin.sym} 670 3490 0 1 {name=l_MPF2_S lab=pf1}
-C {lab_pin.sym} 670 3520 0 1 {name=l_MPF2_B lab=VDD}
-T {stack} 610 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 3520 0 0 {name=MPF3
+C {sky130_fd_pr/pfet_01v8.sym} 1600 780 0 0 {name=MPF3
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 1120 3550 0 1 {name=l_MPF3_D lab=pf3}
-C {lab_pin.sym} 1080 3520 0 0 {name=l_MPF3_G lab=vbpm}
-C {lab_pin.sym} 1120 3490 0 1 {name=l_MPF3_S lab=pf2}
-C {lab_pin.sym} 1120 3520 0 1 {name=l_MPF3_B lab=VDD}
-T {stack} 1060 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 3520 0 0 {name=MPF4
+C {sky130_fd_pr/pfet_01v8.sym} 1600 860 0 0 {name=MPF4
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 1570 3550 0 1 {name=l_MPF4_D lab=pf4}
-C {lab_pin.sym} 1530 3520 0 0 {name=l_MPF4_G lab=vbpm}
-C {lab_pin.sym} 1570 3490 0 1 {name=l_MPF4_S lab=pf3}
-C {lab_pin.sym} 1570 3520 0 1 {name=l_MPF4_B lab=VDD}
-T {stack} 1510 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 3840 0 0 {name=MPF5
+C {sky130_fd_pr/pfet_01v8.sym} 1600 940 0 0 {name=MPF5
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 220 3870 0 1 {name=l_MPF5_D lab=pf5}
-C {lab_pin.sym} 180 3840 0 0 {name=l_MPF5_G lab=vbpm}
-C {lab_pin.sym} 220 3810 0 1 {name=l_MPF5_S lab=pf4}
-C {lab_pin.sym} 220 3840 0 1 {name=l_MPF5_B lab=VDD}
-T {stack} 160 3900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 650 3840 0 0 {name=MPF6
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1020 0 0 {name=MPF6
 model=pfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 670 3870 0 1 {name=l_MPF6_D lab=VBPF}
-C {lab_pin.sym} 630 3840 0 0 {name=l_MPF6_G lab=vbpm}
-C {lab_pin.sym} 670 3810 0 1 {name=l_MPF6_S lab=pf5}
-C {lab_pin.sym} 670 3840 0 1 {name=l_MPF6_B lab=VDD}
-T {stack} 610 3900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 3840 0 0 {name=MF12
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1100 0 0 {name=MF12
 model=nfet_01v8
 spiceprefix=X
 W=1.5
 L=2
 nf=1}
-C {lab_pin.sym} 1120 3810 0 1 {name=l_MF12_D lab=VBPF}
-C {lab_pin.sym} 1080 3840 0 0 {name=l_MF12_G lab=VBPF}
-C {lab_pin.sym} 1120 3870 0 1 {name=l_MF12_S lab=n1r}
-C {lab_pin.sym} 1120 3840 0 1 {name=l_MF12_B lab=VSS}
-T {replica of M12, diode} 1060 3900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 3840 0 0 {name=MF7
+C {sky130_fd_pr/nfet_01v8.sym} 1980 1100 0 0 {name=MF7
 model=nfet_01v8
 spiceprefix=X
 W=3.8
 L=1.5
 nf=1}
-C {lab_pin.sym} 1570 3810 0 1 {name=l_MF7_D lab=VDD}
-C {lab_pin.sym} 1530 3840 0 0 {name=l_MF7_G lab=VBNC}
-C {lab_pin.sym} 1570 3870 0 1 {name=l_MF7_S lab=n1r}
-C {lab_pin.sym} 1570 3840 0 1 {name=l_MF7_B lab=VSS}
-T {replica of M7 at its density} 1510 3900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 4160 0 0 {name=MF9
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1180 0 0 {name=MF9
 model=nfet_01v8
 spiceprefix=X
 W=4
 L=2
 nf=1}
-C {lab_pin.sym} 220 4130 0 1 {name=l_MF9_D lab=n1r}
-C {lab_pin.sym} 180 4160 0 0 {name=l_MF9_G lab=VBN}
-C {lab_pin.sym} 220 4190 0 1 {name=l_MF9_S lab=VSS}
-C {lab_pin.sym} 220 4160 0 1 {name=l_MF9_B lab=VSS}
-T {replica of the sinks at a tenth of one side} 160 4220 0 0 0.2 0.2 {}
-C {capa.sym} 650 4160 0 0 {name=CWN
+C {capa.sym} 1140 80 0 0 {name=CWN
 value=10f
 m=1}
-C {lab_pin.sym} 650 4130 0 0 {name=l_CWN_p lab=VBN}
-C {lab_pin.sym} 650 4190 0 0 {name=l_CWN_m lab=VSS}
-T {routing to the core} 610 4220 0 0 0.2 0.2 {}
-C {capa.sym} 1100 4160 0 0 {name=CWK
+C {capa.sym} 1380 920 0 0 {name=CWK
 value=10f
 m=1}
-C {lab_pin.sym} 1100 4130 0 0 {name=l_CWK_p lab=VBNC}
-C {lab_pin.sym} 1100 4190 0 0 {name=l_CWK_m lab=VSS}
-T {routing to the core} 1060 4220 0 0 0.2 0.2 {}
-C {capa.sym} 1550 4160 0 0 {name=CWP
+C {capa.sym} 1720 80 0 0 {name=CWP
 value=10f
 m=1}
-C {lab_pin.sym} 1550 4130 0 0 {name=l_CWP_p lab=VBP}
-C {lab_pin.sym} 1550 4190 0 0 {name=l_CWP_m lab=VSS}
-T {routing to the core} 1510 4220 0 0 0.2 0.2 {}
-C {capa.sym} 200 4480 0 0 {name=CWF
+C {capa.sym} 1760 1120 0 0 {name=CWF
 value=5f
 m=1}
-C {lab_pin.sym} 200 4450 0 0 {name=l_CWF_p lab=VBPF}
-C {lab_pin.sym} 200 4510 0 0 {name=l_CWF_m lab=VSS}
-T {routing to the core} 160 4540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 80 280 0 1 {name=l1 lab=VSS}
+C {lab_wire.sym} 280 0 0 1 {name=l2 lab=vbpm}
+C {lab_pin.sym} 240 280 0 0 {name=l3 lab=IREF}
+C {lab_pin.sym} 340 280 0 1 {name=l4 lab=VSS}
+C {lab_wire.sym} 520 240 0 1 {name=l5 lab=nsw}
+C {lab_pin.sym} 480 280 0 0 {name=l6 lab=IREF}
+C {lab_pin.sym} 580 280 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 580 200 0 1 {name=l8 lab=VSS}
+C {lab_pin.sym} 340 -280 0 1 {name=l9 lab=VDD}
+C {lab_wire.sym} 780 0 0 1 {name=l10 lab=vbpk}
+C {lab_pin.sym} 740 280 0 0 {name=l11 lab=IREF}
+C {lab_pin.sym} 840 280 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 840 -280 0 1 {name=l13 lab=VDD}
+C {lab_pin.sym} 1000 -280 0 0 {name=l14 lab=vbpm}
+C {lab_pin.sym} 1100 -280 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} 1100 280 0 1 {name=l16 lab=VSS}
+C {lab_wire.sym} 1360 40 0 1 {name=l17 lab=xr}
+C {lab_wire.sym} 1360 -240 0 1 {name=l18 lab=xrs}
+C {lab_pin.sym} 1420 -200 0 1 {name=l19 lab=VDD}
+C {lab_pin.sym} 1340 -280 0 0 {name=l20 lab=VSS}
+C {lab_pin.sym} 1320 280 0 0 {name=l21 lab=VBN}
+C {lab_pin.sym} 1420 280 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 1580 280 0 0 {name=l23 lab=VBN}
+C {lab_pin.sym} 1680 280 0 1 {name=l24 lab=VSS}
+C {lab_pin.sym} 1580 -200 0 0 {name=l25 lab=xr}
+C {lab_wire.sym} 1620 -240 0 1 {name=l26 lab=vbpd}
+C {lab_pin.sym} 1680 -200 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 1580 -280 0 0 {name=l28 lab=VBP}
+C {lab_pin.sym} 1680 -280 0 1 {name=l29 lab=VDD}
+C {lab_wire.sym} 860 660 0 1 {name=l30 lab=vcr5}
+C {lab_pin.sym} 660 620 0 0 {name=l31 lab=VBP}
+C {lab_wire.sym} 820 540 0 1 {name=l32 lab=VDD}
+C {lab_pin.sym} 760 620 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 660 700 0 0 {name=l34 lab=xr}
+C {lab_pin.sym} 760 700 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 660 860 0 0 {name=l36 lab=VBNC}
+C {lab_wire.sym} 580 1100 0 1 {name=l37 lab=vcr1}
+C {lab_pin.sym} 760 860 0 1 {name=l38 lab=VSS}
+C {lab_pin.sym} 980 1100 0 0 {name=l39 lab=VBNC}
+C {lab_wire.sym} 1020 1140 0 1 {name=l40 lab=vct}
+C {lab_pin.sym} 1080 1100 0 1 {name=l41 lab=VSS}
+C {lab_pin.sym} 980 1180 0 0 {name=l42 lab=VBN}
+C {lab_wire.sym} 1040 1260 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 1080 1180 0 1 {name=l44 lab=VSS}
+C {lab_pin.sym} 660 1180 0 0 {name=l45 lab=VBN}
+C {lab_pin.sym} 760 1180 0 1 {name=l46 lab=VSS}
+C {lab_pin.sym} 420 1180 0 0 {name=l47 lab=VCMB}
+C {lab_pin.sym} 520 1180 0 1 {name=l48 lab=VSS}
+C {lab_wire.sym} 20 660 0 1 {name=l49 lab=cs1}
+C {lab_wire.sym} -40 820 0 1 {name=l50 lab=vbpm}
+C {lab_pin.sym} 80 620 0 1 {name=l51 lab=VDD}
+C {lab_wire.sym} 20 740 0 1 {name=l52 lab=cs2}
+C {lab_pin.sym} 80 700 0 1 {name=l53 lab=VDD}
+C {lab_wire.sym} 20 820 0 1 {name=l54 lab=cs3}
+C {lab_pin.sym} 80 780 0 1 {name=l55 lab=VDD}
+C {lab_wire.sym} 20 900 0 1 {name=l56 lab=cs4}
+C {lab_pin.sym} 80 860 0 1 {name=l57 lab=VDD}
+C {lab_wire.sym} 20 980 0 1 {name=l58 lab=cs5}
+C {lab_pin.sym} 80 940 0 1 {name=l59 lab=VDD}
+C {lab_wire.sym} 130 1070 0 1 {name=l60 lab=cs6}
+C {lab_pin.sym} 80 1020 0 1 {name=l61 lab=VDD}
+C {lab_wire.sym} 240 980 0 1 {name=l62 lab=cs7}
+C {lab_wire.sym} 180 820 0 1 {name=l63 lab=vbpm}
+C {lab_pin.sym} 300 1020 0 1 {name=l64 lab=VDD}
+C {lab_wire.sym} 240 900 0 1 {name=l65 lab=cs8}
+C {lab_pin.sym} 300 940 0 1 {name=l66 lab=VDD}
+C {lab_wire.sym} 240 820 0 1 {name=l67 lab=cs9}
+C {lab_pin.sym} 300 860 0 1 {name=l68 lab=VDD}
+C {lab_wire.sym} 240 740 0 1 {name=l69 lab=cs10}
+C {lab_pin.sym} 300 780 0 1 {name=l70 lab=VDD}
+C {lab_wire.sym} 240 660 0 1 {name=l71 lab=cs11}
+C {lab_pin.sym} 300 700 0 1 {name=l72 lab=VDD}
+C {lab_wire.sym} 350 570 0 1 {name=l73 lab=cs12}
+C {lab_pin.sym} 300 620 0 1 {name=l74 lab=VDD}
+C {lab_wire.sym} 460 660 0 1 {name=l75 lab=cs13}
+C {lab_wire.sym} 400 820 0 1 {name=l76 lab=vbpm}
+C {lab_pin.sym} 520 620 0 1 {name=l77 lab=VDD}
+C {lab_wire.sym} 460 740 0 1 {name=l78 lab=cs14}
+C {lab_pin.sym} 520 700 0 1 {name=l79 lab=VDD}
+C {lab_wire.sym} 460 820 0 1 {name=l80 lab=cs15}
+C {lab_pin.sym} 520 780 0 1 {name=l81 lab=VDD}
+C {lab_wire.sym} 460 900 0 1 {name=l82 lab=cs16}
+C {lab_pin.sym} 520 860 0 1 {name=l83 lab=VDD}
+C {lab_wire.sym} 460 980 0 1 {name=l84 lab=cs17}
+C {lab_pin.sym} 520 940 0 1 {name=l85 lab=VDD}
+C {lab_pin.sym} 520 1020 0 1 {name=l86 lab=VDD}
+C {lab_pin.sym} 840 890 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 1240 620 0 0 {name=l88 lab=vbpk}
+C {lab_pin.sym} 1340 620 0 1 {name=l89 lab=VDD}
+C {lab_wire.sym} 1280 1140 0 1 {name=l90 lab=vbs}
+C {lab_pin.sym} 1340 1100 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 1340 1180 0 1 {name=l92 lab=VSS}
+C {lab_wire.sym} 1620 660 0 1 {name=l93 lab=pf1}
+C {lab_wire.sym} 1540 820 0 1 {name=l94 lab=vbpm}
+C {lab_pin.sym} 1680 620 0 1 {name=l95 lab=VDD}
+C {lab_wire.sym} 1620 740 0 1 {name=l96 lab=pf2}
+C {lab_pin.sym} 1680 700 0 1 {name=l97 lab=VDD}
+C {lab_wire.sym} 1620 820 0 1 {name=l98 lab=pf3}
+C {lab_pin.sym} 1680 780 0 1 {name=l99 lab=VDD}
+C {lab_wire.sym} 1620 900 0 1 {name=l100 lab=pf4}
+C {lab_pin.sym} 1680 860 0 1 {name=l101 lab=VDD}
+C {lab_wire.sym} 1620 980 0 1 {name=l102 lab=pf5}
+C {lab_pin.sym} 1680 940 0 1 {name=l103 lab=VDD}
+C {lab_pin.sym} 1680 1020 0 1 {name=l104 lab=VDD}
+C {lab_wire.sym} 1620 1140 0 1 {name=l105 lab=n1r}
+C {lab_pin.sym} 1680 1100 0 1 {name=l106 lab=VSS}
+C {lab_pin.sym} 2000 1050 0 1 {name=l107 lab=VDD}
+C {lab_pin.sym} 1960 1100 0 0 {name=l108 lab=VBNC}
+C {lab_pin.sym} 2000 1150 0 1 {name=l109 lab=n1r}
+C {lab_pin.sym} 2060 1100 0 1 {name=l110 lab=VSS}
+C {lab_pin.sym} 1580 1180 0 0 {name=l111 lab=VBN}
+C {lab_pin.sym} 1680 1180 0 1 {name=l112 lab=VSS}
+C {lab_pin.sym} 1140 130 0 1 {name=l113 lab=VSS}
+C {lab_pin.sym} 1380 970 0 1 {name=l114 lab=VSS}
+C {lab_pin.sym} 1720 130 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} 1760 1170 0 1 {name=l116 lab=VSS}
+N 280 -360 280 -310 {}
+N 780 -360 780 -310 {}
+N 1040 -360 1040 -310 {}
+N 1360 -360 1360 -310 {}
+N 1620 -360 1620 -310 {}
+N -100 -360 1620 -360 {}
+N 20 310 20 360 {}
+N 280 310 280 360 {}
+N 520 310 520 360 {}
+N 780 310 780 360 {}
+N 1040 310 1040 360 {}
+N 1360 310 1360 360 {}
+N 1620 310 1620 360 {}
+N -100 360 1620 360 {}
+N 20 540 20 590 {}
+N 700 540 700 590 {}
+N 1280 540 1280 590 {}
+N 1620 540 1620 590 {}
+N 20 540 1620 540 {}
+N 460 1210 460 1260 {}
+N 700 1210 700 1260 {}
+N 1020 1210 1020 1260 {}
+N 1280 1210 1280 1260 {}
+N 1620 1210 1620 1260 {}
+N 460 1260 1620 1260 {}
+N -40 280 -20 280 {}
+N -40 220 -40 280 {}
+N -40 220 20 220 {}
+N 20 220 20 250 {}
+N -100 220 -40 220 {}
+N 220 -280 240 -280 {}
+N 220 -280 220 -220 {}
+N 220 -220 280 -220 {}
+N 280 -250 280 250 {}
+N 520 140 520 170 {}
+N 280 140 520 140 {}
+N 520 230 520 250 {}
+N 460 200 480 200 {}
+N 720 -280 740 -280 {}
+N 720 -280 720 -220 {}
+N 720 -220 780 -220 {}
+N 780 -250 780 250 {}
+N 1040 -250 1040 250 {}
+N 980 280 1000 280 {}
+N 980 220 980 280 {}
+N 980 220 1040 220 {}
+N 1040 20 1220 20 {}
+N 1140 20 1140 50 {}
+N 1360 -250 1360 -230 {}
+N 1300 -200 1320 -200 {}
+N 1300 -200 1300 -140 {}
+N 1300 -140 1360 -140 {}
+N 1360 -170 1360 250 {}
+N 1620 -250 1620 -230 {}
+N 1620 -170 1620 250 {}
+N 1620 20 1800 20 {}
+N 1720 20 1720 50 {}
+N 20 650 20 670 {}
+N 20 730 20 750 {}
+N 20 810 20 830 {}
+N 20 890 20 910 {}
+N 20 970 20 990 {}
+N 240 970 240 990 {}
+N 240 890 240 910 {}
+N 240 810 240 830 {}
+N 240 730 240 750 {}
+N 240 650 240 670 {}
+N 460 650 460 670 {}
+N 460 730 460 750 {}
+N 460 810 460 830 {}
+N 460 890 460 910 {}
+N 460 970 460 990 {}
+N 20 1050 20 1070 {}
+N 20 1070 240 1070 {}
+N 240 1050 240 1070 {}
+N 240 570 240 590 {}
+N 240 570 460 570 {}
+N 460 570 460 590 {}
+N -40 620 -20 620 {}
+N -40 700 -20 700 {}
+N -40 780 -20 780 {}
+N -40 860 -20 860 {}
+N -40 940 -20 940 {}
+N -40 1020 -20 1020 {}
+N -40 620 -40 1020 {}
+N 180 1020 200 1020 {}
+N 180 940 200 940 {}
+N 180 860 200 860 {}
+N 180 780 200 780 {}
+N 180 700 200 700 {}
+N 180 620 200 620 {}
+N 180 620 180 1020 {}
+N 400 620 420 620 {}
+N 400 700 420 700 {}
+N 400 780 420 780 {}
+N 400 860 420 860 {}
+N 400 940 420 940 {}
+N 400 1020 420 1020 {}
+N 400 620 400 1020 {}
+N 460 1050 460 1150 {}
+N 700 650 700 670 {}
+N 700 730 700 830 {}
+N 700 890 700 1150 {}
+N 460 1100 700 1100 {}
+N 700 780 900 780 {}
+N 840 780 840 810 {}
+N 700 660 1020 660 {}
+N 1020 660 1020 1070 {}
+N 1020 1130 1020 1150 {}
+N 1280 650 1280 1070 {}
+N 1220 1180 1240 1180 {}
+N 1220 1100 1220 1180 {}
+N 1220 1040 1220 1100 {}
+N 1220 1040 1280 1040 {}
+N 1220 1100 1240 1100 {}
+N 1280 1130 1280 1150 {}
+N 1280 860 1460 860 {}
+N 1380 860 1380 890 {}
+N 1620 650 1620 670 {}
+N 1620 730 1620 750 {}
+N 1620 810 1620 830 {}
+N 1620 890 1620 910 {}
+N 1620 970 1620 990 {}
+N 1540 620 1580 620 {}
+N 1540 700 1580 700 {}
+N 1540 780 1580 780 {}
+N 1540 860 1580 860 {}
+N 1540 940 1580 940 {}
+N 1540 1020 1580 1020 {}
+N 1540 620 1540 1020 {}
+N 1620 1050 1620 1070 {}
+N 1560 1100 1580 1100 {}
+N 1560 1060 1560 1100 {}
+N 1560 1060 1620 1060 {}
+N 1620 1130 1620 1150 {}
+N 1620 1060 1820 1060 {}
+N 1760 1060 1760 1090 {}
+N 20 280 80 280 {}
+N 280 280 340 280 {}
+N 520 280 580 280 {}
+N 520 200 580 200 {}
+N 280 -280 340 -280 {}
+N 780 280 840 280 {}
+N 780 -280 840 -280 {}
+N 1040 -280 1100 -280 {}
+N 1040 280 1100 280 {}
+N 1360 -200 1420 -200 {}
+N 1360 280 1420 280 {}
+N 1620 280 1680 280 {}
+N 1620 -200 1680 -200 {}
+N 1620 -280 1680 -280 {}
+N 700 620 760 620 {}
+N 700 700 760 700 {}
+N 700 860 760 860 {}
+N 1020 1100 1080 1100 {}
+N 1020 1180 1080 1180 {}
+N 700 1180 760 1180 {}
+N 460 1180 520 1180 {}
+N 20 620 80 620 {}
+N 20 700 80 700 {}
+N 20 780 80 780 {}
+N 20 860 80 860 {}
+N 20 940 80 940 {}
+N 20 1020 80 1020 {}
+N 240 1020 300 1020 {}
+N 240 940 300 940 {}
+N 240 860 300 860 {}
+N 240 780 300 780 {}
+N 240 700 300 700 {}
+N 240 620 300 620 {}
+N 460 620 520 620 {}
+N 460 700 520 700 {}
+N 460 780 520 780 {}
+N 460 860 520 860 {}
+N 460 940 520 940 {}
+N 460 1020 520 1020 {}
+N 840 870 840 890 {}
+N 1280 620 1340 620 {}
+N 1280 1100 1340 1100 {}
+N 1280 1180 1340 1180 {}
+N 1620 620 1680 620 {}
+N 1620 700 1680 700 {}
+N 1620 780 1680 780 {}
+N 1620 860 1680 860 {}
+N 1620 940 1680 940 {}
+N 1620 1020 1680 1020 {}
+N 1620 1100 1680 1100 {}
+N 2000 1050 2000 1070 {}
+N 2000 1130 2000 1150 {}
+N 2000 1100 2060 1100 {}
+N 1620 1180 1680 1180 {}
+N 1140 110 1140 130 {}
+N 1380 950 1380 970 {}
+N 1720 110 1720 130 {}
+N 1760 1150 1760 1170 {}
+T {MR0
+MR1
+
+MR2
+MRS
+MP0
+MR3
+MP1
+MPN
+MNB
+MX14
+RX14
+MXS
+MNP
+MPC3} -160 1350 0 0 0.2 0.2 {}
+T {takes the 10 uA reference
+7.5 uA, always on, keeps the fold node conductance and L near their 5
+MS/s values
+2.5 uA more at RATE = 1
+series switch of the RATE leg, Ron small against the mirror
+master PMOS diode
+2.5 uA in both modes
+fixed PMOS diode
+8.75 uA
+density of the tail M11, 2.2 uA/um
+copy of M14 at the sense current, so xr sits at the OTA cascode gate
+copy of R14
+1.2 uA from the VBN density
+7 uA from the VBN density
+near M3 density, holds the diode drain where n3 sits} -80 1350 0 0 0.2 0.2 {}
+T {MPB
+MCR5
+MCR3
+MCR7
+MCR1L
+MCR1
+MCR9A
+MCR9B
+MCRS1
+MCRS2
+MCRS3
+MCRS4
+MCRS5
+MCRS6
+MCRS7} 380 1350 0 0 0.2 0.2 {}
+T {density of M5, 0.23 uA/um
+16 of the 48 fingers of M5
+8 of the 24 fingers of M3
+6 of the 18 fingers of M7
+stands for M1, draws on the fold node
+4 of the 24 fingers of M11, the input device's share
+4 of the 12 fingers of M9a
+4 of the 12 fingers of M9b, its gate closes the replica loop
+stack, 0.48 uA at 5 MS/s
+stack, 0.48 uA at 5 MS/s
+stack, 0.48 uA at 5 MS/s
+stack, 0.48 uA at 5 MS/s
+stack, 0.48 uA at 5 MS/s
+stack, 0.48 uA at 5 MS/s
+stack, 0.48 uA at 5 MS/s} 460 1350 0 0 0.2 0.2 {}
+T {MCRS8
+MCRS9
+MCRS10
+MCRS11
+MCRS12
+MCRS13
+MCRS14
+MCRS15
+MCRS16
+MCRS17
+MCRS18
+CCR
+MPK
+MNK} 920 1350 0 0 0.2 0.2 {}
+T {stack, 0.48 uA at 5 MS/s
+stack, 0.48 uA at 5 MS/s
+stack, 0.48 uA at 5 MS/s
+stack, 0.48 uA at 5 MS/s
+stack, 0.48 uA at 5 MS/s
+stack, 0.48 uA at 5 MS/s
+stack, 0.48 uA at 5 MS/s
+stack, 0.48 uA at 5 MS/s
+stack, 0.48 uA at 5 MS/s
+stack, 0.48 uA at 5 MS/s
+stack, 0.48 uA at 5 MS/s
+0.2 pF holds VCMB while the CMFB draws on it in PH1
+2.5 uA in both modes, so n1 keeps its room at 1.25 MS/s
+M7 density, so n1 sits where vbs does} 1000 1350 0 0 0.2 0.2 {}
+T {MNS
+
+MPF1
+MPF2
+MPF3
+MPF4
+MPF5
+MPF6
+MF12
+MF7
+MF9
+CWN
+CWK
+CWP
+CWF} 1460 1350 0 0 0.2 0.2 {}
+T {M9a length in triode, its drop follows the sink's Vdsat over
+temperature and process
+sense current, 1.45 uA at 5 MS/s
+stack
+stack
+stack
+stack
+stack
+replica of M12, diode
+replica of M7 at its density
+replica of the sinks at a tenth of one side
+routing to the core
+routing to the core
+routing to the core
+routing to the core} 1540 1350 0 0 0.2 0.2 {}
+L 4 -220 -565 2160 -565 {}
+L 4 -220 1570 2160 1570 {}
+L 4 -220 -565 -220 1570 {}
+L 4 2160 -565 2160 1570 {}
+L 4 -220 1310 2160 1310 {}

@@ -4,46 +4,60 @@ K {}
 V {}
 S {}
 E {}
-T {genfold_tg_in} 0 -200 0 0 0.6 0.6 {}
-T {Written by tools/schgen.tcl from xschem/src/genfold_tg_in.tcl. Edit that file, then run make schematics.} 0 -160 0 0 0.25 0.25 {}
-T {Half the size that holds the Ron spread to 30 ohm: that size adds 1 pF of switch to each output of the stage before it.} 0 -130 0 0 0.25 0.25 {}
-C {iopin.sym} -200 0 0 0 {name=p_A lab=A}
-C {iopin.sym} -200 40 0 0 {name=p_B lab=B}
-C {iopin.sym} -200 80 0 0 {name=p_EN lab=EN}
-C {iopin.sym} -200 120 0 0 {name=p_ENB lab=ENB}
-C {iopin.sym} -200 160 0 0 {name=p_VDD lab=VDD}
-C {iopin.sym} -200 200 0 0 {name=p_VSS lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MN
+T {genfold_tg_in} -290 -340 0 0 0.6 0.6 {}
+T {Written by tools/schgen.tcl from xschem/src/genfold_tg_in.tcl. Edit that file, then run make schematics.} -290 -290 0 0 0.25 0.25 {}
+T {Half the size that holds the Ron spread to 30 ohm: that size adds 1 pF of switch to each output of
+the stage before it.} -290 -250 0 0 0.25 0.25 {}
+C {iopin.sym} -240 -80 0 1 {name=p_A lab=A}
+C {iopin.sym} -240 80 0 1 {name=p_B lab=B}
+C {iopin.sym} -240 0 0 1 {name=p_EN lab=EN}
+C {iopin.sym} 240 0 0 0 {name=p_ENB lab=ENB}
+C {iopin.sym} -240 -160 0 1 {name=p_VDD lab=VDD}
+C {iopin.sym} -240 180 0 1 {name=p_VSS lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 0 0 0 {name=MN
 model=nfet_01v8_lvt
 spiceprefix=X
 W=54
 L=0.15
 nf=9}
-C {lab_pin.sym} 220 -30 0 1 {name=l_MN_D lab=A}
-C {lab_pin.sym} 180 0 0 0 {name=l_MN_G lab=EN}
-C {lab_pin.sym} 220 30 0 1 {name=l_MN_S lab=B}
-C {lab_pin.sym} 220 0 0 1 {name=l_MN_B lab=VSS}
-T {lower half of the range, Ron spread 57 ohm at ss_cold, 6 um fingers} 160 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 0 0 0 {name=MP
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 0 2 0 {name=MP
 model=pfet_01v8_lvt
 spiceprefix=X
 W=256
 L=0.35
 nf=32}
-C {lab_pin.sym} 670 30 0 1 {name=l_MP_D lab=A}
-C {lab_pin.sym} 630 0 0 0 {name=l_MP_G lab=ENB}
-C {lab_pin.sym} 670 -30 0 1 {name=l_MP_S lab=B}
-C {lab_pin.sym} 670 0 0 1 {name=l_MP_B lab=VDD}
-T {upper half, 5x the NMOS flattens Ron near 1 V, 8 um fingers} 610 60 0 0 0.2 0.2 {}
-C {capa.sym} 1100 0 0 0 {name=CWA
+C {capa.sym} 360 -50 0 0 {name=CWA
 value=10f
 m=1}
-C {lab_pin.sym} 1100 -30 0 0 {name=l_CWA_p lab=A}
-C {lab_pin.sym} 1100 30 0 0 {name=l_CWA_m lab=VSS}
-T {wire load, input bus across 41 fingers} 1060 60 0 0 0.2 0.2 {}
-C {capa.sym} 1550 0 0 0 {name=CWB
+C {capa.sym} 360 110 0 0 {name=CWB
 value=10f
 m=1}
-C {lab_pin.sym} 1550 -30 0 0 {name=l_CWB_p lab=B}
-C {lab_pin.sym} 1550 30 0 0 {name=l_CWB_m lab=VSS}
-T {wire load, bottom-plate bus across 41 fingers} 1510 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} -60 0 0 1 {name=l1 lab=VSS}
+C {lab_pin.sym} 60 0 0 0 {name=l2 lab=VDD}
+C {lab_pin.sym} 360 0 0 1 {name=l3 lab=VSS}
+N -120 -80 -120 -30 {}
+N 120 -80 120 -30 {}
+N -240 -80 360 -80 {}
+N -120 30 -120 80 {}
+N 120 30 120 80 {}
+N -240 80 360 80 {}
+N 360 140 360 180 {}
+N -240 180 360 180 {}
+N -240 0 -160 0 {}
+N 160 0 240 0 {}
+N -120 0 -60 0 {}
+N 60 0 120 0 {}
+N 360 -20 360 0 {}
+T {MN
+MP
+CWA
+CWB} -290 270 0 0 0.2 0.2 {}
+T {lower half of the range, Ron spread 57 ohm at ss_cold, 6 um fingers
+upper half, 5x the NMOS flattens Ron near 1 V, 8 um fingers
+wire load, input bus across 41 fingers
+wire load, bottom-plate bus across 41 fingers} -210 270 0 0 0.2 0.2 {}
+L 4 -350 -380 530 -380 {}
+L 4 -350 358 530 358 {}
+L 4 -350 -380 -350 358 {}
+L 4 530 -380 530 358 {}
+L 4 -350 230 530 230 {}

@@ -70,3 +70,135 @@ wire_cap CWN {VBN VSS} 10f "routing to the core"
 wire_cap CWK {VBNC VSS} 10f "routing to the core"
 wire_cap CWP {VBP VSS} 10f "routing to the core"
 wire_cap CWF {VBPF VSS} 5f "routing to the core"
+
+# placement, in two tiers: the mirrors, VBN and VBP above, the VCMB replica, VBNC and VBPF below
+# upper tier, VDD rail at y -360 and VSS at 360
+place MR0 0 280
+place MP0 260 -280
+place MR1 260 280
+place MRS 500 200
+place MR2 500 280
+place MP1 760 -280
+place MR3 760 280
+place MPN 1020 -280
+place MNB 1020 280
+place CWN 1140 80
+place RX14 1360 -280
+place MX14 1340 -200
+place MXS 1340 280
+place MPB 1600 -280
+place MPC3 1600 -200
+place MNP 1600 280
+place CWP 1720 80
+
+# lower tier, VDD rail at y 540 and VSS at 1260, the sense-current stack folded into three columns
+for {set i 1} {$i <= 6} {incr i} {
+    place MCRS$i 0 [expr {540 + 80 * $i}]
+    place MCRS[expr {6 + $i}] 220 [expr {1100 - 80 * $i}] 2 1
+    place MCRS[expr {12 + $i}] 440 [expr {540 + 80 * $i}]
+}
+place MCR9B 440 1180
+place MCR5 680 620
+place MCR3 680 700
+place MCR7 680 860
+place MCR9A 680 1180
+place CCR 840 840
+place MCR1L 1000 1100
+place MCR1 1000 1180
+place MPK 1260 620
+place MNK 1260 1100
+place MNS 1260 1180
+place CWK 1380 920
+for {set i 1} {$i <= 6} {incr i} {
+    place MPF$i 1600 [expr {540 + 80 * $i}]
+}
+place MF12 1600 1100
+place MF9 1600 1180
+place MF7 1980 1100
+place CWF 1760 1120
+
+port VDD -100 -360 1
+port VSS -100 360 1
+port IREF -100 220 1
+port RATE 460 200 1
+port VBN 1220 20
+port VBP 1800 20
+port VCMB 900 780
+port VBNC 1460 860
+port VBPF 1820 1060
+
+# supplies
+rail VDD y -360 VDD MP0.S MP1.S MPN.S RX14.P MPB.S
+rail VSS y 360 VSS MR0.S MR1.S MR2.S MR3.S MNB.S MXS.S MNP.S
+rail VDD y 540 MCRS1.S MCR5.S MPK.S MPF1.S
+rail VSS y 1260 MCR9B.S MCR9A.S MCR1.S MNS.S MF9.S
+
+# reference and master leg
+wire IREF MR0.G {MR0.G -20 0} {-40 220} {20 220} MR0.D
+wire IREF IREF {-40 220}
+wire vbpm MP0.G {MP0.G -20 0} {220 -220} {280 -220}
+wire vbpm MP0.D MR1.D
+wire vbpm MRS.D |- {280 140}
+wire nsw MRS.S MR2.D
+wire RATE RATE MRS.G
+
+# fixed leg
+wire vbpk MP1.G {MP1.G -20 0} {720 -220} {780 -220}
+wire vbpk MP1.D MR3.D
+
+# VBN
+wire VBN MPN.D MNB.D
+wire VBN MNB.G {MNB.G -20 0} {980 220} {1040 220}
+wire VBN {1040 20} VBN
+wire VBN {1140 20} CWN.p
+
+# replica of the cascode gate
+wire xrs RX14.M MX14.S
+wire xr MX14.G {MX14.G -20 0} {1300 -140} {1360 -140}
+wire xr MX14.D MXS.D
+
+# VBP
+wire vbpd MPB.D MPC3.S
+wire VBP MPC3.D MNP.D
+wire VBP {1620 20} VBP
+wire VBP {1720 20} CWP.p
+
+# VCMB replica and its stack
+for {set i 1} {$i < 18} {incr i} {
+    if {$i != 6 && $i != 12} {
+        wire cs$i MCRS$i.D MCRS[expr {$i + 1}].S
+    }
+}
+wire cs6 MCRS6.D {20 1070} {240 1070} MCRS7.S
+wire cs12 MCRS12.D {240 570} {460 570} MCRS13.S
+rail vbpm x -40 MCRS1.G MCRS2.G MCRS3.G MCRS4.G MCRS5.G MCRS6.G
+rail vbpm x 180 MCRS7.G MCRS8.G MCRS9.G MCRS10.G MCRS11.G MCRS12.G
+rail vbpm x 400 MCRS13.G MCRS14.G MCRS15.G MCRS16.G MCRS17.G MCRS18.G
+wire vcr1 MCRS18.D MCR9B.D
+wire vcr5 MCR5.D MCR3.S
+wire VCMB MCR3.D MCR7.D
+wire vcr1 MCR7.S MCR9A.D
+wire vcr1 {460 1100} {700 1100}
+wire VCMB {700 780} VCMB
+wire VCMB {840 780} CCR.c0
+wire vcr5 {700 660} -| MCR1L.D
+wire vct MCR1L.S MCR1.D
+
+# VBNC
+wire VBNC MPK.D MNK.D
+wire VBNC MNS.G {MNS.G -20 0} {MNK.G -20 0} {1220 1040} {1280 1040}
+wire VBNC MNK.G {MNK.G -20 0}
+wire vbs MNK.S MNS.D
+wire VBNC {1280 860} VBNC
+wire VBNC {1380 860} CWK.p
+
+# VBPF
+for {set i 1} {$i < 6} {incr i} {
+    wire pf$i MPF$i.D MPF[expr {$i + 1}].S
+}
+rail vbpm x 1540 MPF1.G MPF2.G MPF3.G MPF4.G MPF5.G MPF6.G
+wire VBPF MPF6.D MF12.D
+wire VBPF MF12.G {MF12.G -20 0} {1560 1060} {1620 1060}
+wire n1r MF12.S MF9.D
+wire VBPF {1620 1060} VBPF
+wire VBPF {1760 1060} CWF.p

@@ -122,3 +122,91 @@ wire_cap CW2E {PH2E VSS} 20f "wire load, PH2E to the next stage"
 wire_cap CW2EB {PH2EB VSS} 20f "wire load, PH2EB to the next stage"
 wire_cap CW2L {PH2L VSS} 20f "wire load, PH2L to the next stage"
 wire_cap CW2LB {PH2LB VSS} 20f "wire load, PH2LB to the next stage"
+
+# placement, in rows of cells between a VDD rail 140 above and a VSS rail 220 below the row line
+# An inverter is its PMOS over its NMOS with the input bus 40 left of the gates. The output of
+# the cell before it joins the bus when that cell's output lead is at from.
+proc drawInv {name in out x y {from ""}} {
+    place ${name}P $x [expr {$y - 70}]
+    place ${name}N $x [expr {$y + 70}]
+    wire $out ${name}P.D ${name}N.D
+    wire $in ${name}P.G [list ${name}P.G -20 0] [list ${name}N.G -20 0] ${name}N.G
+    wire VDD ${name}P.S [list ${name}P.S 0 -40]
+    wire VSS ${name}N.S [list ${name}N.S 0 120]
+    if {$from ne ""} {
+        wire $in [list $from $y] [list [expr {$x - 40}] $y]
+    }
+}
+
+# NAND with its parallel PMOS side by side and the NMOS stack stepping right, output lead at x + 260
+proc drawNand {name a b out x y {from ""}} {
+    place ${name}NA $x [expr {$y + 70}]
+    place ${name}NB [expr {$x + 240}] [expr {$y + 150}]
+    place ${name}PA $x [expr {$y - 70}]
+    place ${name}PB [expr {$x + 240}] [expr {$y - 70}]
+    wire $out ${name}PA.D ${name}NA.D
+    wire $out ${name}PB.D |- [list ${name}PA.D 0 40]
+    wire ${name}_x ${name}NA.S |- ${name}NB.D
+    wire $a ${name}PA.G [list ${name}PA.G -20 0] [list ${name}NA.G -20 0] ${name}NA.G
+    wire VDD ${name}PA.S [list ${name}PA.S 0 -40]
+    wire VDD ${name}PB.S [list ${name}PB.S 0 -40]
+    wire VSS ${name}NB.S [list ${name}NB.S 0 40]
+    if {$from ne ""} {
+        wire $a [list $from $y] [list [expr {$x - 40}] $y]
+    }
+}
+
+# Phase line and complement in one row, each output with its wire load and port
+proc drawPair {name source out outb load loadb x y} {
+    drawInv ${name}T1 $source ${name}_t1 $x $y
+    drawInv ${name}T2 ${name}_t1 $out [expr {$x + 220}] $y [expr {$x + 20}]
+    drawLoad $out $load [expr {$x + 240}] $y
+    drawInv ${name}C1 $source ${name}_c1 [expr {$x + 620}] $y
+    drawInv ${name}C2 ${name}_c1 ${name}_c2 [expr {$x + 840}] $y [expr {$x + 640}]
+    drawInv ${name}C3 ${name}_c2 $outb [expr {$x + 1060}] $y [expr {$x + 860}]
+    drawLoad $outb $loadb [expr {$x + 1080}] $y
+    drawRails $y [expr {$x - 100}] [expr {$x + 1460}]
+}
+
+proc drawLoad {net load from y} {
+    place $load [expr {$from + 120}] [expr {$y + 60}]
+    port $net [expr {$from + 160}] $y
+    wire $net [list $from $y] $net
+    wire $net [list [expr {$from + 120}] $y] $load.p
+}
+
+proc drawRails {y x0 x1} {
+    wire VDD [list $x0 [expr {$y - 140}]] [list $x1 [expr {$y - 140}]]
+    wire VSS [list $x0 [expr {$y + 220}]] [list $x1 [expr {$y + 220}]]
+}
+
+# clock input, phase 1 gate, early node and lead delay
+port CLK -100 0 1
+port VDD -160 -140 1
+port VSS -160 220 1
+drawInv IIN1 CLK clkn 0 0
+wire CLK CLK {-40 0}
+drawInv IIN2 clkn clkp 220 0 20
+drawNand XN1 clkp fb2 nand1 440 0 240
+drawInv IE1 nand1 early1 860 0 700
+drawInv D1A early1 d1a 1080 0 880
+drawInv D1B d1a late1 1300 0 1100
+drawInv IFB1 PH1 fb1 1600 0
+drawRails 0 -160 1760
+
+# phase 2 gate, early node, lead delay and the PH2E gate
+drawNand XN2 clkn fb1 nand2 0 440
+drawInv IE2 nand2 early2 420 440 260
+drawInv D2A early2 d2a 640 440 440
+drawInv D2B d2a late2 860 440 660
+drawNand XE2 early2 late2 and2n 1080 440
+drawInv IE2E and2n and2 1500 440 1340
+drawInv IFB2 PH2 fb2 1720 440
+drawRails 440 -100 1840
+
+# phase lines
+drawPair P1 late1 PH1 PH1B CW1 CW1B 0 880
+drawPair P1E early1 PH1E PH1EB CW1E CW1EB 0 1320
+drawPair P2 late2 PH2 PH2B CW2 CW2B 2100 0
+drawPair P2E and2 PH2E PH2EB CW2E CW2EB 2100 440
+drawPair P2L PH2 PH2L PH2LB CW2L CW2LB 2100 880

@@ -29,3 +29,79 @@ fet M14 pfet_01v8_lvt {PFN PFN pfsn VDD} {W 1.5 L 4} "diode, 1/gm near 165 kohm,
 fet M15 pfet_01v8_lvt {PFP PFP pfsp VDD} {W 1.5 L 4} "matched to M14"
 res R14 res_high_po_0p35 {VDD pfsn VSS} {L 70} "70 kohm, its drop lets M14 be wider, so Vsd of M5 moves less with temperature"
 res R15 res_high_po_0p35 {VDD pfsp VSS} {L 70} "matched to R14"
+
+# placement, VDD rail at the top and VSS at the bottom, the right half the mirror of the left
+mirror M5 M6 -280 -320 0 1
+mirror M3 M4 -280 -200 0 1
+mirror M1 M2 -140 -100
+mirror M7 M8 -280 100 0 1
+mirror M9a M10a -280 260 0 1
+mirror M9b M10b -560 260
+mirror M12 M13 -560 100
+mirror M14 M15 -560 -200
+mirror R14 R15 -540 -320
+place M11 -20 260
+
+port VDD -680 -400 1
+port VSS -680 340 1
+port INP -180 -100 1
+port INN 180 -100
+port OUTN -360 -50 1
+port OUTP 360 -50
+port CGN -240 -200
+port CGP 240 -200 1
+port VBP 0 -360
+port VBNC -240 100
+port VBN -150 300 1
+port VBPF -640 100 1
+port CMC -640 260 1
+port PFN -640 -100 1
+port PFP 640 -100
+
+# supplies
+rail VDD y -400 VDD R14.P M5.S M6.S R15.P
+rail VSS y 340 VSS M9b.S M9a.S M11.S M10a.S M10b.S
+
+# input pair, folded into n3 and n4
+wire INP INP M1.G
+wire INN INN M2.G
+rail tail y -40 M1.S M2.S M11.D
+wire n3 M5.D M3.S
+wire n4 M6.D M4.S
+wire n3 M1.D |- {-300 -260}
+wire n4 M2.D |- {300 -260}
+
+# gates of the sources, cascodes and sinks
+wire VBP M5.G M6.G
+wire VBP {0 -320} VBP
+wire CGN CGN M3.G
+wire CGP CGP M4.G
+wire VBNC VBNC M7.G
+wire VBN M9a.G M11.G
+wire VBN {-150 260} VBN
+wire CMC CMC M9b.G
+
+# outputs
+wire OUTN M3.D M7.D
+wire OUTP M4.D M8.D
+wire OUTN {-300 -50} OUTN
+wire OUTP {300 -50} OUTP
+
+# sinks and sense devices
+wire n1 M7.S M9a.D
+wire n2 M8.S M10a.D
+wire n1 M12.S M9b.D
+wire n2 M13.S M10b.D
+wire n1 {-540 180} {-300 180}
+wire n2 {540 180} {300 180}
+wire VBPF VBPF M12.G
+
+# sense diodes and resistors
+wire pfsn R14.M M14.S
+wire pfsp R15.M M15.S
+wire PFN M14.D M12.D
+wire PFP M15.D M13.D
+wire PFN M14.G {M14.G -20 0} {-600 -100} {-540 -100}
+wire PFP M15.G {M15.G 20 0} {600 -100} {540 -100}
+wire PFN {-600 -100} PFN
+wire PFP {600 -100} PFP
