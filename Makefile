@@ -10,7 +10,7 @@ SOURCES := $(BLOCKS:%=xschem/src/%.tcl)
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all schematics netlists main test signoff check clean layout layout-png crossings
+.PHONY: all schematics netlists main test signoff check clean layout layout-png crossings curves curves-model schematic-png
 
 all: netlists
 
@@ -51,6 +51,32 @@ PYTHON_EXE ?= python3
 layout-png: build/layout/genfold_core.mag
 	$(PYTHON_EXE) layout/genfold_core_png.py build/layout/genfold_core.gds doc/genfold_core_layout.png
 
+# Pictures of the schematics from xschem and rsvg-convert, every one under build/schematic and the OTA
+# and CMFB in doc/ too. The two in doc/ are 1150 pixels wide, which keeps each under 150 kB, and the
+# rest 2400, so that bias and clkgen can be read.
+DOC_SCHEMATICS := genfold_ota genfold_cmfb
+RSVG_READY := command -v rsvg-convert > /dev/null || { apt-get update && apt-get install -y librsvg2-bin; } \
+  || { echo "rsvg-convert is missing and could not be installed"; exit 1; }
+
+schematic-png: $(BLOCKS:%=xschem/%.sch) $(BLOCKS:%=xschem/%.sym)
+	@$(RSVG_READY)
+	@mkdir -p build/schematic $(HOME)/.xschem
+	@for block in $(BLOCKS); do \
+	  rm -f build/schematic/$$block.svg build/schematic/$$block.png; \
+	  (cd xschem && xschem -x -q --rcfile xschemrc --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	    --svg --plotfile ../build/schematic/$$block.svg $$block.sch > ../build/schematic/$$block.log 2>&1); \
+	  if [ ! -s build/schematic/$$block.svg ] || [ -s build/schematic/$$block.log ]; then \
+	    cat build/schematic/$$block.log; echo "xschem did not draw $$block.svg cleanly"; exit 1; fi; \
+	  case " $(DOC_SCHEMATICS) " in *" $$block "*) width=1150;; *) width=2400;; esac; \
+	  rsvg-convert -b white -w $$width build/schematic/$$block.svg -o build/schematic/$$block.png \
+	    || { echo "rsvg-convert could not draw $$block.png"; exit 1; }; \
+	  echo "drew build/schematic/$$block.png"; \
+	done
+	@for block in $(DOC_SCHEMATICS); do \
+	  cp build/schematic/$$block.png doc/$${block}_schematic.png; \
+	  echo "drew doc/$${block}_schematic.png, $$(stat -c %s doc/$${block}_schematic.png) bytes"; \
+	done
+
 # Whole circuit at typical, 5 MS/s: held values against the input
 main: netlists
 	signoff sim signoff/genfold.toml sh_levels --corner tt
@@ -79,6 +105,55 @@ crossings: netlists layout
 	  grep -E "^(row|$$bench )" build/crossings/$${corner}_$$bench.log | grep -v "_mc," || echo "$$bench at $$corner gave no row"; \
 	done; done | tee build/crossings.log
 	@! grep -E "did not run|gave no row" build/crossings.log
+
+# Datasheet curves from named runs on the drawn core, two runs at a time, outside CI
+# The PNGs go into doc/, the runs and the data drawn from them stay under build/curves. signoff sim
+# also exits with 1 when a row misses, so its log tells whether a run ran. CURVES_MODEL=no leaves out
+# the model's spectrum, which needs the model's own run first.
+CURVES := build/curves
+CURVE_PLOTS := levels settle loop transfer gain pf noise
+CURVES_MODEL ?= yes
+MODEL_CORNER ?= tt
+MODEL_RUN := $(CURVES)/$(MODEL_CORNER)_model/spec/model/$(MODEL_CORNER)
+GNUPLOT_READY := command -v gnuplot > /dev/null || { apt-get update && apt-get install -y gnuplot-nox; } \
+  || { echo "gnuplot is missing and could not be installed"; exit 1; }; \
+  [ -z "$$(gnuplot -e 'set terminal pngcairo' 2>&1)" ] || { echo "gnuplot has no pngcairo terminal"; exit 1; }
+
+curves: netlists layout
+	@$(GNUPLOT_READY)
+	@mkdir -p $(CURVES) && rm -rf $(CURVES)/data
+	@tclsh tools/curves_test.tcl > $(CURVES)/test.log 2>&1 || { cat $(CURVES)/test.log; echo "the curve data script fails its tests"; exit 1; }
+	@grep "^curves_test.tcl:" $(CURVES)/test.log
+	@set -o pipefail; tclsh tools/curves.tcl runs | xargs -P 2 -L 1 sh -c 'echo "run $$2 at $$1"; log=$(CURVES)/$$1_$$2.log; \
+	  signoff sim $$0 $$2 --corner $$1 --samples 0 -j 1 --out $(CURVES)/$$1_$$2 > $$log 2>&1; \
+	  if [ $$? -gt 1 ] || ! tclsh tools/curves.tcl ran $$log $$2; then echo "$$2 at $$1 did not run, see $$log"; exit 1; fi'
+	@tclsh tools/curves.tcl extract $(CURVES)
+	@for plot in $(CURVE_PLOTS); do \
+	  rm -f doc/curve_$$plot.png; \
+	  gnuplot -c tools/curves/$$plot.gp $(CURVES)/data doc/curve_$$plot.png > $(CURVES)/$$plot.gnuplot.log 2>&1; \
+	  if [ $$? -ne 0 ] || [ -s $(CURVES)/$$plot.gnuplot.log ] || [ ! -s doc/curve_$$plot.png ]; then \
+	    cat $(CURVES)/$$plot.gnuplot.log; echo "doc/curve_$$plot.png was not drawn"; exit 1; fi; \
+	  echo "drew doc/curve_$$plot.png, $$(stat -c %s doc/curve_$$plot.png) bytes"; \
+	done
+	@if [ "$(CURVES_MODEL)" = no ]; then echo "the model's spectrum is left out (CURVES_MODEL=no)"; \
+	  else $(MAKE) --no-print-directory curves-model; fi
+
+# The model's spectrum at each rate, from the files that the model bench leaves in its run folder
+curves-model: netlists layout
+	@$(GNUPLOT_READY)
+	@mkdir -p $(CURVES)
+	@echo "run model at $(MODEL_CORNER)"; log=$(CURVES)/$(MODEL_CORNER)_model.log; \
+	  signoff sim signoff/genfold.toml model --corner $(MODEL_CORNER) --samples 0 -j 1 \
+	    --out $(CURVES)/$(MODEL_CORNER)_model > $$log 2>&1; \
+	  if [ $$? -gt 1 ]; then tail -5 $$log; echo "model at $(MODEL_CORNER) did not run, see $$log"; exit 1; fi
+	@for rate in 5m 1m25; do test -f $(MODEL_RUN)/spectrum_$$rate.dat \
+	  || { echo "no $(MODEL_RUN)/spectrum_$$rate.dat: run the model at $(MODEL_CORNER) first"; exit 1; }; done
+	@tclsh tools/curves.tcl spectrum $(MODEL_RUN)/spectrum_5m.dat $(MODEL_RUN)/spectrum_1m25.dat
+	@rm -f doc/curve_model_spectrum.png
+	@gnuplot -c tools/curves/model.gp $(MODEL_RUN) $(MODEL_CORNER) doc/curve_model_spectrum.png > $(CURVES)/model.gnuplot.log 2>&1; \
+	  if [ $$? -ne 0 ] || [ -s $(CURVES)/model.gnuplot.log ] || [ ! -s doc/curve_model_spectrum.png ]; then \
+	    cat $(CURVES)/model.gnuplot.log; echo "doc/curve_model_spectrum.png was not drawn"; exit 1; fi
+	@echo "drew doc/curve_model_spectrum.png, $$(stat -c %s doc/curve_model_spectrum.png) bytes"
 
 check: netlists test signoff
 

@@ -28,6 +28,8 @@ lcmc cme cmc 1G
 
 .control
 save outp outn cmc topp topn gatep gaten vbreakp#branch vbreakn#branch
+set wr_singlescale
+set wr_vecnames
 
 foreach level 1 0
   if $level = 1
@@ -67,6 +69,10 @@ foreach level 1 0
   let loop = (tv*ti-1)/(tv+ti+2)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
+
+  * write the loop gain for the datasheet's curve
+  wrdata loop_{$rate}.dat loop_db loop_deg
+
   let low_db = loop_db[0]
   echo "rate $rate: loop gain $&low_db dB at 1 kHz"
   meas ac ugf_{$rate}_hz when loop_db=0 fall=1

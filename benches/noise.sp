@@ -30,6 +30,9 @@ ecmc cme 0 value={0.9+0.9*tanh(1000*v(sensecf)/0.9)}
 lcmc cme cmc 1G
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 foreach level 1 0
   if $level = 1
     set rate = "5m"
@@ -53,6 +56,13 @@ foreach level 1 0
 
   * differential output noise over the whole band
   noise v(outp,outn) vsrcp dec 20 1 10g
+
+  * write the output noise density for the datasheet's curve
+  * The spectrum is the plot made just before the current one, which holds the total.
+  setplot previous
+  wrdata noise_{$rate}.dat onoise_spectrum
+  setplot next
+
   let total_uv = onoise_total*1e6
   echo "noise_amp_{$rate}_uv = $&total_uv"
   echo "noise_beta_{$rate} = $beta"
