@@ -280,3 +280,25 @@ the skewed corners the replicas no longer match the drawn devices. n1 was lowere
 written finger by finger (not kept) moved L at that corner only to 0.851, the ss_hot error from 0.090 %
 to 0.089 % and the ss_hot gain from 72.83 to 72.70 dB (extracted core, signoff sim), so most of the
 drift lies in the core's own devices, drawn finger by finger, against their multi-finger schematic.
+
+Model step deck at the wrong common mode
+----------------------------------------
+
+The model's first closed-loop step of the core started from a DC operating point in the track phase,
+with CMC set by a DC servo to the switched-capacitor CMFB's settled condition. That condition holds at
+the end of a hold, not in the track phase, where S4 shorts the outputs: in the whole circuit the output
+common mode sits near 0.80 V while tracking and 0.90 V while holding. The deck held at 0.952 V, and at
+ss_hot its end-of-hold error was 0.6 mV larger than the whole circuit's (model bench, extracted core).
+The deck now runs six periods at mid-scale with bench phases and the clocked CMFB, then the step, so
+CMC settles as it does in the whole circuit. It holds at 0.911 V, and its error at the window end lies
+within 0.13 mV of the whole circuit's at ss_hot.
+
+Settling fit read ringing as the slow tail
+------------------------------------------
+
+At ff_hot the step overshoots by 13 mV at 28 ns and rings once before the slow approach. The first fit
+of the main pole took the points whose error lay between 1 % and 0.05 % of the step, found fewer than
+three in that band, and stopped the model bench. The main pole is now read from the times at which
+the error last leaves 1 % and 0.2 % of the step, which for a ringing step is the time constant of its
+envelope, and the slow tail is fitted from a third of the window on, after the ringing (model bench,
+ff_hot, extracted core).

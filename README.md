@@ -10,8 +10,9 @@ pin) from 1.7 to 1.9 V over -40 to 125 C.
 
 The core (the OTA with its positive-feedback devices and the CMFB) is drawn in Magic, and every row
 below is simulated with its extracted netlist. The bias, switches and clock generator are schematics.
-The real-number model and the datasheet are not built yet, and signoff/pending lists every row that
-is not met yet.
+A real-number SystemVerilog model (model/genfold_sh_model.sv) takes its parameters from block decks at
+each corner and gives the SFDR. The datasheet, doc/datasheet.rst, is the user guide, with the results
+over the corners, the curves and the model. signoff/pending lists every row that is not met yet.
 
 ## Block diagram
 
@@ -107,8 +108,8 @@ in runs of the same benches with `signoff sim --schematic`:
 
 ## Using it
 
-You need the SKY130A kit under $PDK_ROOT, xschem, ngspice, Magic, tclsh with tcllib, and `signoff`,
-the project's sign-off tool. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. A
+You need the SKY130A kit under $PDK_ROOT, xschem, ngspice, Magic, Icarus Verilog (iverilog and vvp),
+tclsh with tcllib, and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. A
 last line of SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
 Run the whole circuit at typical and 5 MS/s, printing each held value against its input:
@@ -121,9 +122,17 @@ last):
 
     make check
 
+Run the model bench at one corner (block decks, the fitted model against the whole circuit's steps,
+and the model's SFDR; about four minutes):
+
+    signoff sim signoff/genfold.toml model --corner tt
+
 `make schematics` types the schematics out again after you edit a block description in xschem/src,
 and `make layout` draws the core again from the same descriptions. `make layout-png` renews the
-layout picture (KLayout's Python module, in $PYTHON_EXE). `make crossings` runs each block's shortest
+layout picture (KLayout's Python module, in $PYTHON_EXE), `make schematic-png` the pictures of the
+OTA and CMFB schematics (xschem and rsvg-convert), and `make curves` the datasheet's curves from named
+runs at tt and ss_hot (gnuplot, about ten minutes with the model's run). Each of these installs its
+Debian package if it is missing. `make crossings` runs each block's shortest
 bench where the specification's ranges cross, outside CI; doc/crossings.rst records the last run.
 
 ## Layout of the repository
@@ -134,10 +143,11 @@ bench where the specification's ranges cross, outside CI; doc/crossings.rst reco
 | xschem/*.sch, *.sym | xschem schematics and symbols, written from the descriptions by tools/schgen.tcl |
 | layout/ | the Magic script that draws genfold_core from the descriptions, and the picture script |
 | spice/genfold_sh.spice | the hand-written top cell |
-| benches/ | ngspice testbenches, one for each row group, and the fixtures that they include |
-| meas/ | measurement scripts that the benches' post steps run |
-| tools/ | the schematic writer and the netlist variant writer for the known-answer bench |
+| benches/ | ngspice testbenches, one for each row group, and the fixtures that they include; benches/model holds the model bench's block decks |
+| meas/ | measurement scripts that the benches' post steps run, and the spectrum measurement |
+| model/ | the real-number model and its testbench, the model bench and its parameter fits |
+| tools/ | the schematic writer, the netlist variant writer for the known-answer bench, and the curve scripts with their tests |
 | tests/ | tests of the measurement scripts and writers, and the planted faults |
 | signoff/ | the sign-off configurations (the specification's, the skewed corners' and the drawn core's, with shared parts in signoff/include), the locked limits (exact copies) and the pending list |
-| checks/ | the crossings configuration that `make crossings` runs |
-| doc/ | the design review table, the design failures, the crossings and the layout picture |
+| checks/ | the configurations that `make crossings` and `make curves` run, outside CI |
+| doc/ | the datasheet with its curves and pictures, the design review table, the design failures and the crossings |
