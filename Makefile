@@ -137,6 +137,7 @@ curves: netlists layout
 	done
 	@if [ "$(CURVES_MODEL)" = no ]; then echo "the model's spectrum is left out (CURVES_MODEL=no)"; \
 	  else $(MAKE) --no-print-directory curves-model; fi
+	@$(MAKE) --no-print-directory schematic-png
 
 # The model's spectrum at each rate, from the files that the model bench leaves in its run folder
 curves-model: netlists layout

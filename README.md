@@ -60,9 +60,10 @@ both plates of its capacitors while PH2L is low.
 
 ## Results
 
-Every figure comes from the CI run of `make check` on commit 793ea6d (`signoff run` on
-signoff/genfold.toml and signoff/genfold_skew.toml), with the core extracted from its layout and the
-other blocks as schematics. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
+The datasheet, doc/datasheet.rst, gives these results at every corner with the model's SFDR and
+agreement, the timing, the curves and the pending rows. Every figure comes from the CI run of `make
+check` on commit 790b839 (`signoff run` on signoff/genfold.toml and signoff/genfold_skew.toml), with
+the core extracted from its layout and the other blocks as schematics. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
 The limits are the specification's. Figures at tt are at 1.8 V and 27 C.
 
 | figure | 5 MS/s, tt | 5 MS/s, worst | 1.25 MS/s, tt | 1.25 MS/s, worst | limit | bench |
@@ -81,6 +82,8 @@ The limits are the specification's. Figures at tt are at 1.8 V and 27 C.
 | phase margin, common mode | 79.4 deg | 74.2 deg (ss_cold) | 77.5 deg | 75.5 deg (ss_hot) | 45 deg | cm_pm |
 | held noise, estimate, 27 C and 125 C | 175, 206 uV | | 173, 203 uV | | 250 uV | noise |
 | start-up from a supply ramp | 1.8 us | 2.2 us (ss_cold) | 5.4 us | 6.2 us (ss_cold) | 10 us, 20 us | start_5m, start_1m25 |
+| SFDR, full-scale tone near Nyquist, from the model | 89.1 dB | 71.8 dB (ss_hot) | 89.2 dB | 79.3 dB (ss_hot) | 66 dB | model |
+| model against transistors, end-of-hold error | 0.0080 % | 0.0111 % (ss_hot) | 0.0021 % | 0.0043 % (ss_hot) | 0.02 % | model |
 
 L, gain and hysteresis are the worst of five common-mode cases: the output common mode at 0.87, 0.90
 and 0.93 V against the amplifier's input common mode at 0.81, 0.90 and 0.99 V. The step benches run
@@ -89,9 +92,8 @@ error is judged on the value that the next stage captures when PH2E falls.
 
 The skewed corners (sf and fs, -40 C at 1.7 V and 125 C at 1.9 V) hold L, gain, hysteresis and the
 headroom rows in signoff/genfold_skew.toml: L at most 0.873 (sf_hot, swing end, 1.25 MS/s) and gain
-at least 74.1 dB (fs_cold, 5 MS/s). The rows still open, with their figures, are in signoff/pending:
-the model's SFDR and agreement rows, the time constant of the positive-feedback node (134 ns at
-ss_hot against a budget of 12 ns), and one crossing outside the specification's corners, where fast
+at least 74.1 dB (fs_cold, 5 MS/s). The rows still open, with their figures, are in signoff/pending: the
+time constant of the positive-feedback node (134 ns at ss_hot against a budget of 12 ns), and one crossing outside the specification's corners, where fast
 devices at 125 C and 1.7 V give an end-of-hold error of 0.105 % (doc/crossings.rst).
 
 The drawn core measures 60.5 um by 444.8 um (26,924 um2). The extracted core against the schematic,
@@ -131,7 +133,8 @@ and the model's SFDR; about four minutes):
 and `make layout` draws the core again from the same descriptions. `make layout-png` renews the
 layout picture (KLayout's Python module, in $PYTHON_EXE), `make schematic-png` the pictures of the
 OTA and CMFB schematics (xschem and rsvg-convert), and `make curves` the datasheet's curves from named
-runs at tt and ss_hot (gnuplot, about ten minutes with the model's run). Each of these installs its
+runs at tt and ss_hot and then the schematic pictures (gnuplot, about ten minutes with the model's
+run). Each of these installs its
 Debian package if it is missing. `make crossings` runs each block's shortest
 bench where the specification's ranges cross, outside CI; doc/crossings.rst records the last run.
 
