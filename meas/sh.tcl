@@ -26,6 +26,7 @@ proc sh::load {} {
     variable threshold
     variable input
     variable held
+    variable output
     variable ph2
     variable common
     variable idd
@@ -54,12 +55,15 @@ proc sh::load {} {
 
     set input [lmap p $sourceP n $sourceN {expr {$p - $n}}]
     set held [lmap p $loadP n $loadN {expr {$p - $n}}]
+    set output [lmap p $outP n $outN {expr {$p - $n}}]
     set common [lmap p $outP n $outN {expr {0.5 * ($p + $n)}}]
+    set inputCommon [lmap p $sourceP n $sourceN {expr {0.5 * ($p + $n)}}]
 
     # Pair every PH1E fall with the first PH2E fall after it
     set ph1eFalls [wave::cross $time $ph1e $threshold fall]
     set ph2eFalls [wave::cross $time $ph2e $threshold fall]
     set ph2Falls [wave::cross $time $ph2 $threshold fall]
+    set ph2Rises [wave::cross $time $ph2 $threshold rise]
     set samples {}
     set next 0
     foreach sampled $ph1eFalls following [lrange $ph1eFalls 1 end] {
@@ -90,9 +94,12 @@ proc sh::load {} {
         set read [expr {0.5 * ($hold + $opened)}]
         set paired [expr {$following eq "" || $hold < $following}]
         dict set sample sampled $sampled
+        dict set sample rise [firstAfter $ph2Rises $sampled]
         dict set sample hold $hold
+        dict set sample opened $opened
         dict set sample paired $paired
         dict set sample input [wave::at $time $input $sampled]
+        dict set sample inputCommon [wave::at $time $inputCommon $sampled]
         dict set sample held [wave::at $time $held $read]
         lappend samples $sample
     }
@@ -350,6 +357,9 @@ proc sh::main {arguments} {
     wave::report $figures
 }
 
-wave::run sh.tcl {
-    sh::main $argv
+# Run only as a script, not when sourced
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    wave::run sh.tcl {
+        sh::main $::argv
+    }
 }

@@ -1,7 +1,7 @@
 # Datasheet curve data
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root meas wave.tcl]
+source [file join $root meas sh.tcl]
 
 namespace eval curves {
     variable fullScale 1.6
@@ -122,65 +122,28 @@ proc curves::matches {path pattern} {
     return $result
 }
 
-# Samples of a sh.dat, read as meas/sh.tcl reads them
-
-proc curves::firstAfter {times after} {
-    foreach time $times {
-        if {$time > $after} {
-            return $time
-        }
-    }
-    return ""
-}
-
+# Samples of a sh.dat, read by meas/sh.tcl itself, with the run's supply as its threshold
 proc curves::loadHold {dir} {
-    set threshold [expr {[supply $dir] / 2.0}]
-    set path [file join $dir sh.dat]
-    lassign [wave::load $path {time src_p src_n ph1e ph2e ph2 outp outn loadp loadn}] \
-        time sourceP sourceN ph1e ph2e ph2 outP outN loadP loadN
-    if {[llength $time] < 2 || ![wave::rising $time]} {
-        wave::fail "the time of $path does not rise"
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_DIR) $dir
+    set ::env(SIGNOFF_VDD) [supply $dir]
+    set status [catch {sh::load} samples options]
+    foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+        unset -nocomplain ::env($name)
     }
-    set input [lmap p $sourceP n $sourceN {expr {$p - $n}}]
-    set inputCommon [lmap p $sourceP n $sourceN {expr {0.5 * ($p + $n)}}]
-    set output [lmap p $outP n $outN {expr {$p - $n}}]
-    set held [lmap p $loadP n $loadN {expr {$p - $n}}]
-
-    # Pair every PH1E fall with the next PH2E fall, and read the load halfway to the PH2 fall
-    set ph1eFalls [wave::cross $time $ph1e $threshold fall]
-    set ph2eFalls [wave::cross $time $ph2e $threshold fall]
-    set ph2Rises [wave::cross $time $ph2 $threshold rise]
-    set ph2Falls [wave::cross $time $ph2 $threshold fall]
-    set samples {}
-    foreach sampled $ph1eFalls following [lrange $ph1eFalls 1 end] {
-        set hold [firstAfter $ph2eFalls $sampled]
-        set opened [expr {$hold eq "" ? "" : [firstAfter $ph2Falls $hold]}]
-        if {$opened eq ""} {
-            if {$following eq ""} {
-                break
-            }
-            wave::fail [format "no held value for the sample at %.4f us in %s" [expr {$sampled * 1e6}] $path]
-        }
-        if {$following ne "" && $hold > $following} {
-            wave::fail [format "no PH2E fall between the PH1E falls at %.4f us and %.4f us in %s" \
-                [expr {$sampled * 1e6}] [expr {$following * 1e6}] $path]
-        }
-        set rise [firstAfter $ph2Rises $sampled]
-        if {$rise eq "" || $rise > $hold} {
-            wave::fail [format "no PH2 rise between the PH1E fall at %.4f us and its hold" [expr {$sampled * 1e6}]]
-        }
-        lappend samples [dict create sampled $sampled rise $rise hold $hold opened $opened \
-            input [wave::at $time $input $sampled] common [wave::at $time $inputCommon $sampled] \
-            held [wave::at $time $held [expr {0.5 * ($hold + $opened)}]]]
+    array set ::env $saved
+    if {$status} {
+        return -options $options $samples
     }
-    return [list $samples $time $output]
-}
-
-proc curves::since {samples from} {
-    lmap sample $samples {
-        if {[dict get $sample sampled] < $from} continue
-        set sample
+    sh::requirePaired $samples
+    foreach sample $samples {
+        set rise [dict get $sample rise]
+        if {$rise eq "" || $rise > [dict get $sample hold]} {
+            wave::fail [format "no PH2 rise between the PH1E fall at %.4f us and its hold" \
+                [expr {[dict get $sample sampled] * 1e6}]]
+        }
     }
+    return [list $samples $sh::time $sh::output]
 }
 
 # Signed error of a sample against a reference sample, % of full scale
@@ -195,7 +158,7 @@ proc curves::heldError {sample reference} {
 proc curves::levels {dir rate out} {
     variable from
     lassign [loadHold $dir] samples
-    set samples [since $samples $from]
+    set samples [sh::since $samples $from]
     set printed [matches [file join $dir post.log] \
         {^level (\d+) input (\S+) V held (\S+) V error (\S+) %$}]
     if {[llength $printed] < 3 || [llength $printed] != [llength $samples]} {
@@ -233,14 +196,14 @@ proc curves::settle {dir rate out} {
     variable commonMode
     variable from
     lassign [loadHold $dir] samples time output
-    set samples [since $samples $from]
+    set samples [sh::since $samples $from]
 
     # Find the step: a +FS sample after a -FS one, both at the centre common mode
     set found {}
     foreach before [lrange $samples 0 end-1] sample [lrange $samples 1 end] {
         if {[dict get $before input] < -0.7 && [dict get $sample input] > 0.7
-                && abs([dict get $before common] - $commonMode) < 0.02
-                && abs([dict get $sample common] - $commonMode) < 0.02} {
+                && abs([dict get $before inputCommon] - $commonMode) < 0.02
+                && abs([dict get $sample inputCommon] - $commonMode) < 0.02} {
             lappend found $before $sample
         }
     }
