@@ -8,7 +8,6 @@ namespace eval bench {
     variable rates {5m 1m25}
     variable period {5m 200 1m25 800}
     variable rateLevel {5m 1 1m25 0}
-    variable wholeFrom {5m 1600 1m25 6400}
     variable grid {}
     variable levels {-0.8 0.8}
     variable leadPeriods 6
@@ -86,6 +85,56 @@ proc bench::columns {path names} {
     return [wave::load $path $names]
 }
 
+# Run one of the project's measure scripts on a deck's folder, as signoff runs a post step
+proc bench::measure {dir script args} {
+    variable root
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $dir
+    set status [catch {exec tclsh $root/meas/$script {*}$args 2>@1} output]
+    array set ::env $saved
+    if {$status} {
+        wave::fail "$script failed on $dir: $output"
+    }
+    return $output
+}
+
+# The whole circuit's step pattern and source resistance, read from the benches that set them
+
+proc bench::readText {path} {
+    if {![file isfile $path]} {
+        wave::fail "missing $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc bench::stepPattern {{path ""}} {
+    variable root
+    if {$path eq ""} {
+        set path $root/benches/sh_steps.spice
+    }
+    set text [readText $path]
+    if {![regexp -line {^\.param c1=(\S+) c2=(\S+) c3=(\S+) fs=(\S+)$} $text -> c1 c2 c3 fs]
+            || ![regexp -line {^\.param t0=\{(\d+)\*period-period/4\}$} $text -> lead]
+            || ![regexp -line {^vsrcp srcp 0 pwl\(0 (\S+) } $text -> start]} {
+        wave::fail "$path does not set the step pattern as the model bench reads it"
+    }
+    return [list lead $lead start $start commons [list $c1 $c2 $c3] fullScale $fs]
+}
+
+proc bench::sourceResistance {{path ""}} {
+    variable root
+    if {$path eq ""} {
+        set path $root/benches/sh_fixture.spice
+    }
+    if {![regexp -line {^rinp srcp inp (\S+)$} [readText $path] -> ohms] || ![wave::isnumber $ohms]} {
+        wave::fail "$path has no input source resistance rinp"
+    }
+    return $ohms
+}
+
 # Switch resistance against level
 
 proc bench::ron {} {
@@ -130,13 +179,7 @@ proc bench::noise {} {
     variable root
     variable rates
     set dir [simulate noise [expand $root/benches/noise.sp]]
-    set saved [array get ::env SIGNOFF_DIR]
-    set ::env(SIGNOFF_DIR) $dir
-    set status [catch {exec tclsh $root/meas/noise.tcl {*}$rates 2>@1} output]
-    array set ::env $saved
-    if {$status} {
-        wave::fail "noise measure failed: $output"
-    }
+    set output [measure $dir noise.tcl {*}$rates]
     set channel [open $dir/noise.log w]
     puts $channel $output
     close $channel
@@ -297,6 +340,38 @@ proc bench::settlingFit {rate window} {
         steps $steps]
 }
 
+# Held offset and the injection's gain and square terms: what the step deck holds at the window
+# end beyond the model without them, through its three held values (mid-scale and the two steps)
+proc bench::injection {rate entries steps} {
+    variable period
+    variable levels
+    lassign $levels minus plus
+    if {$minus != -$plus} {
+        wave::fail "the injection fit needs steps of equal size and opposite sign, not $levels"
+    }
+    set dir [wave::env SIGNOFF_DIR]
+    set trial $dir/params_${rate}_trial.txt
+    fit::writeParams $trial [concat $entries {inj_offset 0 inj_gain 0 inj_square 0}]
+    set stimulus $dir/calibration_$rate.txt
+    set channel [open $stimulus w]
+    foreach level [list 0 0 $minus 0 $plus 0] {
+        puts $channel "[expr {0.9 + $level / 2.0}] [expr {0.9 - $level / 2.0}]"
+    }
+    close $channel
+    set run [model calibration_$rate $trial [list +mode=steps +period=[dict get $period $rate] \
+        +stimulus=$stimulus +out=held.txt +noise=0]]
+    set held [lmap sample [heldSamples $run/held.txt] {lindex $sample 1}]
+
+    set offset [expr {[dict get $steps $minus mid] - [lindex $held 1]}]
+    set plusLeft [expr {[dict get $steps $plus held] - [lindex $held 4] - $offset}]
+    set minusLeft [expr {[dict get $steps $minus held] - [lindex $held 2] - $offset}]
+    set gain [expr {($plusLeft - $minusLeft) / (2.0 * $plus)}]
+    set square [expr {($plusLeft + $minusLeft) / (2.0 * $plus * $plus)}]
+    puts [format "rate %s: held offset %.3f mV, injection gain %.3g, square term %.3g /V" \
+        $rate [expr {$offset * 1e3}] $gain $square]
+    return [list inj_offset $offset inj_gain $gain inj_square $square]
+}
+
 # Model runs
 
 proc bench::compile {} {
@@ -345,26 +420,28 @@ proc bench::heldSamples {path} {
     return $samples
 }
 
-# The whole circuit's step pattern as per-sample inputs: 8 at mid-scale, then -FS, +FS, -FS and
-# mid-scale at each input common mode
-proc bench::pattern {path} {
+# The whole circuit's step pattern as per-sample inputs: the lead-in at mid-scale, then -FS, +FS,
+# -FS and mid-scale at each input common mode
+proc bench::pattern {path steps} {
     set channel [open $path w]
-    for {set k 0} {$k < 8} {incr k} {
-        puts $channel "0.9 0.9"
+    for {set k 0} {$k < [dict get $steps lead]} {incr k} {
+        puts $channel "[dict get $steps start] [dict get $steps start]"
     }
-    foreach cm {0.8 0.9 1.0} {
+    set half [expr {[dict get $steps fullScale] / 2.0}]
+    foreach cm [dict get $steps commons] {
         foreach sign {-1 1 -1 0} {
-            puts $channel "[expr {$cm + $sign * 0.4}] [expr {$cm - $sign * 0.4}]"
+            puts $channel "[expr {$cm + $sign * $half}] [expr {$cm - $sign * $half}]"
         }
     }
     close $channel
 }
 
-# End-of-hold errors of each group, positive and negative steps against mid-scale, % of 1.6 V
-proc bench::groupErrors {samples} {
+# End-of-hold errors of each group after the lead-in, positive and negative steps against
+# mid-scale, % of 1.6 V
+proc bench::groupErrors {samples lead} {
     variable fullScale
     set errors {}
-    foreach {low high back mid} [lrange $samples 8 end] {
+    foreach {low high back mid} [lrange $samples $lead end] {
         if {$mid eq ""} {
             wave::fail "the model's step run ends inside a group"
         }
@@ -414,18 +491,11 @@ proc bench::parseGroups {output} {
 }
 
 # Transistor errors from the whole-circuit bench, the same six in the same order
-proc bench::whole {rate} {
+proc bench::whole {rate lead} {
     variable root
-    variable wholeFrom
+    variable period
     set dir [simulate sh_$rate [expand $root/benches/sh_$rate.sp]]
-    set saved [array get ::env SIGNOFF_DIR]
-    set ::env(SIGNOFF_DIR) $dir
-    set status [catch {exec tclsh $root/meas/sh.tcl steps [dict get $wholeFrom $rate] 2>@1} output]
-    array set ::env $saved
-    if {$status} {
-        wave::fail "whole-circuit measure failed at $rate: $output"
-    }
-    return [parseGroups $output]
+    return [parseGroups [measure $dir sh.tcl steps [expr {$lead * [dict get $period $rate]}]]]
 }
 
 proc bench::main {} {
@@ -435,7 +505,9 @@ proc bench::main {} {
     variable period
     variable toneSamples
     variable toneCycles
+    variable fullScale
     set dir [wave::env SIGNOFF_DIR]
+    set peak [expr {$fullScale / 2.0}]
     set grid {}
     for {set k -17} {$k <= 17} {incr k} {
         lappend grid [expr {$k * 0.05}]
@@ -446,56 +518,33 @@ proc bench::main {} {
     set noise [noise]
     set transfers [transfer]
     compile
-    bench::pattern $dir/pattern.txt
+    set steps [stepPattern]
+    pattern $dir/pattern.txt $steps
+    set lead [dict get $steps lead]
 
     set figures {}
     foreach rate $rates {
+        set ns [dict get $period $rate]
         set clock [clockWindows $rate]
         set window [dict get $clock window]
         set settle [settlingFit $rate $window]
-        set entries [concat [list r_source 100] $switches $clock [dict get $noise $rate] \
+        set entries [concat [list r_source [sourceResistance]] $switches $clock [dict get $noise $rate] \
             [dict get $transfers $rate]]
         foreach key {slew tau1 pf_amp tau_pf} {
             lappend entries $key [dict get $settle $key]
         }
 
-        # held offset and injection: what the step deck holds beyond the model without them
-        set trial [concat $entries [list inj_offset 0 inj_gain 0 inj_square 0]]
-        fit::writeParams $dir/params_${rate}_trial.txt $trial
-        set calibration $dir/calibration_$rate.txt
-        set channel [open $calibration w]
-        puts $channel "0.9 0.9\n0.9 0.9\n0.5 1.3\n0.9 0.9\n1.3 0.5\n0.9 0.9"
-        close $channel
-        set ns [dict get $period $rate]
-        set run [model calibration_$rate $dir/params_${rate}_trial.txt \
-            [list +mode=steps +period=$ns +stimulus=$calibration +out=held.txt +noise=0]]
-        set held [heldSamples $run/held.txt]
-        set midModel [lindex $held 1 1]
-        set minusModel [lindex $held 2 1]
-        set plusModel [lindex $held 4 1]
-        set steps [dict get $settle steps]
-        set midStep [dict get $steps -0.8 mid]
-        set minusStep [dict get $steps -0.8 held]
-        set plusStep [dict get $steps 0.8 held]
-        # offset, gain and square terms through the three held values, the steps at +/-0.8 V
-        set offset [expr {$midStep - $midModel}]
-        set plusLeft [expr {$plusStep - $plusModel - $offset}]
-        set minusLeft [expr {$minusStep - $minusModel - $offset}]
-        set gain [expr {($plusLeft - $minusLeft) / 1.6}]
-        set square [expr {($plusLeft + $minusLeft) / (2.0 * 0.64)}]
-        puts [format "rate %s: held offset %.3f mV, injection gain %.3g, square term %.3g /V" \
-            $rate [expr {$offset * 1e3}] $gain $square]
         set params $dir/params_$rate.txt
-        fit::writeParams $params [concat $entries [list inj_offset $offset inj_gain $gain inj_square $square]]
+        fit::writeParams $params [concat $entries [injection $rate $entries [dict get $settle steps]]]
 
         # the model and the transistors on the whole circuit's step pattern, noise off
         set run [model steps_$rate $params \
             [list +mode=steps +period=$ns +stimulus=$dir/pattern.txt +out=held.txt +noise=0]]
-        set modelErrors [groupErrors [heldSamples $run/held.txt]]
-        set transistorErrors [whole $rate]
-        foreach modelError $modelErrors transistorError $transistorErrors name {
-                pos_0.8 neg_0.8 pos_0.9 neg_0.9 pos_1.0 neg_1.0} {
-            puts [format "rate %s %s: model %.4f %%, transistors %.4f %%" $rate $name $modelError $transistorError]
+        set modelErrors [groupErrors [heldSamples $run/held.txt] $lead]
+        set transistorErrors [whole $rate $lead]
+        set names [concat {*}[lmap cm [dict get $steps commons] {list "-FS to +FS at $cm V" "+FS to -FS at $cm V"}]]
+        foreach modelError $modelErrors transistorError $transistorErrors name $names {
+            puts [format "rate %s, %s: model %.4f %%, transistors %.4f %%" $rate $name $modelError $transistorError]
         }
         lappend figures agree_${rate}_pct [agreement $modelErrors $transistorErrors]
 
@@ -503,9 +552,9 @@ proc bench::main {} {
         set seed [expr {[info exists ::env(SIGNOFF_SEED)] && [string is entier -strict $::env(SIGNOFF_SEED)] \
             ? $::env(SIGNOFF_SEED) : 1}]
         set run [model tone_$rate $params [list +mode=tone +period=$ns +samples=$toneSamples \
-            +cycles=$toneCycles +amplitude=0.8 +out=tone.txt +noise=1 +seed=[expr {$seed + 1}]]]
+            +cycles=$toneCycles +amplitude=$peak +out=tone.txt +noise=1 +seed=[expr {$seed + 1}]]]
         set status [catch {exec tclsh $root/meas/spectrum.tcl $run/tone.txt $toneCycles sfdr \
-            --write $dir/spectrum_$rate.dat --full-scale 0.8 2>@1} output]
+            --write $dir/spectrum_$rate.dat --full-scale $peak 2>@1} output]
         if {$status} {
             wave::fail "spectrum failed at $rate: $output"
         }

@@ -174,13 +174,43 @@ test bench-model-errors-1 {errors of the model's step run against each group's m
         lappend samples [list -0.8 [expr {-0.8 * $gain + 0.0001}]] [list 0.8 [expr {0.8 * $gain + 0.0001}]] \
             [list -0.8 [expr {-0.8 * $gain + 0.0001}]] {0 0.0001}
     }
-    lmap value [bench::groupErrors $samples] {format %.4f $value}
+    lmap value [bench::groupErrors $samples 8] {format %.4f $value}
 } -result {0.0500 0.0500 0.1000 0.1000 0.1500 0.1500}
 
 test bench-model-errors-2 {a run that ends inside a group fails} -body {
     set samples {}
     for {set k 0} {$k < 10} {incr k} {lappend samples {0 0}}
-    list [catch {bench::groupErrors $samples} message] $message
+    list [catch {bench::groupErrors $samples 8} message] $message
 } -match glob -result {1 *}
+
+test bench-pattern-1 {step pattern read from the whole-circuit bench} -body {
+    bench::stepPattern
+} -result {lead 8 start 0.9 commons {0.8 0.9 1.0} fullScale 0.8}
+
+test bench-pattern-2 {a step pattern the bench cannot read fails} -body {
+    set dir [scratch bench-pattern-2]
+    set channel [open $dir/steps.spice w]
+    puts $channel ".param c1=0.8 c2=0.9 fs=0.8"
+    close $channel
+    list [catch {bench::stepPattern $dir/steps.spice} message] $message
+} -match glob -result {1 *does not set the step pattern*}
+
+test bench-pattern-3 {the model's stimulus follows the pattern} -body {
+    set dir [scratch bench-pattern-3]
+    bench::pattern $dir/p.txt {lead 2 start 0.9 commons {0.8 1.0} fullScale 0.8}
+    split [string trim [readFile $dir/p.txt]] \n
+} -result {{0.9 0.9} {0.9 0.9} {0.4 1.2000000000000002} {1.2000000000000002 0.4} {0.4 1.2000000000000002} {0.8 0.8} {0.6 1.4} {1.4 0.6} {0.6 1.4} {1.0 1.0}}
+
+test bench-source-1 {source resistance read from the whole-circuit fixture} -body {
+    bench::sourceResistance
+} -result 100
+
+test bench-source-2 {a fixture without rinp fails} -body {
+    set dir [scratch bench-source-2]
+    set channel [open $dir/fixture.spice w]
+    puts $channel "rinn srcn inn 100"
+    close $channel
+    list [catch {bench::sourceResistance $dir/fixture.spice} message] $message
+} -match glob -result {1 *no input source resistance*}
 
 cleanupTests
