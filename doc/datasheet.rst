@@ -740,7 +740,7 @@ params_1m25.txt) and spectrum into its run folder, where you can take them for y
 
 These are from the same CI run (model bench, extracted core, limits 66 dB and 0.02 %). Both rows hold
 at every corner. The model bench took 189 to 213 s a corner in that run, with the other benches
-sharing the 8 cores. The SFDR is set mostly by the amplifier's gain, which falls at the swing ends
+sharing the 8 cores, and 2 min 44 s at tt run alone with ``signoff sim``. The SFDR is set mostly by the amplifier's gain, which falls at the swing ends
 (the held error curve above), and is lowest at the slow corners at 5 MS/s.
 
 The model has no memory from one sample to the next apart from the tracking start, and its step
@@ -765,16 +765,15 @@ Layout
 The core (the OTA with its positive-feedback devices and the CMFB) is drawn in Magic by
 layout/genfold_core.tcl from the same block descriptions as the schematics. It measures 60.5 um by
 444.8 um (26,924 um2). The input pair is common-centroid, the sense pairs, diodes and their resistors
-are interleaved, and the inputs are routed under ground so that the input-to-output coupling is
-0.02 fF. The core passes DRC and LVS in signoff/genfold_core.toml, and every row above that names the
+are interleaved, and the inputs are routed under ground, so that the input-to-output coupling is at
+most 0.016 fF (INN to OUTP in the extraction of the CI run on commit 790b839). The core passes DRC and LVS in signoff/genfold_core.toml, and every row above that names the
 extracted core is simulated on its C-only extraction.
 
 What was run and what was not
 -----------------------------
 
-CI (``.ci/run``) builds the netlists and the layout, runs the project's own tests (189 in
-tests/), then ``signoff run`` on signoff/genfold_skew.toml and signoff/genfold_core.toml, which end
-SIGNOFF PASS (DRC, LVS, extraction, the core's own gain row and the LVS fault), and on
+CI (``.ci/run``) builds the netlists and the layout, runs the project's own tests in tests/, then
+``signoff run`` on signoff/genfold_skew.toml and signoff/genfold_core.toml, which end SIGNOFF PASS (DRC, LVS, extraction, the core's own gain row and the LVS fault), and on
 signoff/genfold.toml, which ends SIGNOFF OPEN: every row is met at every corner except the two rows
 below, which stand in signoff/pending. Both planted faults in signoff/genfold.toml (the pf resistor
 slip and the NMOS-only sampling switch) are caught. Only a last line of SIGNOFF PASS is signed off.

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who were given only the requirements and the
 plan, and a second set of cases came from a later reading of the plan and the specification. The
 table keeps each finding that held, its severity, the fix, and the test or run that covers it. Every
-figure names its run and comes from the schematic at the corner given. A finding marked open is not
-closed yet and has a row in signoff/pending.
+figure in R1 to R10 and C1 to C5 comes from the CI run of ``make check`` on commit 790b839 (the core
+extracted, the other blocks as schematics) unless its row names another run. A finding marked open
+is not closed yet and has a row in signoff/pending.
 
 Findings R1 to R10
 ------------------
@@ -25,15 +26,15 @@ Findings R1 to R10
      - Blocks the design
      - CMC is a port of genfold_ota, genfold_cmfb and genfold_core, and a local net in genfold_sh.
      - ota_dc, hold_pm and cm_pm bias the core through a DC-only servo on CMC. At tt the servo finds
-       CMC at 0.639 V (5 MS/s) and 0.552 V (1.25 MS/s) with the output common mode within 0.4 mV of
-       0.9 V (ota_dc, signoff run).
+       CMC at 0.671 V (5 MS/s) and 0.652 V (1.25 MS/s) with the output common mode within 0.26 mV of
+       0.9 V (ota_dc at tt).
    * - R2
      - Breaking the positive-feedback loop on a second copy of the core gives that copy its own
        mismatch draw, so it rails and reports a small loop gain whatever the design does.
      - Makes six rows meaningless
      - The loop is broken in place on one core through the PFP-CGN and PFN-CGP joins, with a DC-only
        input servo placing Vod.
-     - ota_pf, 16 mismatch samples in the signoff run: L at most 0.718 at mid-scale. The known-answer
+     - ota_pf, 16 mismatch samples: L at most 0.718 at mid-scale. The known-answer
        run pf_double now doubles R14 and R15, which the loop-gain expression says set L, in a netlist
        copy of the core: L rises by 0.080 to 0.164 at the five corners (row pf_known_answer, see V5).
    * - R3
@@ -42,7 +43,7 @@ Findings R1 to R10
      - Fails gain rows
      - Base gain of at least 66 dB with M12/M13 in place and the loop broken, L at mid-scale 0.6 to
        0.85.
-     - ota_pf prints the base gain with the loop broken, about 66 to 67 dB at tt (schematic), and L at
+     - ota_pf prints the base gain with the loop broken, 66.7 dB (5 MS/s) and 66.9 dB (1.25 MS/s) at tt, worst of five common-mode cases, and L at
        mid-scale is 0.66 to 0.75 at 5 MS/s and 0.67 to 0.77 at 1.25 MS/s over the five corners. The gain
        rows are met with 72.8 dB or more (see V3).
    * - R4
@@ -60,16 +61,17 @@ Findings R1 to R10
      - Every switch is an lvt transmission gate. S1 is half the size that holds its Ron spread to
        30 ohm, because that size put 1 pF of switch on each output of the stage before it (see the
        design failures).
-     - ron at ss_cold: S1 Ron at most 79.8 ohm with a spread of 56.7 ohm over 0.5 to 1.4 V, S2 at
-       most 336 ohm, S3 4.1 kohm, S4 1.04 kohm. sh_5m at ss_cold meets both error rows.
+     - ron at ss_cold (``signoff sim`` on the circuit of 790b839, outside CI, which runs no row of
+       ron): S1 Ron at most 79.8 ohm with a spread of 56.7 ohm over 0.5 to 1.4 V, S2 at most 775 ohm,
+       S3 4.1 kohm, S4 1.04 kohm. sh_5m at ss_cold meets both error rows.
    * - R6
      - With regular PMOS for M3 and M14 the cascode gate sits near 0.2 V at ss_cold and M12 has no
        Vds.
      - Fails gain rows
      - M3/M4 and M14/M15 are lvt.
-     - ota_dc at ss_cold prints M12's operating point: at mid-scale M12 has 470 mV of Vds against a
-       Vdsat of 82 mV at 5 MS/s, and 615 mV against 48 mV at 1.25 MS/s (ota_dc at ss_cold, signoff
-       run, first cut). The swing ends are now rows (see V7).
+     - ota_dc at ss_cold prints M12's operating point: at mid-scale M12 has 502 mV of Vds against a
+       Vdsat of 90 mV at 5 MS/s, and 550 mV against 81 mV at 1.25 MS/s. The swing ends are now rows
+       (see V7).
    * - R7
      - At the bottom of the swing M8 enters triode, M13's current grows and the DC curve can fold.
      - Fails hysteresis rows
@@ -95,8 +97,8 @@ Findings R1 to R10
      - The sampled noise is 2kT/(beta Cs) = 112 uV at 125 C, not 105 uV.
      - Budget correction
      - Budget restated, Cs stays 1 pF.
-     - noise at 27 C and 125 C: 173 uV and 161 uV at 27 C, 204 uV and 188 uV at 125 C, at 5 and 1.25
-       MS/s (noise at tt, signoff run).
+     - noise at 27 C and 125 C: 175 uV and 173 uV at 27 C, 206 uV and 203 uV at 125 C, at 5 and 1.25
+       MS/s (noise at tt).
 
 Cases from the second reading
 -----------------------------
@@ -114,12 +116,12 @@ Cases from the second reading
      - No exported phase lets the next stage sample before S2 opens and S4 shorts the outputs, and the
        end-of-hold value was read before the edge on an internal phase.
      - Wrong held value at the next stage
-     - PH2E and PH2EB are pins. PH2E is high only inside PH2 and falls before it, and the README tells
-       you to sample on its falling edge. The testbench's next stage is a bottom-plate sampler whose
-       far plate is released by PH2E, and every held value is read from its capacitor 1 ns after
-       PH2E falls.
-     - clk: PH2E leads PH2 by 0.52 ns at ff_cold and 0.95 ns at ss_cold, PH2E rises 0.07 to 0.10 ns
-       after PH2. sh_levels, sh_5m and sh_1m25 judge the captured value.
+     - PH2E and PH2EB are pins. PH2E is high only in the hold phase and falls before PH2, and the
+       datasheet tells you to sample on its falling edge. The testbench's next stage is a bottom-plate
+       sampler whose far plate is released by PH2E, and every held value is read from its capacitor
+       halfway between the PH2E fall and the PH2 fall.
+     - clk: PH2E leads PH2 by 0.61 ns at ff_cold and 1.07 ns at ss_cold, and rises 0.008 to 0.030 ns
+       before PH2. sh_levels, sh_5m and sh_1m25 judge the captured value.
    * - C2
      - The allowed input common mode of 0.8 to 1.0 V moves the OTA input and was never simulated.
      - Fails error and common-mode rows
@@ -151,8 +153,8 @@ Cases from the second reading
      - Ringing in every track phase
      - cm_pm builds both the PH1 and the PH2 configuration with their switch states and loads, and
        reports the lower margin at each rate.
-     - cm_pm: the PH1 margin is the lower one at every corner, 81.1 to 83.6 deg at 5 MS/s and 81.0 to
-       84.2 deg at 1.25 MS/s; PH2 gives 85.5 to 94.7 deg (signoff run).
+     - cm_pm: PH1 gives 77.2 to 81.5 deg at 5 MS/s and 75.5 to 79.7 deg at 1.25 MS/s, PH2 gives 74.2
+       to 83.4 deg and 76.9 to 85.1 deg. The lower of the two is at least 74.2 deg (PH2, ss_cold).
 
 Review of the first cut, V1 to V10
 ----------------------------------

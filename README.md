@@ -92,12 +92,14 @@ error is judged on the value that the next stage captures when PH2E falls.
 
 The skewed corners (sf and fs, -40 C at 1.7 V and 125 C at 1.9 V) hold L, gain, hysteresis and the
 headroom rows in signoff/genfold_skew.toml: L at most 0.873 (sf_hot, swing end, 1.25 MS/s) and gain
-at least 74.1 dB (fs_cold, 5 MS/s). The rows still open, with their figures, are in signoff/pending: the
-time constant of the positive-feedback node (134 ns at ss_hot against a budget of 12 ns), and one crossing outside the specification's corners, where fast
-devices at 125 C and 1.7 V give an end-of-hold error of 0.105 % (doc/crossings.rst).
+at least 74.1 dB (fs_cold, 5 MS/s). The rows still open, with their figures, are in
+signoff/pending: the time constant of the positive-feedback node (134 ns at ss_hot against a budget
+of 12 ns), and one crossing outside the specification's corners, where fast devices at 125 C and
+1.7 V give an end-of-hold error of 0.105 % (doc/crossings.rst).
 
 The drawn core measures 60.5 um by 444.8 um (26,924 um2). The extracted core against the schematic,
-in runs of the same benches with `signoff sim --schematic`:
+in runs of the same benches with `signoff sim` and `signoff sim --schematic` on the circuit of commit
+793ea6d, whose netlists and layout this one keeps:
 
 | figure | schematic, tt | extracted, tt | schematic, worst | extracted, worst |
 |---|---|---|---|---|
