@@ -10,7 +10,7 @@ SOURCES := $(BLOCKS:%=xschem/src/%.tcl)
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all schematics netlists main test signoff check clean layout layout-png crossings curves curves-model schematic-png
+.PHONY: all schematics netlists main test signoff check clean layout layout-png crossings curves curves-model schematic-png headroom split
 
 all: netlists
 
@@ -105,6 +105,23 @@ crossings: netlists layout
 	  grep -E "^(row|$$bench )" build/crossings/$${corner}_$$bench.log | grep -v "_mc," || echo "$$bench at $$corner gave no row"; \
 	done; done | tee build/crossings.log
 	@! grep -E "did not run|gave no row" build/crossings.log
+
+# Split of the worst end-of-hold error into its terms, at ss_hot and tt, outside CI, one run folder each
+SPLIT_CORNERS := ss_hot tt
+
+split: netlists layout
+	@mkdir -p build/split
+	@for corner in $(SPLIT_CORNERS); do echo $$corner; done | xargs -P 2 -n 1 sh -c 'echo "run split at $$0"; \
+	  signoff sim checks/split.toml split --corner $$0 --samples 0 --out build/split/$$0 > build/split/$$0.log 2>&1; true'
+	@for corner in $(SPLIT_CORNERS); do post=build/split/$$corner/spec/split/$$corner/post.log; \
+	  if ! grep -q "^split_err_pct = " $$post 2>/dev/null; then \
+	    tail -3 build/split/$$corner.log; echo "split at $$corner did not run, see build/split/$$corner.log"; exit 1; fi; \
+	  echo "== $$corner, $$post"; sed -n '/judged samples/,$$p' $$post; \
+	done
+
+# Sizing trials of the cascode headroom against the loop gain, on the schematic core and bias, outside CI
+headroom: netlists
+	tclsh checks/headroom.tcl
 
 # Datasheet curves from named runs on the drawn core, two runs at a time, outside CI
 # The PNGs go into doc/, the runs and the data drawn from them stay under build/curves. signoff sim

@@ -25,3 +25,23 @@ rph2b ph2bs ph2b 50
 * bias from IREF
 .include $ROOT/build/netlist/genfold_bias.spice
 xb vdd 0 iref rate vbn vbnc vbp vbpf vcmb genfold_bias
+
+* operating points started near the bias levels
+* From scratch each op, and the op of each ac, noise or dc analysis, takes over a thousand
+* iterations of gmin stepping: the bias at RATE = 0, and the benches' servos, whose tanh limits
+* leave Newton without a slope. A nodeset on the node start turns on a 1 kS pull of each node toward
+* its start source for the first iterations only, so the start values can be altered between
+* analyses, which a nodeset's own cannot, and leave the result as it is. With them near, an op takes
+* about twenty iterations. The resistor makes no noise, so the pulls stay out of noise analyses.
+rstart start 0 1 noisy=0
+.nodeset v(start)=1
+vstart_vbn start_vbn 0 dc 0.7
+vstart_vbnc start_vbnc 0 dc 0.9
+vstart_vbp start_vbp 0 dc 0.75
+vstart_vbpf start_vbpf 0 dc 0.9
+vstart_vcmb start_vcmb 0 dc 0.65
+bstart_vbn 0 vbn i=v(start)*1e3*(v(start_vbn)-v(vbn))
+bstart_vbnc 0 vbnc i=v(start)*1e3*(v(start_vbnc)-v(vbnc))
+bstart_vbp 0 vbp i=v(start)*1e3*(v(start_vbp)-v(vbp))
+bstart_vbpf 0 vbpf i=v(start)*1e3*(v(start_vbpf)-v(vbpf))
+bstart_vcmb 0 vcmb i=v(start)*1e3*(v(start_vcmb)-v(vcmb))

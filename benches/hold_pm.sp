@@ -26,8 +26,11 @@ csensec sensecf 0 1
 ecmc cme 0 value={0.9+0.9*tanh(1000*v(sensecf)/0.9)}
 lcmc cme cmc 1G
 
+* outputs started at the servos' targets, as the fixture starts the bias
+.nodeset v(outp)=0.9 v(outn)=0.9
+
 .control
-save outp outn cmc topp topn gatep gaten vbreakp#branch vbreakn#branch
+save outp outn cmc topp topn gatep gaten vbn vbnc vbp vbpf vcmb vbreakp#branch vbreakn#branch
 set wr_singlescale
 set wr_vecnames
 
@@ -38,6 +41,19 @@ foreach level 1 0
     set rate = "1m25"
   end
   alter erate gain=$level
+
+  * start the later operating points at this rate's bias levels
+  op
+  let level_vbn = v(vbn)
+  let level_vbnc = v(vbnc)
+  let level_vbp = v(vbp)
+  let level_vbpf = v(vbpf)
+  let level_vcmb = v(vcmb)
+  alter vstart_vbn dc = level_vbn
+  alter vstart_vbnc dc = level_vbnc
+  alter vstart_vbp dc = level_vbp
+  alter vstart_vbpf dc = level_vbpf
+  alter vstart_vcmb dc = level_vcmb
 
   * operating point
   op

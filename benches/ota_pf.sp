@@ -40,8 +40,12 @@ vic inc 0 0.9
 eip inp inc vd 0 0.5
 ein inn inc vd 0 -0.5
 
+* outputs started at the servos' targets, as the fixture starts the bias
+bstart_outp 0 outp i=v(start)*1e3*(v(ocmt)+v(target)/2-v(outp))
+bstart_outn 0 outn i=v(start)*1e3*(v(ocmt)-v(target)/2-v(outn))
+
 .control
-save outp outn pfp pfn cgp cgn vinjp#branch vinjn#branch
+save outp outn pfp pfn cgp cgn vbn vbnc vbp vbpf vcmb vinjp#branch vinjn#branch
 
 * common-mode cases in mV, as in ota_dc: the centre, then the corners of the hold stage's range
 compose out_cm_mv values 900 870 870 930 930
@@ -55,6 +59,22 @@ foreach level 1 0
     set rate = "1m25"
   end
   alter erate gain=$level
+
+  * start every later operating point at this rate's bias levels
+  alter vocm dc=0.9
+  alter vic dc=0.9
+  alter vtarget dc=0
+  op
+  let level_vbn = v(vbn)
+  let level_vbnc = v(vbnc)
+  let level_vbp = v(vbp)
+  let level_vbpf = v(vbpf)
+  let level_vcmb = v(vcmb)
+  alter vstart_vbn dc = level_vbn
+  alter vstart_vbnc dc = level_vbnc
+  alter vstart_vbp dc = level_vbp
+  alter vstart_vbpf dc = level_vbpf
+  alter vstart_vcmb dc = level_vcmb
 
   let case_number = 0
   while case_number < length(out_cm_mv)

@@ -43,6 +43,9 @@ cdservo dvd 0 1
 edip dinp inc dvd 0 0.5
 edin dinn inc dvd 0 -0.5
 
+* outputs started at the servos' targets, as the fixture starts the bias
+.nodeset v(outp)=0.9 v(outn)=0.9 v(doutp)=0.9 v(doutn)=0.9
+
 .control
 * return ratios at mid-scale, 5 MS/s
 op

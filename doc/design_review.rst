@@ -86,7 +86,8 @@ Findings R1 to R10
      - Eats the error budget
      - Cx/gm14 at most an eighth of the hold window, printed by ota_pf (rows tau_pf_5m, tau_pf_1m25).
        Open: out of reach with this loop, see V2.
-     - sh_5m and sh_1m25 meet all four error rows at every corner, worst 0.090 % (sh_5m, ss_hot).
+     - sh_5m and sh_1m25 meet all four error rows at every corner, worst 0.090 % (sh_5m, ss_hot). The
+       tail is not the largest term of that error: compression at the top of the swing is (W1).
    * - R9
      - Noise in the model's compared step run would add a random error near the 0.02 % agreement
        limit.
@@ -192,7 +193,8 @@ and signoff/genfold_skew.toml (commit noted in the README) unless it names anoth
        window is out of reach with this loop (three attempts in doc/failures.rst) and stays pending.
      - tau_pf 62.8 to 133.8 ns at 5 MS/s and 74.5 to 121.0 ns at 1.25 MS/s (ss_hot worst). Worst
        end-of-hold error 0.090 % at ss_hot, 5 MS/s (sh_5m), 0.058 % on the schematic; the aim of
-       0.05 % is not met.
+       0.05 % is not met. The tail's unsettled part and its memory of the previous sample are two of
+       the terms of that error, and compression at the top of the swing is the largest (W1).
    * - V3
      - The base gain at 1.25 MS/s was 64.2 to 65.5 dB, and the gain 70.9 dB at ss_cold.
      - Fails gain rows
@@ -301,3 +303,124 @@ hunting faults at the worst corner. The findings and what became of them:
      - None: the pins are specified for a next stage that resets both plates of its capacitors while
        PH2L is low (README). A next stage that keeps its residue is outside that specification.
      - sh_5m at ss_hot with both plates reset: 0.090 %.
+
+Review of the held-value error, W1 to W3 and W7
+-----------------------------------------------
+
+These cases came from a fresh-clone CI run of commit 60b242c, transistor runs of the whole circuit and
+operating points of the extracted core. The split of W1 is printed by ``make split`` (sh_5m's steps
+with the core's nodes recorded and long holds of the same levels, extracted core, run on the circuit
+of 60b242c, whose netlists and layout this one keeps).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - W1
+     - The worst end-of-hold error is 0.090 % at ss_hot and 5 MS/s (-FS to +FS at 1.0 V input common
+       mode) and 0.105 % with ff devices at 125 C and 1.7 V. Its largest term is compression at the top
+       of the swing, where M4 is in triode, not the positive-feedback tail that R8 and V2 named.
+     - Serious
+     - None landed. Moving room from M5 to M4 raises the loop gain at the swing ends past the limit
+       (W2). Three recorded attempts and the trade are in doc/failures.rst, "Cascode headroom at the
+       top of the swing"; the error rows are met at the corners, the crossing stays pending.
+     - make split at ss_hot, in % of 1.6 V: static linear -0.0117, compression -0.0451, pf node not
+       settled +0.0042, pf memory of the previous sample -0.0167, fold-node coupling through M1's Cgd
+       -0.0227, slewing and main pole +0.0016, fit residual +0.0004, in all -0.0901 (beta 0.912, c
+       0.0098, residual at most 0.039 mV over 12 samples). At tt the same terms give -0.0234 %.
+   * - W2
+     - L at the swing ends passes at hot only because M4 is in triode there, and a sizing that gives
+       M4 its room sends L at the swing end past 1.1.
+     - Serious, latent
+     - None landed. The cascode headroom is now a row, so CI shows the state of M3/M4 and M7/M8
+       at both swing ends (pending where it misses, with the three attempts).
+     - make headroom: every trial that gives M4 20 mV at ss_hot and 5 MS/s leaves M5 under 30 mV and
+       L at the swing end above 1.2 (schematic). The review below (H3) shows the low output's half
+       already has a gain near 1 today.
+   * - W3
+     - ota_dc held CMC fixed through its sweeps, so the output common mode sagged to about 0.86 V at
+       Vod = +0.8 V and the gain was read away from the held common mode.
+     - Moderate
+     - Open. With the common-mode servo acting through every sweep, each case's common mode holds,
+       but the 1.25 MS/s sweeps fold beyond Vod = 0.9 V at ff_cold, ff_hot, fs_hot and sf_hot, where
+       the low output's sense current grows (doc/failures.rst, "DC sweeps fold with the common mode
+       held"). The locked hysteresis rows would fail, so ota_dc holds CMC through the sweeps until the
+       circuit is changed, and ota_dc_cm_servo stays in signoff/pending.
+     - ota_dc with the servo on (extracted core, a working copy, not kept): 577 mV of hysteresis at
+       ff_cold and 373 mV at fs_hot at 1.25 MS/s; the input at Vod = +0.8 V reads 0.51 to 1.05 mV at
+       ss_hot against 0.41 to 0.52 mV with CMC held. With CMC held, ota_dc reads at most 0.0006 mV.
+   * - W7
+     - CI took 521 CPU minutes on an 8-core machine, and 190 CPU minutes (41.6 min wall) on this one
+       (fresh-clone run of 60b242c, user time of ``time bash .ci/run``); ota_dc and ota_pf at five
+       corners and 16 mismatch samples are about half of it, so a slower machine would miss the
+       120-minute limit.
+     - Serious for every landing
+     - The benches start each operating point from the servos' targets, sweep fewer points where the
+       transfer is flat and save only the nodes that are read, with the same rows, corners, samples
+       and faults.
+     - See the README for the CPU time of the CI run after the change.
+
+Review of the headroom analysis
+-------------------------------
+
+The analysis in doc/failures.rst, "Cascode headroom at the top of the swing", was read by a reviewer
+who was given only the specification and that text, and who ran cases with ``make headroom`` in a
+copy of the project and with operating-point decks of its own (not kept). Its trials are in
+checks/headroom.tcl, and its extra corners are in that script's corner list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - H1
+     - The trial table left out the hot corners at the other supply and resistor corner. With ff
+       devices, high resistors, 125 C and 1.7 V, M4 reads -147 mV; with sf devices at 125 C and 1.7 V
+       the estimated gain is 73.6 dB on the schematic.
+     - Margin
+     - The corners are added to make headroom. They lie outside the specification's five corners and
+       its skews, and the gain rows hold at the corners on the extracted core.
+     - make headroom, corner list with ff_hot_lowv_rh, ss_hot_rl, ss_hot_highv, sf_hot_lowv,
+       fs_hot_lowv and fs_hot_lowv_rh.
+   * - H2
+     - The room of a device in triode is read against the Vdsat that the model gives at that
+       operating point, which rises in triode (M4 at the top: 0.174 V against 0.137 V at mid-scale,
+       ss_hot), so the deficits look larger than the shift that is needed.
+     - Remark
+     - None: the rows judge Vsd against the Vdsat at the operating point, as the kit's model gives it.
+       Against the saturated Vdsat the deficits are -56 mV (ss_hot) and -74 mV (ff, 125 C, 1.7 V).
+     - Reviewer's operating points, schematic.
+   * - H3
+     - The loop gain figure is the differential return ratio, mostly the mean of the two halves. The
+       low output's half already has a gain near 1 at hot (gate-to-node gains of -1.017 at ss_hot and
+       -0.985 at fs_hot, 1.25 MS/s, output common mode 0.87 V), and L stays near 0.8 only because M4 in
+       triode cuts the other half. Saturating M4 lifts L towards the mean of the two.
+     - Blocks the sizing fix
+     - The quantity to cut is the low output's half gain, which is set by M7's room at 125 C and by
+       K. Recorded as the reason for the pending headroom rows.
+     - Reviewer's operating-point decks, one cascode gate driven at a time (not kept).
+   * - H4
+     - Raising both cascode gates by a fixed level without changing the loop's impedance (the effect
+       of a replica loop that sets the gates from the output range) still leaves M4 at -36 mV with
+       ff devices at 125 C and 1.7 V for +110 mV, while L reaches 0.975 at mid-scale at fs_cold and
+       1.236 at the swing end at fs_hot.
+     - Blocks the proposed way forward
+     - A level set from the output range needs a separate cut in K or in the low output's half gain.
+       Written into the analysis.
+     - Reviewer's decks with a DC source in each join, ten corners and two more (not kept).
+   * - H5
+     - No sizing was found that meets the rows: half the sense current with a short R14 gives M4 its
+       room but leaves M5 5 mV at ss_cold and L at 1.43; wider diodes latch; a longer CMFB sink moves L
+       little.
+     - Confirms the records
+     - None.
+     - make headroom, trials half_r10, half_r30, wide_8_1_190, wide_4_1_170, r5_sink2 and r5_sink3.

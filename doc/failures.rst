@@ -172,11 +172,116 @@ sense path saw the output almost directly. Three recorded attempts:
    at the low end of the swing: L stays at or under 0.87 at every corner, skew, crossing and common
    mode checked (ota_pf), see the results in the README.
 
+Cascode headroom at the top of the swing
+----------------------------------------
+
+The largest term of the end-of-hold error at 1.7 V and 125 C is compression at the top of the swing,
+not the positive-feedback tail. With the output at 1.33 V (0.4 V above an output common mode 30 mV
+high), M4 sits 94 mV under its Vdsat at ss_hot and 5 MS/s, so it is in triode, while M6 on the
+same side keeps 173 mV above its Vdsat of 0.12 V (schematic operating points, make headroom). The
+cascode gate comes from the pf diode, so Vsd5 = I14 R14 + Vsg14 - Vsg3, and M14 runs at about eight
+times M3's current density, so Vsg14 and the resistor drop spend most of the 0.37 V above the output
+on M5. Both outputs share the same budget: M4 and M5 need about 0.26 V of Vdsat between them, which
+leaves about 0.11 V to share at ss_hot and 0.10 V with ff devices at 125 C and 1.7 V.
+
+Moving that room from M5 to M4 raises the loop gain at the swing ends. The loop gain of each half is
+L = K Gn / (Gn + Gp) with K = alpha (gds5 + gds1) (R14 + 1/gm14), where Gn and Gp are the output
+conductances of the NMOS and PMOS halves. Today K is near 1.6 and the PMOS half is the weaker one, so
+L stays near 0.65 only because Gp is the larger conductance. Two things raise L once M4 is saturated
+at the top. A smaller Vsd5 raises gds5 and with it K, and at the low output M7 runs with only 76 to
+88 mV of room at 125 C, so Gn of that half rises and L tends to K. In a trial with everything
+saturated, L at ss_hot and 1.25 MS/s went from 0.79 to 1.10 as the low output's M7 room fell from
+144 to 84 mV (the two output common-mode cases of the shared_45_10 trial below).
+
+The cascode gates are referred to VDD, so the 1.9 V corners get no more room for M5 than the 1.7 V
+ones, while the resistor corner and the 1.25 MS/s bias (a quarter less drop) move Vsd5 by up to 60
+mV. Each trial below is run by make headroom on the schematic core and bias at tt, the four
+specification corners, the four skewed corners and six hot crossings of supply and resistor corner,
+both rates, with the output common mode at 0.87 and 0.93 V at the swing ends and the input common
+mode at 0.9 V. The gain is the loop-broken base gain over 1 - L at mid-scale, and the worst case is
+named where it is not ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trial
+     - worst gain, dB
+     - L, lowest at mid-scale to highest
+     - M4 room at ss_hot, 5 MS/s, mV
+     - lowest M5 room, mV
+     - longest tau_pf, ns
+   * - present sizing
+     - 73.6 (sf, 125 C, 1.7 V)
+     - 0.610 to 0.802 (ss, 125 C, 1.9 V, 1.25 MS/s)
+     - -94
+     - 127
+     - 71.8
+   * - 1: M14 at four times M3's density, R14 30 to 60 kohm, a shared resistor at the tops of R14
+       and R15 for the rest of the drop (best of three: shared_45_10)
+     - 66.3
+     - 0.595 to 1.420 (fs_hot, 1.25 MS/s)
+     - 33
+     - 21 (fs, 125 C, 1.7 V, 1.25 MS/s)
+     - 53.5
+   * - 2: as 1, with M3 and M4 at 240 um by 2 um for a higher output resistance (longm3_12_2_60)
+     - latched at ff_hot, 1.25 MS/s
+     - 0.428 to 1.727
+     - 19
+     - 12
+     - 144.5
+   * - 3: M14 at a lower density (1.5 um by 3, 2.5 and 2 um) with R14 lengthened to hold the node
+       impedance (best: diode_3_85), and M5 at 3 um (longm5)
+     - 74.1, 73.4
+     - 0.641 to 0.881, 0.568 to 0.705
+     - -69, -97
+     - 110, 124
+     - 69.8, 70.9
+
+Every trial that gives M4 its room at ss_hot and 5 MS/s leaves M5 under 30 mV at a hot corner and
+1.25 MS/s and sends L at the swing ends past 1.4, and every trial that holds L at the swing ends under
+0.9 leaves M4 in triode. The third family shows the trade directly: the 25 mV that diode_3_85 gives
+M4 at ss_hot costs 0.09 of L at fs_hot and 1.25 MS/s. With M5 at 3 um, L at the swing ends falls by
+0.08 and the base gain stays, but M4 gains nothing. The rows m34_headroom stay pending with these
+records. The figure that ota_pf judges is the differential return ratio, close to the mean of the
+two halves, and the half on the low output already has a gain near 1 at 125 C (review, H3 in
+doc/design_review.rst). Cascode gates whose common mode is set from the output range rather than
+from VDD are not enough on their own: a fixed rise of both gates by 110 mV still leaves M4 in
+triode with ff devices at 125 C and 1.7 V and takes L to 1.24 at the swing end at fs_hot (H4).
+Meeting the rows needs that level together with a cut in K, or in the low output's half gain through
+more room for M7 at 125 C.
+
+DC sweeps fold with the common mode held
+----------------------------------------
+
+ota_dc holds CMC at its mid-scale value through each sweep, so the output common mode sags by tens of
+mV at the swing ends, where the hold stage's CMFB would keep it. Kept on through the sweeps, the CMC
+servo holds each case's common mode, and the 1.25 MS/s sweeps then fold beyond the specified swing at
+four corners: 577 mV of hysteresis at ff_cold, 373 mV at fs_hot (output at 0.87 V, input at 0.99 V),
+and at sf_hot and ff_hot the up sweep stays near Vod = -1.15 V through mid-scale until the input
+passes about +39 uV (ota_dc with the servo on, extracted core, in a working copy, not kept). The
+locked hysteresis rows would fail there, so the bench holds CMC as before.
+
+The cause is the sense current of the low output, as the plan warned. With the output common mode
+held at 0.87 V, the low output reaches 0.32 to 0.42 V beyond Vod = 0.9 V, its NMOS cascode enters
+triode, n2 falls and M13's current grows from 0.98 to 1.63 uA. The input that holds Vod then falls
+back towards zero: -106, -98, -35, +10 and -18 uV at Vod = -0.8, -0.9, -1.0, -1.05 and -1.1 V at
+sf_hot and 1.25 MS/s, while L at those points reads 0.65 to 0.76 (schematic operating points with
+the output common mode servo, decks not kept). A poly resistor in each sense device's source limits
+the growth: 20 kohm still folds at sf_hot, 40 kohm removes the fold at the four corners but takes L
+near mid-scale down to 0.44 to 0.58, which the gain rows cannot afford without a higher node impedance,
+and that raises Vsd5 (same decks). The fix belongs with the headroom change above, and the open item
+ota_dc_cm_servo stays in signoff/pending until the sweeps hold with the common mode servo on.
+
 Time constant of the positive-feedback node
 -------------------------------------------
 
 The joined sense node carries M3's gate, and its time constant is that capacitance over the diode
-network's conductance. It sets the slow tail of every hold. The budget of an eighth of the hold window
+network's conductance. It sets the slow tail of every hold. The gate is the largest share of the
+node: M3's Cgg is 385 fF at mid-scale and ss_hot (schematic operating point). ota_pf reads 269 fF on
+CGN there at mid-scale, wiring included, because in hold the fold node follows the gate and
+bootstraps part of Cgs, and 398 fF at the swing end where M4 is in triode (ss_hot, CI run of commit
+60b242c). The extracted wiring adds 94.9 fF on CGN and 56.9 fF on PFP, each to every other net
+(extracted core of commit 60b242c). The budget of an eighth of the hold window
 (12 ns at 5 MS/s) needs about 17 uS on that node, against the 4 uS that the loop gain allows: with
 L = alpha (gds5 + gds1) Z, a node impedance Z four times lower needs a fold node conductance four
 times higher, which takes the base gain with it. Three recorded attempts, with ota_pf's tau_pf figure
@@ -189,8 +294,15 @@ or an operating-point estimate:
 3. M3 at 120 um by 1 um and the sense resistor: 52 ns at tt and 94 ns at ss_hot (ota_pf, worst
    common modes).
 
-The tail's amplitude fell enough that the end-of-hold error meets its limit with room (see the
-README), so the rows tau_pf_5m and tau_pf_1m25 stay on the pending list with their figures.
+4. The headroom trials (see "Cascode headroom at the top of the swing" above) lowered the node
+   impedance with M14 at four times M3's density and shorter sense resistors: 44.6 to 54.0 ns at
+   mid-scale on the schematic against 66.4 ns today (make headroom), with L at the swing ends past
+   1.2. A time constant of 12 ns would need the node impedance, and with it K, four to five times
+   lower than any trial that still held L.
+
+The end-of-hold error meets its limit at every corner, and its largest term at ss_hot is the
+compression at the top of the swing, not the tail. The rows tau_pf_5m and tau_pf_1m25 stay on the
+pending list with their figures.
 
 Output common mode kicked as S2 opened
 --------------------------------------

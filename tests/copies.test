@@ -29,7 +29,7 @@ proc copied {path subckt} {
     error "no transistor in $subckt of $path"
 }
 
-# ota_dc reads M12's and M5's Vdsat from copies, which must keep the drawn sizes
+# ota_dc reads the Vdsat of M12, M5, M3 and M7 from copies, which must keep the drawn sizes
 test copies-m12 {sense copy matches M12} -body {
     expr {[copied benches/ota_dc.sp sense_copy] eq [described xschem/src/genfold_ota.tcl M12]}
 } -result 1
@@ -42,10 +42,37 @@ test copies-m5 {source copy matches M5} -body {
     expr {[copied benches/ota_dc.sp source_copy] eq [described xschem/src/genfold_ota.tcl M5]}
 } -result 1
 
+test copies-m3 {PMOS cascode copy matches M3} -body {
+    expr {[copied benches/ota_dc.sp cascode_p_copy] eq [described xschem/src/genfold_ota.tcl M3]}
+} -result 1
+
+test copies-m4 {M4 matches M3, which the PMOS cascode copy stands for} -body {
+    expr {[described xschem/src/genfold_ota.tcl M4] eq [described xschem/src/genfold_ota.tcl M3]}
+} -result 1
+
+test copies-m7 {NMOS cascode copy matches M7} -body {
+    expr {[copied benches/ota_dc.sp cascode_n_copy] eq [described xschem/src/genfold_ota.tcl M7]}
+} -result 1
+
+test copies-m8 {M8 matches M7, which the NMOS cascode copy stands for} -body {
+    expr {[described xschem/src/genfold_ota.tcl M8] eq [described xschem/src/genfold_ota.tcl M7]}
+} -result 1
+
+# A copy of another device or size must compare unequal, so that a slip in either shows
+test copies-differ {copies of different devices differ} -body {
+    list [expr {[copied benches/ota_dc.sp cascode_p_copy] eq [described xschem/src/genfold_ota.tcl M5]}] \
+        [expr {[copied benches/ota_dc.sp cascode_n_copy] eq [described xschem/src/genfold_ota.tcl M12]}]
+} -result {0 0}
+
 # A device missing from the description must fail, not compare equal
 test copies-missing {missing device fails} -body {
     catch {described xschem/src/genfold_ota.tcl M99} message
     string match "no fet M99*" $message
+} -result 1
+
+test copies-missing-copy {missing bench copy fails} -body {
+    catch {copied benches/ota_dc.sp no_such_copy} message
+    string match "no transistor in no_such_copy*" $message
 } -result 1
 
 cleanupTests

@@ -131,6 +131,12 @@ and the model's SFDR; about four minutes):
 
     signoff sim signoff/genfold.toml model --corner tt
 
+Two sizing aids run outside CI. `make headroom` runs the OTA's headroom trials on the schematic core
+and bias at sixteen corners and prints, for each trial, the gain, the loop gain, the pf node's time
+constant and the room of M4, M5 and M7 at the swing ends. `make split` splits the worst end-of-hold
+error at ss_hot and tt into its terms (static, compression, the pf node's settling and memory, the
+fold-node coupling) on the extracted core.
+
 `make schematics` types the schematics out again after you edit a block description in xschem/src,
 and `make layout` draws the core again from the same descriptions. `make layout-png` renews the
 layout picture (KLayout's Python module, in $PYTHON_EXE), `make schematic-png` the pictures of the
@@ -154,5 +160,5 @@ bench where the specification's ranges cross, outside CI; doc/crossings.rst reco
 | tools/ | the schematic writer, the netlist variant writer for the known-answer bench, and the curve scripts with their tests |
 | tests/ | tests of the measurement scripts and writers, and the planted faults |
 | signoff/ | the sign-off configurations (the specification's, the skewed corners' and the drawn core's, with shared parts in signoff/include), the locked limits (exact copies) and the pending list |
-| checks/ | the configurations that `make crossings` and `make curves` run, outside CI |
+| checks/ | the configurations that `make crossings`, `make curves` and `make split` run, and the headroom trials, outside CI |
 | doc/ | the datasheet with its curves and pictures, the design review table, the design failures and the crossings |
