@@ -52,8 +52,9 @@ crossings.
 Results
 -------
 
-The run on commit 8e6533e took 3 minutes on 8 cores. L is the largest positive-feedback loop gain of
-both rates, at mid-scale and at the swing ends, over the five common-mode cases. The phase margins are
+The run on commit 6eacad4 took under 3 minutes on 8 cores, beside a CI run. L is the largest
+positive-feedback loop gain of both rates, at mid-scale and at the swing ends, over the five
+common-mode cases. The phase margins are
 the lower of both rates. The error and the common mode come from sh_5m, the worst of its three input
 common modes. The gap and lead are the smallest of the non-overlap gaps and of the PH1E, PH2E and
 PH2L leads.
@@ -122,8 +123,8 @@ PH2L leads.
      - 34 ps
      - 80 / 57 ohm
    * - ff_high_rc
-     - 0.828
-     - 70.1 deg
+     - 0.827
+     - 70.2 deg
      - 75.2 deg
      - 0.016 %
      - 17.6 mV
@@ -139,12 +140,14 @@ signoff/pending.
 
 One row misses. With fast devices at 125 C and 1.7 V, the end-of-hold error of the -FS to +FS step is
 0.105 % against 0.1 %. It is the same mechanism that makes ss_hot the worst specification corner
-(0.090 %): at 1.7 V and 125 C the top of the output swing leaves the PMOS cascode little room, and at
-fast process the cascode's gate sits higher, so the step compresses. The case stays on the pending
-list as crossing_ff_hot_lowv. The common-mode error comes within 1.7 mV of its limit at the skewed
+(0.090 %): at 1.7 V and 125 C the top of the output swing leaves the PMOS cascode M4 in triode, so the
+step compresses (make split gives the compression as 0.045 % of the 0.090 % at ss_hot). The headroom
+trials and their review (doc/failures.rst, "Cascode headroom at the top of the swing") found no
+sizing that gives M4 its room without sending the loop gain at the swing ends past 1.2, so the case
+stays on the pending list as crossing_ff_hot_lowv, with the cascode headroom rows. The common-mode error comes within 1.7 mV of its limit at the skewed
 crossings.
 
 Before this run, the same crossings found the resistor under the first VBNC diode at fault: with high
 resistors and ff devices at 125 C, n1 rose to 0.39 V and L reached 0.93 at mid-scale and 1.02 near the
 swing end (a copy of the ota_pf deck on the schematic, common modes at 0.9 V). The VBNC diode now sits on a triode copy of the sink (see the
-design failures), and L at that crossing is 0.828.
+design failures), and L at that crossing is 0.827.

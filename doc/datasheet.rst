@@ -140,7 +140,7 @@ bench changes RATE while the IP runs.
 
 The phase figures come from the clk bench (the clock generator as a schematic, with the specified
 next stage and switch loads), and the windows from the model bench's clock deck, both in the CI run
-of ``make check`` on commit 790b839.
+of ``make check`` on commit 6eacad4.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +215,7 @@ At 1.25 MS/s the hold window is 300 ns longer, 397.3 to 398.4 ns.
 Results over the corners
 ------------------------
 
-Every figure below comes from the CI run of ``make check`` on commit 790b839 (a fresh clone with an
+Every figure below comes from the CI run of ``make check`` on commit 6eacad4 (a fresh clone with an
 empty HOME; ``signoff run`` on signoff/genfold.toml). "Extracted" means the benches ran the core's
 C-only extraction from its Magic layout, with the bias, switches and clock generator as schematics.
 "Model" means the real-number model, with its parameters fitted in the same run at the same corner.
@@ -317,29 +317,29 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
      - extracted
      - ota_dc
    * - DC gain at mid-scale, 1.25 MS/s (dB)
-     - 76.1
+     - 76.3
      - 74.7
      - 74.6
      - 77.1
-     - 77.9
+     - 78.0
      - at least 72
      - extracted
      - ota_dc
    * - hysteresis of the DC sweep, 5 MS/s (mV)
-     - 0.0009
-     - 0.0143
-     - 0.0009
-     - 0.0008
-     - 0.0010
+     - 0.0003
+     - 0.0002
+     - 0.0006
+     - 0.0002
+     - 0.0007
      - at most 1
      - extracted
      - ota_dc
    * - hysteresis of the DC sweep, 1.25 MS/s (mV)
-     - 0.0200
-     - 0.0154
-     - 0.0235
-     - 0.0007
-     - 0.0008
+     - 0.0003
+     - 0.0003
+     - 0.0006
+     - 0.0003
+     - 0.0006
      - at most 1
      - extracted
      - ota_dc
@@ -460,6 +460,42 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
      - at least 50
      - extracted
      - ota_dc
+   * - M3/M4 headroom at the swing ends, 5 MS/s (mV)
+     - 52.0
+     - 36.0
+     - **-105.2**
+     - 200.1
+     - 55.8
+     - at least 20, pending
+     - extracted
+     - ota_dc
+   * - M3/M4 headroom at the swing ends, 1.25 MS/s (mV)
+     - 108.1
+     - 78.9
+     - **-40.1**
+     - 251.0
+     - 132.6
+     - at least 20, pending
+     - extracted
+     - ota_dc
+   * - M7/M8 headroom at the swing ends, 5 MS/s (mV)
+     - 174.1
+     - 233.8
+     - 88.2
+     - 230.9
+     - 83.4
+     - at least 20
+     - extracted
+     - ota_dc
+   * - M7/M8 headroom at the swing ends, 1.25 MS/s (mV)
+     - 170.7
+     - 230.7
+     - 84.5
+     - 227.2
+     - 79.2
+     - at least 20
+     - extracted
+     - ota_dc
    * - M5 headroom at mid-scale, 1.25 MS/s (mV)
      - 168
      - 139
@@ -550,8 +586,9 @@ The held noise is an estimate: ngspice has no periodic noise analysis, so the no
 the .noise density of the hold configuration and adds the sampled 2kT/(beta Cs).
 
 The skewed corners (sf and fs, at -40 C and 1.7 V and at 125 C and 1.9 V) hold L, gain, hysteresis
-and the headroom rows in signoff/genfold_skew.toml, which passed in the same run: L at most 0.873
-(sf_hot, swing end, 1.25 MS/s) and gain at least 74.1 dB (fs_cold, 5 MS/s). The stretch rows are
+and the headroom rows in signoff/genfold_skew.toml, which the same run judged: L at most 0.873
+(sf_hot, swing end, 1.25 MS/s) and gain at least 74.1 dB (fs_cold, 5 MS/s). Every row there is met
+except the M3/M4 headroom at fs_cold and 5 MS/s (-20.9 mV, pending). The stretch rows are
 printed and gate nothing: DC gain reaches 72.8 to 77.9 dB against the stretch aim of 82 dB, and the
 model's SFDR at 5 MS/s is 71.8 dB at ss_hot and 72.0 dB at ss_cold against 72 dB.
 
@@ -773,12 +810,14 @@ What was run and what was not
 -----------------------------
 
 CI (``.ci/run``) builds the netlists and the layout, runs the project's own tests in tests/, then
-``signoff run`` on signoff/genfold_skew.toml and signoff/genfold_core.toml, which end SIGNOFF PASS (DRC, LVS, extraction, the core's own gain row and the LVS fault), and on
-signoff/genfold.toml, which ends SIGNOFF OPEN: every row is met at every corner except the two rows
-below, which stand in signoff/pending. Both planted faults in signoff/genfold.toml (the pf resistor
-slip and the NMOS-only sampling switch) are caught. Only a last line of SIGNOFF PASS is signed off.
+``signoff run`` on signoff/genfold_skew.toml, signoff/genfold_core.toml and signoff/genfold.toml.
+genfold_core ends SIGNOFF PASS (DRC, LVS, extraction, the core's own gain row and the LVS fault).
+genfold_skew and genfold end SIGNOFF OPEN: every row is met at every corner except the rows below,
+which stand in signoff/pending. Both planted faults in signoff/genfold.toml (the pf resistor slip and
+the NMOS-only sampling switch) are caught. Only a last line of SIGNOFF PASS is signed off.
 
-These rows and items are not met, with their best figures (same CI run, extracted core):
+These rows and items are not met, with their best figures (extracted core, CI run named in the
+README):
 
 .. list-table::
    :header-rows: 1
@@ -786,15 +825,30 @@ These rows and items are not met, with their best figures (same CI run, extracte
 
    * - Item
      - Figure and reason
+   * - m34_headroom_5m, m34_headroom_1m25
+     - Vsd - Vdsat of M4 at Vod = +0.8 V with the output common mode at 0.93 V is -105.2 mV at 5 MS/s
+       and -40.1 mV at 1.25 MS/s at ss_hot against 20 mV, and -20.9 mV at fs_cold (5 MS/s, skewed
+       corner). The pf diode spends the top of the swing on M5, and every trial that gives M4 its room
+       sends the loop gain at the swing ends past 1.2 (doc/failures.rst, "Cascode headroom at the top
+       of the swing", with three attempts and a review).
    * - tau_pf_5m
      - 133.8 ns at ss_hot against 12 ns (62.8 ns at the best corner). The loop gain fixes the pf node
-       impedance near 225 kohm, so 12 ns would need under 55 fF on the node against M3's gate of about
-       0.2 pF. Three attempts are in doc/failures.rst. The end-of-hold error rows are met.
+       impedance near 225 kohm, and the node's largest share is M3's gate (Cgg 385 fF at ss_hot, of
+       which 269 fF shows at mid-scale), then about 150 fF of wiring. Four attempts are in
+       doc/failures.rst. The end-of-hold error rows are met.
    * - tau_pf_1m25
      - 121.0 ns at ss_hot against 49 ns (74.5 ns at the best corner), same cause.
+   * - ota_dc_cm_servo
+     - With the common-mode servo acting through the DC sweeps, the 1.25 MS/s sweeps fold beyond Vod =
+       0.9 V at four corners (577 mV at ff_cold). ota_dc holds CMC through its sweeps until the circuit
+       is changed (doc/failures.rst, "DC sweeps fold with the common mode held").
    * - crossing_ff_hot_lowv
      - 0.105 % end-of-hold error with ff devices at 125 C and 1.7 V, outside the specification's
-       corners (doc/crossings.rst, run by ``make crossings`` outside CI).
+       corners (doc/crossings.rst, run by ``make crossings`` outside CI). Compression at the top of the
+       swing is its largest term.
+   * - genfold_sampler
+     - The drawn sampling network, whose locked row sampler_err_5m is in
+       signoff/genfold_sampler.limits.toml, is not built yet.
 
 What was not run: the curves come from ``make curves`` runs at tt and ss_hot only, outside CI. The
 model is compared with the transistors only on the step pattern; the tone that gives the SFDR is run

@@ -363,7 +363,12 @@ of 60b242c, whose netlists and layout this one keeps).
      - The benches start each operating point from the servos' targets, sweep fewer points where the
        transfer is flat and save only the nodes that are read, with the same rows, corners, samples
        and faults.
-     - See the README for the CPU time of the CI run after the change.
+     - Fresh-clone runs of ``.ci/run`` on this machine in one session, user time and wall time:
+       190.2 CPU minutes and 41.6 min on commit 60b242c, 95.8 and 20.6 on commit 6eacad4. Per run at
+       tt, ota_dc fell from 134 to 39 s and ota_pf from 106 to 9 s of CPU time, with every figure
+       within 0.2 % of the earlier run except the hysteresis, whose old figures (up to 0.031 mV) were a
+       cold-start artefact of the first sweep points. The model bench's DC deck then started from the
+       same levels, which took it from 37 to 18 s a run with identical curves.
 
 Review of the headroom analysis
 -------------------------------

@@ -22,6 +22,11 @@ vstep step 0 dc 0
 bmap map 0 v=0.06*sinh(v(step)/0.3)
 estep vd 0 map 0 1m
 
+* outputs started at 0.9 V and start_vod apart, as the fixture starts the bias
+vstart_vod start_vod 0 dc 0
+bstart_outp 0 outp i=v(start)*1e3*(0.9+v(start_vod)/2-v(outp))
+bstart_outn 0 outn i=v(start)*1e3*(0.9-v(start_vod)/2-v(outn))
+
 * idle event device, so that each sweep point starts from the one before
 aidle [0] [idle] adcidle
 .model adcidle adc_bridge
@@ -31,8 +36,19 @@ aidle [0] [idle] adcidle
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn inp inn cmc
+save outp outn inp inn cmc vbn vbnc vbp vbpf vcmb
 compose in_cm_mv values 810 900 990
+
+* vectors carried across analyses, made before the first so that every plot sees them
+let case_number = 0
+let in_cm = 0
+let tag = 0
+let held_cmc = 0
+let level_vbn = 0
+let level_vbnc = 0
+let level_vbp = 0
+let level_vbpf = 0
+let level_vcmb = 0
 foreach level 1 0
   if $level = 1
     set rate = "5m"
@@ -40,6 +56,21 @@ foreach level 1 0
     set rate = "1m25"
   end
   alter erate gain=$level
+
+  * start the later operating points at this rate's bias levels
+  alter vstart_vod dc=0
+  op
+  let level_vbn = v(vbn)
+  let level_vbnc = v(vbnc)
+  let level_vbp = v(vbp)
+  let level_vbpf = v(vbpf)
+  let level_vcmb = v(vcmb)
+  alter vstart_vbn dc = level_vbn
+  alter vstart_vbnc dc = level_vbnc
+  alter vstart_vbp dc = level_vbp
+  alter vstart_vbpf dc = level_vbpf
+  alter vstart_vcmb dc = level_vcmb
+
   let case_number = 0
   while case_number < length(in_cm_mv)
     let in_cm = in_cm_mv[case_number]/1000
@@ -48,9 +79,11 @@ foreach level 1 0
     alter ecmgain gain=1000
     alter vcref dc=0.9
     alter vstep dc=0
+    alter vstart_vod dc=0
     op
     let held_cmc = v(cmc)
     echo "rate $rate, input common mode $&in_cm V: CMC $&held_cmc V at mid-scale"
+    alter vstart_vod dc=-1.2
     dc vstep -1.6 1.6 2m
     let vid = v(inp)-v(inn)
     let vod = v(outp)-v(outn)

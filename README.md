@@ -62,7 +62,7 @@ both plates of its capacitors while PH2L is low.
 
 The datasheet, doc/datasheet.rst, gives these results at every corner with the model's SFDR and
 agreement, the timing, the curves and the pending rows. Every figure comes from the CI run of `make
-check` on commit 790b839 (`signoff run` on signoff/genfold.toml and signoff/genfold_skew.toml), with
+check` on commit 6eacad4 (`signoff run` on signoff/genfold.toml and signoff/genfold_skew.toml), with
 the core extracted from its layout and the other blocks as schematics. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
 The limits are the specification's. Figures at tt are at 1.8 V and 27 C.
 
@@ -73,9 +73,11 @@ The limits are the specification's. Figures at tt are at 1.8 V and 27 C.
 | end-of-hold error, +FS to -FS | 0.015 % | 0.081 % (ss_hot) | 0.012 % | 0.037 % (ss_hot) | 0.1 % | sh_5m, sh_1m25 |
 | output common-mode error in hold | 9.6 mV | 18.8 mV (ff_hot) | 6.3 mV | 15.3 mV (ss_hot) | 30 mV | sh_5m, sh_1m25 |
 | supply current | 0.259 mA | | 0.188 mA | | 1.2 mA, 0.35 mA | sh_5m, sh_1m25 |
-| DC gain at mid-scale | 75.3 dB | 72.8 dB (ss_hot) | 76.1 dB | 74.6 dB (ss_hot) | 72 dB | ota_dc |
+| DC gain at mid-scale | 75.3 dB | 72.8 dB (ss_hot) | 76.3 dB | 74.6 dB (ss_hot) | 72 dB | ota_dc |
 | DC gain, 16 mismatch samples at tt | | 73.0 dB | | 74.8 dB | 72 dB | ota_dc |
-| hysteresis of the DC sweep | 0.0009 mV | 0.014 mV (ss_cold) | 0.020 mV | 0.024 mV (ss_hot) | 1 mV | ota_dc |
+| hysteresis of the DC sweep | 0.0003 mV | 0.0007 mV (ff_hot) | 0.0003 mV | 0.0006 mV (ff_hot) | 1 mV | ota_dc |
+| Vsd - Vdsat of M3/M4 at Vod = +/-0.8 V | 52.0 mV | **-105.2 mV (ss_hot)** | 108.1 mV | **-40.1 mV (ss_hot)** | 20 mV, pending | ota_dc |
+| Vds - Vdsat of M7/M8 at Vod = +/-0.8 V | 174.1 mV | 83.4 mV (ff_hot) | 170.7 mV | 79.2 mV (ff_hot) | 20 mV | ota_dc |
 | pf loop gain L, mid-scale | 0.678 | 0.752 (ff_hot) | 0.693 | 0.768 (ff_hot) | 0.9 | ota_pf |
 | pf loop gain L, Vod = +/-0.8 V | 0.532 | 0.680 (ff_cold) | 0.638 | 0.815 (ff_hot) | 0.9 | ota_pf |
 | phase margin, hold | 71.6 deg | 68.4 deg (ff_hot) | 72.3 deg | 69.3 deg (ff_hot) | 55 deg | hold_pm |
@@ -92,10 +94,18 @@ error is judged on the value that the next stage captures when PH2E falls.
 
 The skewed corners (sf and fs, -40 C at 1.7 V and 125 C at 1.9 V) hold L, gain, hysteresis and the
 headroom rows in signoff/genfold_skew.toml: L at most 0.873 (sf_hot, swing end, 1.25 MS/s) and gain
-at least 74.1 dB (fs_cold, 5 MS/s). The rows still open, with their figures, are in
-signoff/pending: the time constant of the positive-feedback node (134 ns at ss_hot against a budget
-of 12 ns), and one crossing outside the specification's corners, where fast devices at 125 C and
-1.7 V give an end-of-hold error of 0.105 % (doc/crossings.rst).
+at least 74.1 dB (fs_cold, 5 MS/s), except the M3/M4 headroom at fs_cold and 5 MS/s (-20.9 mV).
+
+The rows still open, with their figures, are in signoff/pending. M4 is in triode at the top of the
+swing at ss_hot (and at fs_cold), because the diode that sets the cascode gates spends the room on
+M5. That compression is the largest term of the worst end-of-hold error (`make split`: 0.045 % of the
+0.090 % at ss_hot), and every sizing that gives M4 its room sends the loop gain at the swing ends past
+1.2 (doc/failures.rst, with three attempts and a review in doc/design_review.rst). The time constant
+of the positive-feedback node is 134 ns at ss_hot against a budget of 12 ns. Fast devices at 125 C
+and 1.7 V, outside the specification's corners, give an end-of-hold error of 0.105 %
+(doc/crossings.rst). With the common-mode servo kept on through ota_dc's sweeps, the 1.25 MS/s sweeps
+fold beyond Vod = 0.9 V at four corners, so the bench holds CMC through its sweeps for now. The drawn
+sampling network is not built yet.
 
 The drawn core measures 60.5 um by 444.8 um (26,924 um2). The extracted core against the schematic,
 in runs of the same benches with `signoff sim` and `signoff sim --schematic` on the circuit of commit
@@ -125,6 +135,10 @@ Run everything that CI runs (netlists from the schematics, the layout, the proje
 last):
 
     make check
+
+On the 8-core machine of this project's kind that built it, a fresh-clone CI run of commit 6eacad4
+took 20.6 min and 95.8 CPU minutes (the user time of `time bash .ci/run`), against 41.6 min and 190.2
+CPU minutes for commit 60b242c in the same session. CI's limit is 120 minutes.
 
 Run the model bench at one corner (block decks, the fitted model against the whole circuit's steps,
 and the model's SFDR; about four minutes):
