@@ -368,7 +368,9 @@ of 60b242c, whose netlists and layout this one keeps).
        tt, ota_dc fell from 134 to 39 s and ota_pf from 106 to 9 s of CPU time, with every figure
        within 0.2 % of the earlier run except the hysteresis, whose old figures (up to 0.031 mV) were a
        cold-start artefact of the first sweep points. The model bench's DC deck then started from the
-       same levels, which took it from 37 to 18 s a run with identical curves.
+       same levels, which took it from 37 to 18 s a run with identical curves: 83.5 CPU minutes and
+       18.1 min on commit db25799, 44 % of the CPU time of 60b242c, with the model's figures equal to
+       the 6eacad4 run's within 1e-8 of each.
 
 Review of the headroom analysis
 -------------------------------

@@ -136,8 +136,8 @@ last):
 
     make check
 
-On the 8-core machine of this project's kind that built it, a fresh-clone CI run of commit 6eacad4
-took 20.6 min and 95.8 CPU minutes (the user time of `time bash .ci/run`), against 41.6 min and 190.2
+On the 8-core machine of this project's kind that built it, a fresh-clone CI run of commit db25799
+took 18.1 min and 83.5 CPU minutes (the user time of `time bash .ci/run`), against 41.6 min and 190.2
 CPU minutes for commit 60b242c in the same session. CI's limit is 120 minutes.
 
 Run the model bench at one corner (block decks, the fitted model against the whole circuit's steps,
