@@ -2,16 +2,16 @@
 # Headroom trials of the OTA
 #
 # Usage: tclsh checks/headroom.tcl [TRIAL ...]
-# Runs the named trials (all of them without arguments) on the schematic core and bias at the corners
-# below, and prints per trial the smallest Vsd - Vdsat of M4 (M3), M5 (M6) and M7 (M8) at the swing
-# ends, the largest loop gain L and the estimated DC gain. Outside CI: make headroom.
+# Writes each named trial's core and bias netlists (all trials without arguments), runs the headroom
+# bench of checks/headroom.toml on them at its corners, and prints per trial the worst estimated gain,
+# the loop gain L at mid-scale and at the swing ends, the pf node's time constant, and the smallest
+# Vsd - Vdsat of M4 (M3), M5 (M6) and M7 (M8) at the swing ends. Outside CI: make headroom.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
 proc fail {message} {
-    puts stderr "headroom.tcl: $message"
-    exit 1
+    error "headroom.tcl: $message"
 }
 
 # Trials: core changes, bias changes and the length of a resistor shared by the tops of R14 and R15
@@ -83,26 +83,6 @@ proc shortR14 {r} {
 trial r5_sink2 {*}[changes [shortR14 5] [sink 48 2]] 0
 trial r5_sink3 {*}[changes [shortR14 5] [sink 72 3]] 0
 
-# corners: name, process, supply, temperature, resistor and capacitor corner
-set corners {
-    tt tt 1.8 27 typical
-    ss_cold ss 1.7 -40 high
-    ss_hot ss 1.7 125 high
-    ff_cold ff 1.9 -40 low
-    ff_hot ff 1.9 125 low
-    ff_hot_lowv ff 1.7 125 low
-    sf_cold sf 1.7 -40 high
-    sf_hot sf 1.9 125 low
-    fs_cold fs 1.7 -40 high
-    fs_hot fs 1.9 125 low
-    ff_hot_lowv_rh ff 1.7 125 high
-    ss_hot_rl ss 1.7 125 low
-    ss_hot_highv ss 1.9 125 high
-    sf_hot_lowv sf 1.7 125 low
-    fs_hot_lowv fs 1.7 125 low
-    fs_hot_lowv_rh fs 1.7 125 high
-}
-
 # Read a netlist as lines
 proc readLines {path} {
     if {[catch {open $path} channel]} {fail "cannot read $path; run make netlists first"}
@@ -111,25 +91,14 @@ proc readLines {path} {
     return $lines
 }
 
-# Set instance parameters, each change a device, a parameter and a value
-proc setParams {lines changes} {
-    set out {}
-    set done {}
-    foreach line $lines {
-        if {[regexp {^X(\S+) } $line -> device]} {
-            foreach change $changes {
-                lassign $change name param value
-                if {$name ne $device} continue
-                if {![regsub "( $param=)\\S+" $line "\\1$value" line]} {fail "X$device has no $param"}
-                lappend done $change
-            }
-        }
-        lappend out $line
+# Write a variant netlist with tools/variant.tcl, keeping the cell names
+proc variant {input output changes} {
+    if {[llength $changes] == 0} {
+        file copy -force $input $output
+        return
     }
-    foreach change $changes {
-        if {$change ni $done} {fail "no instance X[lindex $change 0]"}
-    }
-    return $out
+    set arguments [lmap change $changes {lassign $change device param value; string cat $device : $param = $value}]
+    if {[catch {exec tclsh tools/variant.tcl $input $output "" {*}$arguments} message]} {fail $message}
 }
 
 # Move the tops of R14 and R15 (and of the bias copy) onto a shared resistor
@@ -153,76 +122,6 @@ proc writeLines {path lines} {
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
-}
-
-# Deck: core and bias at hold, pf joins closed at DC and broken at AC, servos on CMC and Vod
-proc deck {dir process vdd temp rescap} {
-    set kit $::env(PDK_ROOT)/$::env(PDK)/libs.tech/combined
-    set params [expr {$rescap eq "typical" ? "nom" : $rescap}]
-    set lines [list "* headroom trial at $process, $vdd V, $temp C" \
-        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
-        ".param process_mc_factor=1" ".param mismatch_factor=1"]
-    foreach file [list parameters_fet_$process parameters_res_$params parameters_cap_$params models_global \
-                      models_fet models_bjt models_diodes models_resistors models_capacitors] {
-        lappend lines ".include $kit/continuous/$file.spice"
-    }
-    lappend lines ".include $kit/corners/$process.spice" ".include $kit/corners/$process/specialized_cells.spice" \
-        ".include $kit/rescap/res_${rescap}__cap_${rescap}.spice" ".include $kit/rescap/res_${rescap}__cap_${rescap}__lin.spice" \
-        ".temp $temp" ".param vdd=$vdd" ".include core.spice" ".include bias.spice"
-    foreach line [readLines benches/core_fixture.spice] {
-        if {![string match .include* $line]} {lappend lines $line}
-    }
-    lappend lines {
-xc vdd 0 inp inn outp outn cmc vbn vbnc vbp vbpf pfp pfn cgp cgn vcm vcmb ph1 ph1b ph2 ph2b genfold_core
-ljoinp pfp cgn 1G
-ljoinn pfn cgp 1G
-cinjp cgn injp 1
-cinjn cgp injn 1
-vinjp injp 0 dc 0 ac 0.5
-vinjn injn 0 dc 0 ac -0.5
-iinjp 0 pfp dc 0 ac 0
-iinjn 0 pfn dc 0 ac 0
-cacp outp 0 1e-18
-cacn outn 0 1e-18
-vocm ocmt 0 dc 0.9
-esense ocm 0 value={(v(outp)+v(outn))/2-v(ocmt)}
-ecmc cme 0 value={0.9+0.9*tanh(1000*v(ocm)/0.9)}
-lcmc cme cmc 1G
-ccmc cmc 0 1
-vtarget target 0 dc 0
-eservo sx 0 value={0.05*tanh(1000*(v(target)-v(outp)+v(outn)))}
-lservo sx vd 1G
-cservo vd vin 1
-vin vin 0 dc 0 ac 0
-vic inc 0 0.9
-eip inp inc vd 0 0.5
-ein inn inc vd 0 -0.5
-.control}
-    foreach level {1 0} {
-        lappend lines "alter erate gain=$level"
-        foreach {target cm} {0 0.9 0.8 0.93 0.8 0.87 -0.8 0.93 -0.8 0.87} {
-            lappend lines "alter vtarget dc=$target" "alter vocm dc=$cm" "op" "let vod=v(outp)-v(outn)" \
-                "echo case $level \$&vod"
-            foreach {device model} {m3 pfet_01v8_lvt m4 pfet_01v8_lvt m5 pfet_01v8 m6 pfet_01v8 m7 nfet_01v8 m8 nfet_01v8} {
-                set probe "@m.xc.xota.x$device.msky130_fd_pr__$model"
-                lappend lines "let room=(abs($probe\[vds\])-abs($probe\[vdsat\]))*1000" "echo room $device \$&room"
-            }
-            lappend lines "ac dec 1 10 10" "let ratio=real((v(pfp)-v(pfn))/(v(cgn)-v(cgp)))" "echo loop \$&ratio"
-            if {$target == 0} {
-                lappend lines "alter vinjp ac=0" "alter vinjn ac=0" "alter vin ac=1" "ac dec 1 10 10" \
-                    "let base=db(v(outp)-v(outn))" "echo base \$&base" "alter vinjp ac=0.5" "alter vinjn ac=-0.5" "alter vin ac=0"
-
-                # pf node time constant at mid-scale, measured as ota_pf does
-                lappend lines "alter cacp 1" "alter cacn 1" "alter iinjp ac=1e-6" "alter iinjn ac=-1e-6" "ac dec 1 10k 100k" \
-                    "let gate=imag(-vinjp#branch/v(cgn))/(2*pi*frequency)" "let sense=1e-6/v(pfp)" \
-                    "let tau=(gate\[1\]+imag(sense\[1\])/(2*pi*frequency\[1\]))/real(sense\[1\])*1e9" "echo tau \$&tau" \
-                    "alter iinjp ac=0" "alter iinjn ac=0" "alter cacp 1e-18" "alter cacn 1e-18"
-            }
-        }
-    }
-    lappend lines ".endc" ".end"
-    writeLines $dir/run.sp $lines
-    writeLines $dir/.spiceinit {"set ngbehavior=hsa" "set num_threads=1"}
 }
 
 # Summary of one run: worst rooms, largest L and the estimated gain per rate
@@ -273,38 +172,43 @@ proc summary {path} {
     return $result
 }
 
-# Write every deck, run them six at a time, then summarise
+# The script runs its trials only when called, not when a test sources it for its procedures
+if {![info exists ::argv0] || [info script] ne $::argv0} return
+
+if {[catch {
+# corners of checks/headroom.toml
+set cornerCount [regexp -all {\[\[corner\]\]} [join [readLines checks/headroom.toml] \n]]
+
+# Write each trial's netlists and run the bench at every corner
 set names [expr {[llength $argv] ? $argv : [dict keys $trials]}]
-set core [readLines build/netlist/genfold_core.spice]
-set bias [readLines build/netlist/genfold_bias.spice]
-set jobs {}
 foreach name $names {
     if {![dict exists $trials $name]} {fail "no trial $name"}
     set spec [dict get $trials $name]
-    set coreLines [setParams $core [dict get $spec core]]
-    set biasLines [setParams $bias [dict get $spec bias]]
+    set dir build/trials/$name
+    file delete -force $dir
+    file mkdir $dir
+    variant build/netlist/genfold_core.spice $dir/genfold_core.spice [dict get $spec core]
+    variant build/netlist/genfold_bias.spice $dir/genfold_bias.spice [dict get $spec bias]
     set common [dict get $spec common]
     if {$common > 0} {
-        set coreLines [shareTop $coreLines {R1[45]} pft $common]
-        set biasLines [shareTop $biasLines RX14 xrt [expr {2 * $common}]]
+        writeLines $dir/genfold_core.spice [shareTop [readLines $dir/genfold_core.spice] {R1[45]} pft $common]
+        writeLines $dir/genfold_bias.spice [shareTop [readLines $dir/genfold_bias.spice] RX14 xrt [expr {2 * $common}]]
     }
-    foreach {corner process vdd temp rescap} $corners {
-        set dir build/trials/$name/$corner
-        file mkdir $dir
-        writeLines $dir/core.spice $coreLines
-        writeLines $dir/bias.spice $biasLines
-        deck $dir $process $vdd $temp $rescap
-        lappend jobs $dir
-    }
+
+    # signoff sim exits 1 where no row is met, so its run logs decide whether the trial ran
+    puts "running $name"
+    catch {exec signoff sim checks/headroom.toml headroom --schematic -D trial=$name -j 6 --out $dir/runs \
+        > $dir/sim.log 2>@1}
 }
-puts "running [llength $jobs] operating-point decks"
-exec xargs -P 6 -n 1 sh -c {cd "$0" && ngspice -b run.sp > run.log 2>&1} << [join $jobs \n]
 
 puts [format "%-22s %6s %6s %6s %6s %6s %6s  %s" trial gain L_mid L_max tau_pf room4 room5 "room7 (dB, ns, mV; worst corner and rate)"]
 foreach name $names {
     set worst [dict create gain {1e9 ""} mid {1e9 ""} loop {-1e9 ""} tau {-1e9 ""} room4 {1e9 ""} room5 {1e9 ""} room7 {1e9 ""}]
-    foreach {corner process vdd temp rescap} $corners {
-        dict for {rate values} [summary build/trials/$name/$corner/run.log] {
+    set logs [glob -nocomplain build/trials/$name/runs/spec/headroom/*/run.log]
+    if {[llength $logs] != $cornerCount} {fail "$name: [llength $logs] of $cornerCount corners ran, see build/trials/$name/sim.log"}
+    foreach log [lsort $logs] {
+        set corner [file tail [file dirname $log]]
+        dict for {rate values} [summary $log] {
             set where "$corner/[expr {$rate ? {5m} : {1m25}}]"
             dict for {key value} $values {
                 if {$key eq "base"} continue
@@ -320,4 +224,8 @@ foreach name $names {
     set keys {gain mid loop tau room4 room5 room7}
     puts [format "%-22s %6.1f %6.3f %6.3f %6.1f %6.0f %6.0f %6.0f" $name {*}[lmap key $keys {lindex [dict get $worst $key] 0}]]
     puts [format "%-22s %s" "" [join [lmap key $keys {lindex [dict get $worst $key] 1}] " "]]
+}
+} message]} {
+    puts stderr $message
+    exit 1
 }

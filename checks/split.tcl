@@ -255,7 +255,7 @@ proc split::main {arguments} {
     set dir [wave::env SIGNOFF_DIR]
 
     # Read the judged steps and the long holds
-    set steps [measure [samples $dir sh split $from] sh $stepWindow]
+    set steps [measure [samples $dir sh sh_split $from] sh $stepWindow]
     set count [llength $steps]
     if {$count < 8 || $count % 4 != 0} {
         wave::fail "$count judged samples after the start time, the fit needs two or more whole groups of four"

@@ -346,7 +346,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
    * - pf loop gain L, mid-scale, 5 MS/s
      - 0.678
      - 0.656
-     - 0.679
+     - 0.678
      - 0.696
      - 0.752
      - at most 0.9
@@ -355,7 +355,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
    * - pf loop gain L, Vod = +/-0.8 V, 5 MS/s
      - 0.532
      - 0.485
-     - 0.444
+     - 0.443
      - 0.680
      - 0.641
      - at most 0.9
@@ -364,9 +364,9 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
    * - pf loop gain L, mid-scale, 1.25 MS/s
      - 0.693
      - 0.670
-     - 0.708
+     - 0.707
      - 0.716
-     - 0.768
+     - 0.767
      - at most 0.9
      - extracted
      - ota_pf
@@ -380,9 +380,9 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
      - extracted
      - ota_pf
    * - pf node time constant, 5 MS/s (ns)
-     - 74.2
+     - 74.3
      - 71.4
-     - 133.8
+     - 133.7
      - 62.8
      - 79.8
      - at most 12, not met
@@ -391,7 +391,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
    * - pf node time constant, 1.25 MS/s (ns)
      - 85.7
      - 80.3
-     - 121.0
+     - 120.9
      - 74.5
      - 95.0
      - at most 49, not met
@@ -428,7 +428,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
      - 77.5
      - 76.9
      - 75.5
-     - 79.7
+     - 79.6
      - 77.2
      - at least 45
      - extracted
@@ -574,7 +574,7 @@ The same run gives these figures at tt alone, from the extracted core:
      - 74.8 dB
      - 72 dB
    * - L at mid-scale, worst of 16 mismatch samples
-     - 0.718
+     - 0.717
      - 0.722
      - 0.9
    * - input-referred offset of the core, sigma of 16 samples
@@ -832,12 +832,12 @@ README):
        sends the loop gain at the swing ends past 1.2 (doc/failures.rst, "Cascode headroom at the top
        of the swing", with three attempts and a review).
    * - tau_pf_5m
-     - 133.8 ns at ss_hot against 12 ns (62.8 ns at the best corner). The loop gain fixes the pf node
+     - 133.7 ns at ss_hot against 12 ns (62.8 ns at the best corner). The loop gain fixes the pf node
        impedance near 225 kohm, and the node's largest share is M3's gate (Cgg 385 fF at ss_hot, of
        which 269 fF shows at mid-scale), then about 150 fF of wiring. Four attempts are in
        doc/failures.rst. The end-of-hold error rows are met.
    * - tau_pf_1m25
-     - 121.0 ns at ss_hot against 49 ns (74.5 ns at the best corner), same cause.
+     - 120.9 ns at ss_hot against 49 ns (74.5 ns at the best corner), same cause.
    * - ota_dc_cm_servo
      - With the common-mode servo acting through the DC sweeps, the 1.25 MS/s sweeps fold beyond Vod =
        0.9 V at four corners (577 mV at ff_cold). ota_dc holds CMC through its sweeps until the circuit

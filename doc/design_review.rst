@@ -378,7 +378,7 @@ Review of the headroom analysis
 The analysis in doc/failures.rst, "Cascode headroom at the top of the swing", was read by a reviewer
 who was given only the specification and that text, and who ran cases with ``make headroom`` in a
 copy of the project and with operating-point decks of its own (not kept). Its trials are in
-checks/headroom.tcl, and its extra corners are in that script's corner list.
+checks/headroom.tcl, and its extra corners are in checks/headroom.toml.
 
 .. list-table::
    :header-rows: 1
@@ -396,7 +396,7 @@ checks/headroom.tcl, and its extra corners are in that script's corner list.
      - Margin
      - The corners are added to make headroom. They lie outside the specification's five corners and
        its skews, and the gain rows hold at the corners on the extracted core.
-     - make headroom, corner list with ff_hot_lowv_rh, ss_hot_rl, ss_hot_highv, sf_hot_lowv,
+     - make headroom, corners of checks/headroom.toml with ff_hot_lowv_rh, ss_hot_rl, ss_hot_highv, sf_hot_lowv,
        fs_hot_lowv and fs_hot_lowv_rh.
    * - H2
      - The room of a device in triode is read against the Vdsat that the model gives at that

@@ -222,7 +222,7 @@ named where it is not ss_hot.
      - 0.595 to 1.420 (fs_hot, 1.25 MS/s)
      - 33
      - 21 (fs, 125 C, 1.7 V, 1.25 MS/s)
-     - 53.5
+     - 53.6
    * - 2: as 1, with M3 and M4 at 240 um by 2 um for a higher output resistance (longm3_12_2_60)
      - latched at ff_hot, 1.25 MS/s
      - 0.428 to 1.727

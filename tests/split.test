@@ -128,7 +128,7 @@ proc steps {dir order} {
     if {$order eq "reversed"} {
         set groups [lreverse $groups]
     }
-    writeRun $dir sh split [concat $warmup {*}$groups] 200e-9
+    writeRun $dir sh sh_split [concat $warmup {*}$groups] 200e-9
     writeRun $dir hold hold_split [concat [lrepeat 2 [sample 0.0 1.0 0.0 0.0 0.0 0.0]] [holds]] 2e-6 0.5 -0.01
 }
 
@@ -180,14 +180,14 @@ test split-3 {missing long-hold nodes} -body {
 test split-4 {garbled node file} -body {
     set dir [scratch split-4]
     steps $dir forward
-    file copy -force [file join $::root tests cases split_garbled.dat] [file join $dir split.dat]
+    file copy -force [file join $::root tests cases split_garbled.dat] [file join $dir sh_split.dat]
     fails [runSplit $dir 350] "non-numeric field on line 3"
 } -result fails
 
 test split-5 {missing pf column} -body {
     set dir [scratch split-5]
     steps $dir forward
-    file copy -force [file join $::root tests cases split_no_pfn.dat] [file join $dir split.dat]
+    file copy -force [file join $::root tests cases split_no_pfn.dat] [file join $dir sh_split.dat]
     fails [runSplit $dir 350] "no column pfn"
 } -result fails
 

@@ -25,6 +25,21 @@ test variant-scaled {parameter scaled by a factor} -body {
     list [regexp {XR1 A mid VSS \S+ L=140 } $text] [regexp {XM1 A B C C \S+ L=2 W=0.75 } $text]
 } -result {1 1}
 
+# An empty suffix keeps the cell names
+test variant-samenames {empty suffix keeps the names} -body {
+    set dir [scratch variant-samenames]
+    writeVariant tests/cases/variant_core.spice $dir/out.spice "" R1:L=140
+    set text [readFile $dir/out.spice]
+    list [regexp {\.subckt top A B} $text] [regexp {XSUB A B mid sub\M} $text] [regexp {XR1 A mid VSS \S+ L=140 } $text]
+} -result {1 1 1}
+
+# A bad suffix must fail
+test variant-badsuffix {suffix with a dot fails} -body {
+    set dir [scratch variant-badsuffix]
+    catch {writeVariant tests/cases/variant_core.spice $dir/out.spice _v.1 R1:L=140} message
+    string match "*bad suffix*" $message
+} -result 1
+
 # A device that is not in the netlist must fail
 test variant-nodevice {unknown device fails} -body {
     set dir [scratch variant-nodevice]

@@ -3,7 +3,7 @@
 #
 # Usage: tclsh tools/variant.tcl IN OUT SUFFIX DEVICE:PARAM=VALUE|DEVICE:PARAM*FACTOR ...
 # Copies every subcircuit of IN under its name plus SUFFIX, sets or scales the given instance parameters, and
-# writes OUT. The variant carries its own copies of the child cells, so a bench can place it beside
+# writes OUT. An empty SUFFIX keeps the names, for a configuration that lists the variant in their place. The variant carries its own copies of the child cells, so a bench can place it beside
 # a drawn core whose extracted netlist has no child cells left.
 
 proc fail {message} {
@@ -16,7 +16,7 @@ if {[llength $argv] < 4} {
 }
 lassign $argv input output suffix
 set changes [lrange $argv 3 end]
-if {![regexp {^\w+$} $suffix]} {
+if {![regexp {^\w*$} $suffix]} {
     fail "bad suffix '$suffix'"
 }
 

@@ -78,7 +78,7 @@ The limits are the specification's. Figures at tt are at 1.8 V and 27 C.
 | hysteresis of the DC sweep | 0.0003 mV | 0.0007 mV (ff_hot) | 0.0003 mV | 0.0006 mV (ff_hot) | 1 mV | ota_dc |
 | Vsd - Vdsat of M3/M4 at Vod = +/-0.8 V | 52.0 mV | **-105.2 mV (ss_hot)** | 108.1 mV | **-40.1 mV (ss_hot)** | 20 mV, pending | ota_dc |
 | Vds - Vdsat of M7/M8 at Vod = +/-0.8 V | 174.1 mV | 83.4 mV (ff_hot) | 170.7 mV | 79.2 mV (ff_hot) | 20 mV | ota_dc |
-| pf loop gain L, mid-scale | 0.678 | 0.752 (ff_hot) | 0.693 | 0.768 (ff_hot) | 0.9 | ota_pf |
+| pf loop gain L, mid-scale | 0.678 | 0.752 (ff_hot) | 0.693 | 0.767 (ff_hot) | 0.9 | ota_pf |
 | pf loop gain L, Vod = +/-0.8 V | 0.532 | 0.680 (ff_cold) | 0.638 | 0.815 (ff_hot) | 0.9 | ota_pf |
 | phase margin, hold | 71.6 deg | 68.4 deg (ff_hot) | 72.3 deg | 69.3 deg (ff_hot) | 55 deg | hold_pm |
 | phase margin, common mode | 79.4 deg | 74.2 deg (ss_cold) | 77.5 deg | 75.5 deg (ss_hot) | 45 deg | cm_pm |
@@ -98,8 +98,8 @@ at least 74.1 dB (fs_cold, 5 MS/s), except the M3/M4 headroom at fs_cold and 5 M
 
 The rows still open, with their figures, are in signoff/pending. M4 is in triode at the top of the
 swing at ss_hot (and at fs_cold), because the diode that sets the cascode gates spends the room on
-M5. That compression is the largest term of the worst end-of-hold error (`make split`: 0.045 % of the
-0.090 % at ss_hot), and every sizing that gives M4 its room sends the loop gain at the swing ends past
+M5. That compression is the largest term of the worst end-of-hold error (`make split`, W1 in
+doc/design_review.rst: 0.045 % of the 0.090 % at ss_hot), and every sizing that gives M4 its room sends the loop gain at the swing ends past
 1.2 (doc/failures.rst, with three attempts and a review in doc/design_review.rst). The time constant
 of the positive-feedback node is 134 ns at ss_hot against a budget of 12 ns. Fast devices at 125 C
 and 1.7 V, outside the specification's corners, give an end-of-hold error of 0.105 %
@@ -174,5 +174,5 @@ bench where the specification's ranges cross, outside CI; doc/crossings.rst reco
 | tools/ | the schematic writer, the netlist variant writer for the known-answer bench, and the curve scripts with their tests |
 | tests/ | tests of the measurement scripts and writers, and the planted faults |
 | signoff/ | the sign-off configurations (the specification's, the skewed corners' and the drawn core's, with shared parts in signoff/include), the locked limits (exact copies) and the pending list |
-| checks/ | the configurations that `make crossings`, `make curves` and `make split` run, and the headroom trials, outside CI |
+| checks/ | the configurations, decks and scripts that `make crossings`, `make curves`, `make split` and `make headroom` run, outside CI |
 | doc/ | the datasheet with its curves and pictures, the design review table, the design failures and the crossings |
