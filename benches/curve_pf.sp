@@ -19,12 +19,11 @@ iinjn 0 pfn dc 0 ac 0
 cacp outp 0 1e-18
 cacn outn 0 1e-18
 
-* CMC servo bounded to the supply range, AC ground on CMC
+* CMC servo bounded to the supply range, at DC only, as in ota_pf
 vocm ocmt 0 dc 0.9
 esense ocm 0 value={(v(outp)+v(outn))/2-v(ocmt)}
 ecmc cme 0 value={0.9+0.9*tanh(1000*v(ocm)/0.9)}
-lcmc cme cmc 1G
-ccmc cmc 0 1
+lcmc cme cmc 1e15
 
 * input servo placing Vod at the target, AC ground on the input
 vtarget target 0 dc 0

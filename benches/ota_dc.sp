@@ -157,7 +157,6 @@ let room4 = vector(4)*0
 let room7 = vector(4)*0
 let room8 = vector(4)*0
 let held_offset = vector(2)*0
-let held_cmc = vector(2)*0
 
 foreach level 1 0
   if $level = 1
@@ -170,8 +169,6 @@ foreach level 1 0
   alter erate gain=$level
 
   * start every later operating point at this rate's bias levels
-  alter ecmgain gain=1000
-  alter vcref dc=0.9
   alter vocm dc=0.9
   alter vic dc=0.9
   alter vvod dc=0
@@ -264,8 +261,6 @@ foreach level 1 0
     set case = o{$&out_tag}_i{$&in_tag}
 
     * find the operating point at mid-scale with both servos
-    alter ecmgain gain=1000
-    alter vcref dc=0.9
     alter eoffgain gain=-1000
     alter voffset dc=0
     alter vocm dc = out_cm
@@ -276,7 +271,6 @@ foreach level 1 0
     let ocm_mv = ((v(outp)+v(outn))/2-v(ocmt))*1e3
     let offset_mv = -v(os)*1e3
     let held_offset[0] = v(os)
-    let held_cmc[0] = v(cmc)
     let cmc_v = v(cmc)
     echo "rate $rate, case $case operating point: Vod $&vod_mv mV, common mode error $&ocm_mv mV, input offset $&offset_mv mV, CMC $&cmc_v V"
 
@@ -308,13 +302,7 @@ foreach level 1 0
       set room5 = "$&room5_mv"
     end
 
-    * hold CMC and the offset for the sweeps
-    * With the CMC servo left on through the sweeps, the 1.25 MS/s sweeps fold beyond Vod = 0.9 V at
-    * ff_cold, ff_hot, fs_hot and sf_hot, where the sense current of the low output grows (see the
-    * design failures). CMC is held until the circuit is changed, so the output common mode sags by
-    * tens of mV at the swing ends.
-    alter ecmgain gain=0
-    alter vcref dc = held_cmc[0]
+    * hold the offset for the sweeps, the CMC servo acting as the hold stage's CMFB does
     alter eoffgain gain=0
     alter voffset dc = held_offset[0]
 

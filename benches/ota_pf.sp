@@ -23,12 +23,14 @@ iinjn 0 pfn dc 0 ac 0
 cacp outp 0 1e-18
 cacn outn 0 1e-18
 
-* CMC servo bounded to the supply range, AC ground on CMC
+* CMC servo bounded to the supply range, acting at DC only
+* In hold CMC touches only the CMFB's capacitors, M9b's and M10b's gates and wiring, so at AC the
+* CMFB alone drives it. The servo's inductor is open there: at 1 Hz it conducts 0.16 fS against
+* about 4 pS through the CMFB's capacitors.
 vocm ocmt 0 dc 0.9
 esense ocm 0 value={(v(outp)+v(outn))/2-v(ocmt)}
 ecmc cme 0 value={0.9+0.9*tanh(1000*v(ocm)/0.9)}
-lcmc cme cmc 1G
-ccmc cmc 0 1
+lcmc cme cmc 1e15
 
 * input servo placing Vod at the target, AC ground or AC drive on the input
 vtarget target 0 dc 0
