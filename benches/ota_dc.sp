@@ -56,7 +56,7 @@ xm d g s 0 sky130_fd_pr__nfet_01v8 L=2 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.2
 * copy of the PMOS source M5 for its Vdsat at mid-scale
 * W, L and nf follow the line of M5 in xschem/src/genfold_ota.tcl; change them together.
 .subckt source_copy d g s
-xm d g s s sky130_fd_pr__pfet_01v8 L=1.5 W=450 nf=48 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xm d g s s sky130_fd_pr__pfet_01v8 L=3 W=900 nf=96 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 .ends
 

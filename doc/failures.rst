@@ -250,27 +250,48 @@ triode with ff devices at 125 C and 1.7 V and takes L to 1.24 at the swing end a
 Meeting the rows needs that level together with a cut in K, or in the low output's half gain through
 more room for M7 at 125 C.
 
-DC sweeps fold with the common mode held
-----------------------------------------
+Loop gain past 1 at the swing ends in hold
+------------------------------------------
 
-ota_dc holds CMC at its mid-scale value through each sweep, so the output common mode sags by tens of
-mV at the swing ends, where the hold stage's CMFB would keep it. Kept on through the sweeps, the CMC
-servo holds each case's common mode, and the 1.25 MS/s sweeps then fold beyond the specified swing at
-four corners: 577 mV of hysteresis at ff_cold, 373 mV at fs_hot (output at 0.87 V, input at 0.99 V),
-and at sf_hot and ff_hot the up sweep stays near Vod = -1.15 V through mid-scale until the input
-passes about +39 uV (ota_dc with the servo on, extracted core, in a working copy, not kept). The
-locked hysteresis rows would fail there, so the bench holds CMC as before.
+In hold, CMC touches only the CMFB's capacitors, the gates of M9b and M10b and wiring. ota_pf first
+grounded CMC at AC, and ota_dc held CMC through its sweeps. With CMC driven at AC by the CMFB alone
+and the servo acting through the sweeps, the circuit of commit 3fbd314 read L = 1.034 and 1.037 at
+Vod = +/-0.8 V at ff_hot and 1.25 MS/s (0.815 with CMC grounded) and 1.110 and 1.113 at sf_hot, and
+its sweeps folded: 577 mV of hysteresis at ff_cold and 373 mV at fs_hot at 1.25 MS/s, and no zero
+crossing at all at ff_hot and sf_hot (ota_pf and ota_dc of commit 86ce0c4, extracted core).
 
-The cause is the sense current of the low output, as the plan warned. With the output common mode
-held at 0.87 V, the low output reaches 0.32 to 0.42 V beyond Vod = 0.9 V, its NMOS cascode enters
-triode, n2 falls and M13's current grows from 0.98 to 1.63 uA. The input that holds Vod then falls
-back towards zero: -106, -98, -35, +10 and -18 uV at Vod = -0.8, -0.9, -1.0, -1.05 and -1.1 V at
-sf_hot and 1.25 MS/s, while L at those points reads 0.65 to 0.76 (schematic operating points with
-the output common mode servo, decks not kept). A poly resistor in each sense device's source limits
-the growth: 20 kohm still folds at sf_hot, 40 kohm removes the fold at the four corners but takes L
-near mid-scale down to 0.44 to 0.58, which the gain rows cannot afford without a higher node impedance,
-and that raises Vsd5 (same decks). The fix belongs with the headroom change above, and the open item
-ota_dc_cm_servo stays in signoff/pending until the sweeps hold with the common mode servo on.
+The cause was the low output. At Vod = 0.8 V with the output common mode at 0.87 V it sits near
+0.47 V, which left M7 about 80 mV above its Vdsat at 125 C, so its output conductance rose from 3.0
+to 12.9 uS and the low output's half gain came near K (0.96 from its own cascode gate with CMC
+grounded, at ff_hot and 1.25 MS/s on the schematic). With the common mode held, both outputs swing
+alike and the low half sets most of the return ratio. Beyond the swing M7 entered triode while the
+sinks M9a and M9b still had 60 to 150 mV of room, more at 1.25 MS/s, where VBNC came from a fixed
+leg, so the loop gain passed 1 there. Three recorded attempts, each on the extracted core with
+``signoff sim`` in a working copy:
+
+1. The VBN mirror family at half its density (the sinks' Vdsat falls), VBNC from four copies of the
+   master diode in series so that its current scales with RATE, MNS 1.1 um wide, and R14 and R15 at
+   90 um to restore the gain. L at Vod = +/-0.8 V was at most 0.862 (sf_hot) and the sweeps held at
+   eight corners, but at sf_hot they folded (321 mV at 5 MS/s, 257 mV at 1.25 MS/s), because the
+   drawn core there carries n1 8 mV higher and less sense current than its schematic (L 1.13 beyond
+   the swing against 0.85). The longer R14 raised Vsd5 by 22 mV, so the M3/M4 room fell from 28.4
+   to 5.2 mV at fs_cold and 1.25 MS/s, and to 19.3 mV at ss_cold and 5 MS/s.
+2. n1 and R14 set afresh on the drawn core. MNS at 1.2 um with R14 at 85 um held sf_hot but took
+   the 1.25 MS/s gain to 71.9 dB at ss_hot and fs_cold. MNS at 1.15 um with R14 at 76 um kept 72.2
+   dB but folded at sf_hot (123 mV at 5 MS/s). MNS at 1.3 um left 70.9 dB at ss_hot. The M3/M4 room
+   at fs_cold and 1.25 MS/s stayed under 20 mV (7.5 and 16.4 mV).
+3. As 1, with M5 and M6 at 900 um by 3 um (and their bias copies MPB and MCR5), which halves the
+   fold node's conductance. That lowers K, so the loop gain beyond the swing falls while the DC gain
+   stays, and it lets R14 go back to 80 um. Every L, gain, hysteresis and headroom row that was met
+   before is met, and sf_hot reads at most 0.026 mV of hysteresis (CI figures in the README). M5 at
+   2.25 um (675 um wide) left the M3/M4 room at 15.2 mV at fs_cold and 1.25 MS/s.
+
+The third is the design. Its larger fold node costs the hold loop's phase margin at ff_hot (60.2 deg
+against 68.4 deg, hold_pm) and lengthens tau_pf (155.9 ns at ss_hot against 133.7 ns). It also moved
+the static output common mode by up to 9 mV at ff_hot, because the replica that sets VCMB is built
+from multi-finger devices and the drawn core from single fingers. MCR9A now takes 9 of the 24
+fingers of M9a, one above a third, which took the common-mode error in hold at ff_hot from 29.0 to
+23.7 mV and at ss_hot from 16.4 to 22.4 mV (sh_5m on the drawn core).
 
 Time constant of the positive-feedback node
 -------------------------------------------

@@ -359,8 +359,9 @@ proc resistorPair {first second} {
 
 # floor plan
 load genfold_core
-row nmos [single M11] [pairUnits M12 M13]
-pairRows M9a M10a
+row nmos [list [unit M11 [expr {[dict get $fets M11 nf] / 2}]]] [pairUnits M12 M13]
+row nmos [list [unit M11 [expr {[dict get $fets M11 nf] / 2}]]]
+pairRows M9a M10a unit 4
 pairRows M9b M10b
 pairRows M7 M8
 pairRows M1 M2 unit 1 rows 2

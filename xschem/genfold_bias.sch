@@ -12,7 +12,7 @@ C {iopin.sym} -100 360 0 1 {name=p_VSS lab=VSS}
 C {iopin.sym} -100 220 0 1 {name=p_IREF lab=IREF}
 C {iopin.sym} 460 200 0 1 {name=p_RATE lab=RATE}
 C {iopin.sym} 1220 20 0 0 {name=p_VBN lab=VBN}
-C {iopin.sym} 1460 860 0 0 {name=p_VBNC lab=VBNC}
+C {iopin.sym} 1460 980 0 0 {name=p_VBNC lab=VBNC}
 C {iopin.sym} 1800 20 0 0 {name=p_VBP lab=VBP}
 C {iopin.sym} 1820 1060 0 0 {name=p_VBPF lab=VBPF}
 C {iopin.sym} 900 780 0 0 {name=p_VCMB lab=VCMB}
@@ -46,18 +46,6 @@ spiceprefix=X
 W=4
 L=2
 nf=1}
-C {sky130_fd_pr/nfet_01v8.sym} 760 280 0 0 {name=MR3
-model=nfet_01v8
-spiceprefix=X
-W=1
-L=2
-nf=1}
-C {sky130_fd_pr/pfet_01v8.sym} 760 -280 0 0 {name=MP1
-model=pfet_01v8
-spiceprefix=X
-W=1
-L=2
-nf=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 -280 0 0 {name=MPN
 model=pfet_01v8
 spiceprefix=X
@@ -67,9 +55,9 @@ nf=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 280 0 0 {name=MNB
 model=nfet_01v8
 spiceprefix=X
-W=4
+W=8
 L=1
-nf=1}
+nf=2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -200 0 0 {name=MX14
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -79,20 +67,20 @@ nf=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1360 -280 0 0 {name=RX14
 model=res_high_po_0p35
 spiceprefix=X
-L=70
+L=80
 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 280 0 0 {name=MXS
 model=nfet_01v8
 spiceprefix=X
-W=0.63
+W=1.26
 L=1.2
 nf=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 280 0 0 {name=MNP
 model=nfet_01v8
 spiceprefix=X
-W=3.2
+W=6.4
 L=1
-nf=1}
+nf=2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=MPC3
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -102,15 +90,15 @@ nf=4}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -280 0 0 {name=MPB
 model=pfet_01v8
 spiceprefix=X
-W=30
-L=1.5
-nf=6}
+W=60
+L=3
+nf=12}
 C {sky130_fd_pr/pfet_01v8.sym} 680 620 0 0 {name=MCR5
 model=pfet_01v8
 spiceprefix=X
-W=150
-L=1.5
-nf=16}
+W=300
+L=3
+nf=32}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 700 0 0 {name=MCR3
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -132,15 +120,15 @@ nf=2}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1180 0 0 {name=MCR1
 model=nfet_01v8
 spiceprefix=X
-W=8
+W=16
 L=1
-nf=4}
+nf=8}
 C {sky130_fd_pr/nfet_01v8.sym} 680 1180 0 0 {name=MCR9A
 model=nfet_01v8
 spiceprefix=X
-W=8
+W=18
 L=5
-nf=4}
+nf=9}
 C {sky130_fd_pr/nfet_01v8.sym} 440 1180 0 0 {name=MCR9B
 model=nfet_01v8
 spiceprefix=X
@@ -261,10 +249,28 @@ spiceprefix=X
 MF=1
 W=10
 L=10}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 620 0 0 {name=MPK
+C {sky130_fd_pr/pfet_01v8.sym} 1260 620 0 0 {name=MPK1
 model=pfet_01v8
 spiceprefix=X
-W=1
+W=4
+L=2
+nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 700 0 0 {name=MPK2
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 780 0 0 {name=MPK3
+model=pfet_01v8
+spiceprefix=X
+W=4
+L=2
+nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 860 0 0 {name=MPK4
+model=pfet_01v8
+spiceprefix=X
+W=4
 L=2
 nf=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1100 0 0 {name=MNK
@@ -276,7 +282,7 @@ nf=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1180 0 0 {name=MNS
 model=nfet_01v8
 spiceprefix=X
-W=1.0
+W=1.1
 L=5
 nf=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 620 0 0 {name=MPF1
@@ -330,13 +336,13 @@ nf=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1180 0 0 {name=MF9
 model=nfet_01v8
 spiceprefix=X
-W=4
+W=8
 L=2
-nf=1}
+nf=2}
 C {capa.sym} 1140 80 0 0 {name=CWN
 value=10f
 m=1}
-C {capa.sym} 1380 920 0 0 {name=CWK
+C {capa.sym} 1380 1040 0 0 {name=CWK
 value=10f
 m=1}
 C {capa.sym} 1720 80 0 0 {name=CWP
@@ -354,115 +360,116 @@ C {lab_pin.sym} 480 280 0 0 {name=l6 lab=IREF}
 C {lab_pin.sym} 580 280 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 580 200 0 1 {name=l8 lab=VSS}
 C {lab_pin.sym} 340 -280 0 1 {name=l9 lab=VDD}
-C {lab_wire.sym} 780 0 0 1 {name=l10 lab=vbpk}
-C {lab_pin.sym} 740 280 0 0 {name=l11 lab=IREF}
-C {lab_pin.sym} 840 280 0 1 {name=l12 lab=VSS}
-C {lab_pin.sym} 840 -280 0 1 {name=l13 lab=VDD}
-C {lab_pin.sym} 1000 -280 0 0 {name=l14 lab=vbpm}
-C {lab_pin.sym} 1100 -280 0 1 {name=l15 lab=VDD}
-C {lab_pin.sym} 1100 280 0 1 {name=l16 lab=VSS}
-C {lab_wire.sym} 1360 40 0 1 {name=l17 lab=xr}
-C {lab_wire.sym} 1360 -240 0 1 {name=l18 lab=xrs}
-C {lab_pin.sym} 1420 -200 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 1340 -280 0 0 {name=l20 lab=VSS}
-C {lab_pin.sym} 1320 280 0 0 {name=l21 lab=VBN}
-C {lab_pin.sym} 1420 280 0 1 {name=l22 lab=VSS}
-C {lab_pin.sym} 1580 280 0 0 {name=l23 lab=VBN}
-C {lab_pin.sym} 1680 280 0 1 {name=l24 lab=VSS}
-C {lab_pin.sym} 1580 -200 0 0 {name=l25 lab=xr}
-C {lab_wire.sym} 1620 -240 0 1 {name=l26 lab=vbpd}
-C {lab_pin.sym} 1680 -200 0 1 {name=l27 lab=VDD}
-C {lab_pin.sym} 1580 -280 0 0 {name=l28 lab=VBP}
-C {lab_pin.sym} 1680 -280 0 1 {name=l29 lab=VDD}
-C {lab_wire.sym} 860 660 0 1 {name=l30 lab=vcr5}
-C {lab_pin.sym} 660 620 0 0 {name=l31 lab=VBP}
-C {lab_wire.sym} 820 540 0 1 {name=l32 lab=VDD}
-C {lab_pin.sym} 760 620 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 660 700 0 0 {name=l34 lab=xr}
-C {lab_pin.sym} 760 700 0 1 {name=l35 lab=VDD}
-C {lab_pin.sym} 660 860 0 0 {name=l36 lab=VBNC}
-C {lab_wire.sym} 580 1100 0 1 {name=l37 lab=vcr1}
-C {lab_pin.sym} 760 860 0 1 {name=l38 lab=VSS}
-C {lab_pin.sym} 980 1100 0 0 {name=l39 lab=VBNC}
-C {lab_wire.sym} 1020 1140 0 1 {name=l40 lab=vct}
-C {lab_pin.sym} 1080 1100 0 1 {name=l41 lab=VSS}
-C {lab_pin.sym} 980 1180 0 0 {name=l42 lab=VBN}
-C {lab_wire.sym} 1040 1260 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 1080 1180 0 1 {name=l44 lab=VSS}
-C {lab_pin.sym} 660 1180 0 0 {name=l45 lab=VBN}
-C {lab_pin.sym} 760 1180 0 1 {name=l46 lab=VSS}
-C {lab_pin.sym} 420 1180 0 0 {name=l47 lab=VCMB}
-C {lab_pin.sym} 520 1180 0 1 {name=l48 lab=VSS}
-C {lab_wire.sym} 20 660 0 1 {name=l49 lab=cs1}
-C {lab_wire.sym} -40 820 0 1 {name=l50 lab=vbpm}
-C {lab_pin.sym} 80 620 0 1 {name=l51 lab=VDD}
-C {lab_wire.sym} 20 740 0 1 {name=l52 lab=cs2}
-C {lab_pin.sym} 80 700 0 1 {name=l53 lab=VDD}
-C {lab_wire.sym} 20 820 0 1 {name=l54 lab=cs3}
-C {lab_pin.sym} 80 780 0 1 {name=l55 lab=VDD}
-C {lab_wire.sym} 20 900 0 1 {name=l56 lab=cs4}
-C {lab_pin.sym} 80 860 0 1 {name=l57 lab=VDD}
-C {lab_wire.sym} 20 980 0 1 {name=l58 lab=cs5}
-C {lab_pin.sym} 80 940 0 1 {name=l59 lab=VDD}
-C {lab_wire.sym} 130 1070 0 1 {name=l60 lab=cs6}
-C {lab_pin.sym} 80 1020 0 1 {name=l61 lab=VDD}
-C {lab_wire.sym} 240 980 0 1 {name=l62 lab=cs7}
-C {lab_wire.sym} 180 820 0 1 {name=l63 lab=vbpm}
-C {lab_pin.sym} 300 1020 0 1 {name=l64 lab=VDD}
-C {lab_wire.sym} 240 900 0 1 {name=l65 lab=cs8}
-C {lab_pin.sym} 300 940 0 1 {name=l66 lab=VDD}
-C {lab_wire.sym} 240 820 0 1 {name=l67 lab=cs9}
-C {lab_pin.sym} 300 860 0 1 {name=l68 lab=VDD}
-C {lab_wire.sym} 240 740 0 1 {name=l69 lab=cs10}
-C {lab_pin.sym} 300 780 0 1 {name=l70 lab=VDD}
-C {lab_wire.sym} 240 660 0 1 {name=l71 lab=cs11}
-C {lab_pin.sym} 300 700 0 1 {name=l72 lab=VDD}
-C {lab_wire.sym} 350 570 0 1 {name=l73 lab=cs12}
-C {lab_pin.sym} 300 620 0 1 {name=l74 lab=VDD}
-C {lab_wire.sym} 460 660 0 1 {name=l75 lab=cs13}
-C {lab_wire.sym} 400 820 0 1 {name=l76 lab=vbpm}
-C {lab_pin.sym} 520 620 0 1 {name=l77 lab=VDD}
-C {lab_wire.sym} 460 740 0 1 {name=l78 lab=cs14}
-C {lab_pin.sym} 520 700 0 1 {name=l79 lab=VDD}
-C {lab_wire.sym} 460 820 0 1 {name=l80 lab=cs15}
-C {lab_pin.sym} 520 780 0 1 {name=l81 lab=VDD}
-C {lab_wire.sym} 460 900 0 1 {name=l82 lab=cs16}
-C {lab_pin.sym} 520 860 0 1 {name=l83 lab=VDD}
-C {lab_wire.sym} 460 980 0 1 {name=l84 lab=cs17}
-C {lab_pin.sym} 520 940 0 1 {name=l85 lab=VDD}
-C {lab_pin.sym} 520 1020 0 1 {name=l86 lab=VDD}
-C {lab_pin.sym} 840 890 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 1240 620 0 0 {name=l88 lab=vbpk}
-C {lab_pin.sym} 1340 620 0 1 {name=l89 lab=VDD}
-C {lab_wire.sym} 1280 1140 0 1 {name=l90 lab=vbs}
-C {lab_pin.sym} 1340 1100 0 1 {name=l91 lab=VSS}
-C {lab_pin.sym} 1340 1180 0 1 {name=l92 lab=VSS}
-C {lab_wire.sym} 1620 660 0 1 {name=l93 lab=pf1}
-C {lab_wire.sym} 1540 820 0 1 {name=l94 lab=vbpm}
-C {lab_pin.sym} 1680 620 0 1 {name=l95 lab=VDD}
-C {lab_wire.sym} 1620 740 0 1 {name=l96 lab=pf2}
-C {lab_pin.sym} 1680 700 0 1 {name=l97 lab=VDD}
-C {lab_wire.sym} 1620 820 0 1 {name=l98 lab=pf3}
-C {lab_pin.sym} 1680 780 0 1 {name=l99 lab=VDD}
-C {lab_wire.sym} 1620 900 0 1 {name=l100 lab=pf4}
-C {lab_pin.sym} 1680 860 0 1 {name=l101 lab=VDD}
-C {lab_wire.sym} 1620 980 0 1 {name=l102 lab=pf5}
-C {lab_pin.sym} 1680 940 0 1 {name=l103 lab=VDD}
-C {lab_pin.sym} 1680 1020 0 1 {name=l104 lab=VDD}
-C {lab_wire.sym} 1620 1140 0 1 {name=l105 lab=n1r}
-C {lab_pin.sym} 1680 1100 0 1 {name=l106 lab=VSS}
-C {lab_pin.sym} 2000 1050 0 1 {name=l107 lab=VDD}
-C {lab_pin.sym} 1960 1100 0 0 {name=l108 lab=VBNC}
-C {lab_pin.sym} 2000 1150 0 1 {name=l109 lab=n1r}
-C {lab_pin.sym} 2060 1100 0 1 {name=l110 lab=VSS}
-C {lab_pin.sym} 1580 1180 0 0 {name=l111 lab=VBN}
-C {lab_pin.sym} 1680 1180 0 1 {name=l112 lab=VSS}
-C {lab_pin.sym} 1140 130 0 1 {name=l113 lab=VSS}
-C {lab_pin.sym} 1380 970 0 1 {name=l114 lab=VSS}
-C {lab_pin.sym} 1720 130 0 1 {name=l115 lab=VSS}
-C {lab_pin.sym} 1760 1170 0 1 {name=l116 lab=VSS}
+C {lab_pin.sym} 1000 -280 0 0 {name=l10 lab=vbpm}
+C {lab_pin.sym} 1100 -280 0 1 {name=l11 lab=VDD}
+C {lab_pin.sym} 1100 280 0 1 {name=l12 lab=VSS}
+C {lab_wire.sym} 1360 40 0 1 {name=l13 lab=xr}
+C {lab_wire.sym} 1360 -240 0 1 {name=l14 lab=xrs}
+C {lab_pin.sym} 1420 -200 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} 1340 -280 0 0 {name=l16 lab=VSS}
+C {lab_pin.sym} 1320 280 0 0 {name=l17 lab=VBN}
+C {lab_pin.sym} 1420 280 0 1 {name=l18 lab=VSS}
+C {lab_pin.sym} 1580 280 0 0 {name=l19 lab=VBN}
+C {lab_pin.sym} 1680 280 0 1 {name=l20 lab=VSS}
+C {lab_pin.sym} 1580 -200 0 0 {name=l21 lab=xr}
+C {lab_wire.sym} 1620 -240 0 1 {name=l22 lab=vbpd}
+C {lab_pin.sym} 1680 -200 0 1 {name=l23 lab=VDD}
+C {lab_pin.sym} 1580 -280 0 0 {name=l24 lab=VBP}
+C {lab_pin.sym} 1680 -280 0 1 {name=l25 lab=VDD}
+C {lab_wire.sym} 860 660 0 1 {name=l26 lab=vcr5}
+C {lab_pin.sym} 660 620 0 0 {name=l27 lab=VBP}
+C {lab_wire.sym} 820 540 0 1 {name=l28 lab=VDD}
+C {lab_pin.sym} 760 620 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 660 700 0 0 {name=l30 lab=xr}
+C {lab_pin.sym} 760 700 0 1 {name=l31 lab=VDD}
+C {lab_pin.sym} 660 860 0 0 {name=l32 lab=VBNC}
+C {lab_wire.sym} 580 1100 0 1 {name=l33 lab=vcr1}
+C {lab_pin.sym} 760 860 0 1 {name=l34 lab=VSS}
+C {lab_pin.sym} 980 1100 0 0 {name=l35 lab=VBNC}
+C {lab_wire.sym} 1020 1140 0 1 {name=l36 lab=vct}
+C {lab_pin.sym} 1080 1100 0 1 {name=l37 lab=VSS}
+C {lab_pin.sym} 980 1180 0 0 {name=l38 lab=VBN}
+C {lab_wire.sym} 1040 1260 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 1080 1180 0 1 {name=l40 lab=VSS}
+C {lab_pin.sym} 660 1180 0 0 {name=l41 lab=VBN}
+C {lab_pin.sym} 760 1180 0 1 {name=l42 lab=VSS}
+C {lab_pin.sym} 420 1180 0 0 {name=l43 lab=VCMB}
+C {lab_pin.sym} 520 1180 0 1 {name=l44 lab=VSS}
+C {lab_wire.sym} 20 660 0 1 {name=l45 lab=cs1}
+C {lab_wire.sym} -40 820 0 1 {name=l46 lab=vbpm}
+C {lab_pin.sym} 80 620 0 1 {name=l47 lab=VDD}
+C {lab_wire.sym} 20 740 0 1 {name=l48 lab=cs2}
+C {lab_pin.sym} 80 700 0 1 {name=l49 lab=VDD}
+C {lab_wire.sym} 20 820 0 1 {name=l50 lab=cs3}
+C {lab_pin.sym} 80 780 0 1 {name=l51 lab=VDD}
+C {lab_wire.sym} 20 900 0 1 {name=l52 lab=cs4}
+C {lab_pin.sym} 80 860 0 1 {name=l53 lab=VDD}
+C {lab_wire.sym} 20 980 0 1 {name=l54 lab=cs5}
+C {lab_pin.sym} 80 940 0 1 {name=l55 lab=VDD}
+C {lab_wire.sym} 130 1070 0 1 {name=l56 lab=cs6}
+C {lab_pin.sym} 80 1020 0 1 {name=l57 lab=VDD}
+C {lab_wire.sym} 240 980 0 1 {name=l58 lab=cs7}
+C {lab_wire.sym} 180 820 0 1 {name=l59 lab=vbpm}
+C {lab_pin.sym} 300 1020 0 1 {name=l60 lab=VDD}
+C {lab_wire.sym} 240 900 0 1 {name=l61 lab=cs8}
+C {lab_pin.sym} 300 940 0 1 {name=l62 lab=VDD}
+C {lab_wire.sym} 240 820 0 1 {name=l63 lab=cs9}
+C {lab_pin.sym} 300 860 0 1 {name=l64 lab=VDD}
+C {lab_wire.sym} 240 740 0 1 {name=l65 lab=cs10}
+C {lab_pin.sym} 300 780 0 1 {name=l66 lab=VDD}
+C {lab_wire.sym} 240 660 0 1 {name=l67 lab=cs11}
+C {lab_pin.sym} 300 700 0 1 {name=l68 lab=VDD}
+C {lab_wire.sym} 350 570 0 1 {name=l69 lab=cs12}
+C {lab_pin.sym} 300 620 0 1 {name=l70 lab=VDD}
+C {lab_wire.sym} 460 660 0 1 {name=l71 lab=cs13}
+C {lab_wire.sym} 400 820 0 1 {name=l72 lab=vbpm}
+C {lab_pin.sym} 520 620 0 1 {name=l73 lab=VDD}
+C {lab_wire.sym} 460 740 0 1 {name=l74 lab=cs14}
+C {lab_pin.sym} 520 700 0 1 {name=l75 lab=VDD}
+C {lab_wire.sym} 460 820 0 1 {name=l76 lab=cs15}
+C {lab_pin.sym} 520 780 0 1 {name=l77 lab=VDD}
+C {lab_wire.sym} 460 900 0 1 {name=l78 lab=cs16}
+C {lab_pin.sym} 520 860 0 1 {name=l79 lab=VDD}
+C {lab_wire.sym} 460 980 0 1 {name=l80 lab=cs17}
+C {lab_pin.sym} 520 940 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} 520 1020 0 1 {name=l82 lab=VDD}
+C {lab_pin.sym} 840 890 0 1 {name=l83 lab=VSS}
+C {lab_wire.sym} 1280 660 0 1 {name=l84 lab=kc1}
+C {lab_wire.sym} 1200 740 0 1 {name=l85 lab=vbpm}
+C {lab_pin.sym} 1340 620 0 1 {name=l86 lab=VDD}
+C {lab_wire.sym} 1280 740 0 1 {name=l87 lab=kc2}
+C {lab_pin.sym} 1340 700 0 1 {name=l88 lab=VDD}
+C {lab_wire.sym} 1280 820 0 1 {name=l89 lab=kc3}
+C {lab_pin.sym} 1340 780 0 1 {name=l90 lab=VDD}
+C {lab_pin.sym} 1340 860 0 1 {name=l91 lab=VDD}
+C {lab_wire.sym} 1280 1140 0 1 {name=l92 lab=vbs}
+C {lab_pin.sym} 1340 1100 0 1 {name=l93 lab=VSS}
+C {lab_pin.sym} 1340 1180 0 1 {name=l94 lab=VSS}
+C {lab_wire.sym} 1620 660 0 1 {name=l95 lab=pf1}
+C {lab_wire.sym} 1540 820 0 1 {name=l96 lab=vbpm}
+C {lab_pin.sym} 1680 620 0 1 {name=l97 lab=VDD}
+C {lab_wire.sym} 1620 740 0 1 {name=l98 lab=pf2}
+C {lab_pin.sym} 1680 700 0 1 {name=l99 lab=VDD}
+C {lab_wire.sym} 1620 820 0 1 {name=l100 lab=pf3}
+C {lab_pin.sym} 1680 780 0 1 {name=l101 lab=VDD}
+C {lab_wire.sym} 1620 900 0 1 {name=l102 lab=pf4}
+C {lab_pin.sym} 1680 860 0 1 {name=l103 lab=VDD}
+C {lab_wire.sym} 1620 980 0 1 {name=l104 lab=pf5}
+C {lab_pin.sym} 1680 940 0 1 {name=l105 lab=VDD}
+C {lab_pin.sym} 1680 1020 0 1 {name=l106 lab=VDD}
+C {lab_wire.sym} 1620 1140 0 1 {name=l107 lab=n1r}
+C {lab_pin.sym} 1680 1100 0 1 {name=l108 lab=VSS}
+C {lab_pin.sym} 2000 1050 0 1 {name=l109 lab=VDD}
+C {lab_pin.sym} 1960 1100 0 0 {name=l110 lab=VBNC}
+C {lab_pin.sym} 2000 1150 0 1 {name=l111 lab=n1r}
+C {lab_pin.sym} 2060 1100 0 1 {name=l112 lab=VSS}
+C {lab_pin.sym} 1580 1180 0 0 {name=l113 lab=VBN}
+C {lab_pin.sym} 1680 1180 0 1 {name=l114 lab=VSS}
+C {lab_pin.sym} 1140 130 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} 1380 1090 0 1 {name=l116 lab=VSS}
+C {lab_pin.sym} 1720 130 0 1 {name=l117 lab=VSS}
+C {lab_pin.sym} 1760 1170 0 1 {name=l118 lab=VSS}
 N 280 -360 280 -310 {}
-N 780 -360 780 -310 {}
 N 1040 -360 1040 -310 {}
 N 1360 -360 1360 -310 {}
 N 1620 -360 1620 -310 {}
@@ -470,7 +477,6 @@ N -100 -360 1620 -360 {}
 N 20 310 20 360 {}
 N 280 310 280 360 {}
 N 520 310 520 360 {}
-N 780 310 780 360 {}
 N 1040 310 1040 360 {}
 N 1360 310 1360 360 {}
 N 1620 310 1620 360 {}
@@ -499,10 +505,6 @@ N 520 140 520 170 {}
 N 280 140 520 140 {}
 N 520 230 520 250 {}
 N 460 200 480 200 {}
-N 720 -280 740 -280 {}
-N 720 -280 720 -220 {}
-N 720 -220 780 -220 {}
-N 780 -250 780 250 {}
 N 1040 -250 1040 250 {}
 N 980 280 1000 280 {}
 N 980 220 980 280 {}
@@ -570,15 +572,23 @@ N 840 780 840 810 {}
 N 700 660 1020 660 {}
 N 1020 660 1020 1070 {}
 N 1020 1130 1020 1150 {}
-N 1280 650 1280 1070 {}
+N 1280 650 1280 670 {}
+N 1280 730 1280 750 {}
+N 1280 810 1280 830 {}
+N 1200 620 1240 620 {}
+N 1200 700 1240 700 {}
+N 1200 780 1240 780 {}
+N 1200 860 1240 860 {}
+N 1200 620 1200 860 {}
+N 1280 890 1280 1070 {}
 N 1220 1180 1240 1180 {}
 N 1220 1100 1220 1180 {}
 N 1220 1040 1220 1100 {}
 N 1220 1040 1280 1040 {}
 N 1220 1100 1240 1100 {}
 N 1280 1130 1280 1150 {}
-N 1280 860 1460 860 {}
-N 1380 860 1380 890 {}
+N 1280 980 1460 980 {}
+N 1380 980 1380 1010 {}
 N 1620 650 1620 670 {}
 N 1620 730 1620 750 {}
 N 1620 810 1620 830 {}
@@ -603,8 +613,6 @@ N 280 280 340 280 {}
 N 520 280 580 280 {}
 N 520 200 580 200 {}
 N 280 -280 340 -280 {}
-N 780 280 840 280 {}
-N 780 -280 840 -280 {}
 N 1040 -280 1100 -280 {}
 N 1040 280 1100 280 {}
 N 1360 -200 1420 -200 {}
@@ -639,6 +647,9 @@ N 460 940 520 940 {}
 N 460 1020 520 1020 {}
 N 840 870 840 890 {}
 N 1280 620 1340 620 {}
+N 1280 700 1340 700 {}
+N 1280 780 1340 780 {}
+N 1280 860 1340 860 {}
 N 1280 1100 1340 1100 {}
 N 1280 1180 1340 1180 {}
 N 1620 620 1680 620 {}
@@ -653,7 +664,7 @@ N 2000 1130 2000 1150 {}
 N 2000 1100 2060 1100 {}
 N 1620 1180 1680 1180 {}
 N 1140 110 1140 130 {}
-N 1380 950 1380 970 {}
+N 1380 1070 1380 1090 {}
 N 1720 110 1720 130 {}
 N 1760 1150 1760 1170 {}
 T {MR0
@@ -662,37 +673,38 @@ MR1
 MR2
 MRS
 MP0
-MR3
-MP1
 MPN
 MNB
+
 MX14
 RX14
 MXS
 MNP
-MPC3} -160 1350 0 0 0.2 0.2 {}
+MPC3
+MPB
+MCR5} -160 1350 0 0 0.2 0.2 {}
 T {takes the 10 uA reference
 7.5 uA, always on, keeps the fold node conductance and L near their 5
 MS/s values
 2.5 uA more at RATE = 1
 series switch of the RATE leg, Ron small against the mirror
 master PMOS diode
-2.5 uA in both modes
-fixed PMOS diode
 8.75 uA
-density of the tail M11, 2.2 uA/um
+density of the tail M11, 1.1 uA/um, low so the sinks keep their room
+at 125 C
 copy of M14 at the sense current, so xr sits at the OTA cascode gate
 copy of R14
 1.2 uA from the VBN density
 7 uA from the VBN density
-near M3 density, holds the diode drain where n3 sits} -80 1350 0 0 0.2 0.2 {}
-T {MPB
-MCR5
-MCR3
+near M3 density, holds the diode drain where n3 sits
+density of M5, 0.23 uA/um
+32 of the 96 fingers of M5} -80 1350 0 0 0.2 0.2 {}
+T {MCR3
 MCR7
 MCR1L
 MCR1
 MCR9A
+
 MCR9B
 MCRS1
 MCRS2
@@ -700,14 +712,15 @@ MCRS3
 MCRS4
 MCRS5
 MCRS6
-MCRS7} 380 1350 0 0 0.2 0.2 {}
-T {density of M5, 0.23 uA/um
-16 of the 48 fingers of M5
-8 of the 24 fingers of M3
+MCRS7
+MCRS8
+MCRS9} 380 1350 0 0 0.2 0.2 {}
+T {8 of the 24 fingers of M3
 6 of the 18 fingers of M7
 stands for M1, draws on the fold node
-4 of the 24 fingers of M11, the input device's share
-4 of the 12 fingers of M9a
+8 of the 48 fingers of M11, the input device's share
+9 of the 24 fingers of M9a, one above a third, which centres VCMB
+between the slow and the fast corners of the drawn core
 4 of the 12 fingers of M9b, its gate closes the replica loop
 stack, 0.48 uA at 5 MS/s
 stack, 0.48 uA at 5 MS/s
@@ -715,10 +728,10 @@ stack, 0.48 uA at 5 MS/s
 stack, 0.48 uA at 5 MS/s
 stack, 0.48 uA at 5 MS/s
 stack, 0.48 uA at 5 MS/s
+stack, 0.48 uA at 5 MS/s
+stack, 0.48 uA at 5 MS/s
 stack, 0.48 uA at 5 MS/s} 460 1350 0 0 0.2 0.2 {}
-T {MCRS8
-MCRS9
-MCRS10
+T {MCRS10
 MCRS11
 MCRS12
 MCRS13
@@ -728,7 +741,10 @@ MCRS16
 MCRS17
 MCRS18
 CCR
-MPK
+MPK1
+MPK2
+MPK3
+MPK4
 MNK} 920 1350 0 0 0.2 0.2 {}
 T {stack, 0.48 uA at 5 MS/s
 stack, 0.48 uA at 5 MS/s
@@ -739,10 +755,11 @@ stack, 0.48 uA at 5 MS/s
 stack, 0.48 uA at 5 MS/s
 stack, 0.48 uA at 5 MS/s
 stack, 0.48 uA at 5 MS/s
-stack, 0.48 uA at 5 MS/s
-stack, 0.48 uA at 5 MS/s
 0.2 pF holds VCMB while the CMFB draws on it in PH1
-2.5 uA in both modes, so n1 keeps its room at 1.25 MS/s
+VBNC current, about 2.5 uA at 5 MS/s
+stack
+stack
+stack
 M7 density, so n1 sits where vbs does} 1000 1350 0 0 0.2 0.2 {}
 T {MNS
 
@@ -775,7 +792,7 @@ routing to the core
 routing to the core
 routing to the core} 1540 1350 0 0 0.2 0.2 {}
 L 4 -220 -565 2160 -565 {}
-L 4 -220 1570 2160 1570 {}
-L 4 -220 -565 -220 1570 {}
-L 4 2160 -565 2160 1570 {}
+L 4 -220 1582 2160 1582 {}
+L 4 -220 -565 -220 1582 {}
+L 4 2160 -565 2160 1582 {}
 L 4 -220 1310 2160 1310 {}

@@ -26,9 +26,9 @@ C {iopin.sym} -240 -200 0 0 {name=p_CGN lab=CGN}
 C {sky130_fd_pr/nfet_01v8.sym} -20 260 0 0 {name=M11
 model=nfet_01v8
 spiceprefix=X
-W=48
+W=96
 L=1
-nf=24}
+nf=48}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 -100 0 0 {name=M1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -44,15 +44,15 @@ nf=6}
 C {sky130_fd_pr/pfet_01v8.sym} -280 -320 0 1 {name=M5
 model=pfet_01v8
 spiceprefix=X
-W=450
-L=1.5
-nf=48}
+W=900
+L=3
+nf=96}
 C {sky130_fd_pr/pfet_01v8.sym} 280 -320 0 0 {name=M6
 model=pfet_01v8
 spiceprefix=X
-W=450
-L=1.5
-nf=48}
+W=900
+L=3
+nf=96}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -280 -200 0 1 {name=M3
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -80,9 +80,9 @@ nf=18}
 C {sky130_fd_pr/nfet_01v8.sym} -280 260 0 1 {name=M9a
 model=nfet_01v8
 spiceprefix=X
-W=24
+W=48
 L=5
-nf=12}
+nf=24}
 C {sky130_fd_pr/nfet_01v8.sym} -560 260 0 0 {name=M9b
 model=nfet_01v8
 spiceprefix=X
@@ -92,9 +92,9 @@ nf=12}
 C {sky130_fd_pr/nfet_01v8.sym} 280 260 0 0 {name=M10a
 model=nfet_01v8
 spiceprefix=X
-W=24
+W=48
 L=5
-nf=12}
+nf=24}
 C {sky130_fd_pr/nfet_01v8.sym} 560 260 0 1 {name=M10b
 model=nfet_01v8
 spiceprefix=X
@@ -128,12 +128,12 @@ nf=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} -540 -320 0 0 {name=R14
 model=res_high_po_0p35
 spiceprefix=X
-L=70
+L=80
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 540 -320 0 1 {name=R15
 model=res_high_po_0p35
 spiceprefix=X
-L=70
+L=80
 mult=1}
 C {lab_wire.sym} 0 -40 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} 60 260 0 1 {name=l2 lab=VSS}
@@ -240,29 +240,29 @@ T {M11
 M1
 M2
 M5
+
 M6
 M3
 
 M4
 M7
 
-M8
-M9a
-} -730 430 0 0 0.2 0.2 {}
-T {tail near 95 uA, Vdsat 0.13 V leaves room at 0.8 V input CM
+M8} -730 430 0 0 0.2 0.2 {}
+T {tail near 95 uA, Vdsat near 0.1 V leaves room at 0.8 V input CM
 gm 0.9 mS near weak inversion, Cgg 80 fF keeps beta above 0.9
 matched to M1
-Vdsat 0.10 V, the top swing leaves about 0.4 V for M5 and M3
+Vdsat 0.10 V for the 0.4 V that the top swing leaves M5 and M3, 3 um
+long for a low gds, which holds down the loop gain beyond the swing
 matched to M5
 lvt keeps the cascode gate high for M12, W/L 120 puts Vsg near that of
 M14 over temperature
 matched to M3
 gm ro near 250, wide so it stays saturated at the bottom of the swing
 when hot
-matched to M7
-fixed third of the sink, L 5 um keeps its gds low so n1 stays near 10
-uS of sink conductance} -650 430 0 0 0.2 0.2 {}
-T {M9b
+matched to M7} -650 430 0 0 0.2 0.2 {}
+T {M9a
+
+M9b
 
 M10a
 M10b
@@ -272,9 +272,10 @@ M14
 
 M15
 R14
-
-R15} -190 430 0 0 0.2 0.2 {}
-T {CMFB share, two thirds of the sink for about 0.4 mS of CM
+} -190 430 0 0 0.2 0.2 {}
+T {fixed third of the sink, L 5 um keeps its gds low so n1 stays near 10
+uS of sink conductance
+CMFB share, two thirds of the sink for about 0.4 mS of CM
 transconductance, short so its gate loads CMC with only 0.12 pF
 matched to M9a
 matched to M9b
@@ -283,11 +284,12 @@ matched to M12
 diode, 1/gm near 165 kohm, with R14 sets the sense node impedance and
 so L
 matched to M14
-70 kohm, its drop lets M14 be wider, so Vsd of M5 moves less with
-temperature
-matched to R14} -110 430 0 0 0.2 0.2 {}
-L 4 -790 -620 750 -620 {}
-L 4 -790 626 750 626 {}
+80 kohm, its drop lets M14 be wider, so Vsd of M5 moves less with
+temperature} -110 430 0 0 0.2 0.2 {}
+T {R15} 350 430 0 0 0.2 0.2 {}
+T {matched to R14} 430 430 0 0 0.2 0.2 {}
+L 4 -790 -620 930 -620 {}
+L 4 -790 626 930 626 {}
 L 4 -790 -620 -790 626 {}
-L 4 750 -620 750 626 {}
-L 4 -790 390 750 390 {}
+L 4 930 -620 930 626 {}
+L 4 -790 390 930 390 {}

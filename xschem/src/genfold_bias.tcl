@@ -9,34 +9,30 @@ fet MR2 nfet_01v8 {nsw IREF VSS VSS} {W 1 L 2 nf 1} "2.5 uA more at RATE = 1"
 fet MRS nfet_01v8 {vbpm RATE nsw VSS} {W 2 L 0.15} "series switch of the RATE leg, Ron small against the mirror"
 fet MP0 pfet_01v8 {vbpm vbpm VDD VDD} {W 4 L 2} "master PMOS diode"
 
-# fixed leg, not scaled by RATE
-fet MR3 nfet_01v8 {vbpk IREF VSS VSS} {W 1 L 2} "2.5 uA in both modes"
-fet MP1 pfet_01v8 {vbpk vbpk VDD VDD} {W 1 L 2} "fixed PMOS diode"
-
 # sink bias VBN
 fet MPN pfet_01v8 {VBN vbpm VDD VDD} {W 3.5 L 2} "8.75 uA"
-fet MNB nfet_01v8 {VBN VBN VSS VSS} {W 4 L 1} "density of the tail M11, 2.2 uA/um"
+fet MNB nfet_01v8 {VBN VBN VSS VSS} {W 8 L 1 nf 2} "density of the tail M11, 1.1 uA/um, low so the sinks keep their room at 125 C"
 
 # replica of the PMOS cascode gate
 fet MX14 pfet_01v8_lvt {xr xr xrs VDD} {W 1.5 L 4} "copy of M14 at the sense current, so xr sits at the OTA cascode gate"
-res RX14 res_high_po_0p35 {VDD xrs VSS} {L 70} "copy of R14"
-fet MXS nfet_01v8 {xr VBN VSS VSS} {W 0.63 L 1.2} "1.2 uA from the VBN density"
+res RX14 res_high_po_0p35 {VDD xrs VSS} {L 80} "copy of R14"
+fet MXS nfet_01v8 {xr VBN VSS VSS} {W 1.26 L 1.2} "1.2 uA from the VBN density"
 
 # source bias VBP, low-voltage cascode so the diode sees the Vsd of M5
-fet MNP nfet_01v8 {VBP VBN VSS VSS} {W 3.2 L 1} "7 uA from the VBN density"
+fet MNP nfet_01v8 {VBP VBN VSS VSS} {W 6.4 L 1 nf 2} "7 uA from the VBN density"
 fet MPC3 pfet_01v8_lvt {VBP xr vbpd VDD} {W 16 L 1 nf 4} "near M3 density, holds the diode drain where n3 sits"
-fet MPB pfet_01v8 {vbpd VBP VDD VDD} {W 30 L 1.5 nf 6} "density of M5, 0.23 uA/um"
+fet MPB pfet_01v8 {vbpd VBP VDD VDD} {W 60 L 3 nf 12} "density of M5, 0.23 uA/um"
 
 # CMFB reference VCMB from a third of one OTA half
 # Every device is a copy of OTA fingers at their Vds in the OTA, and each is wide enough to fall in
 # the model bin of its OTA device. The replica output drives the gate of the M9b copy, so VCMB
 # settles at the CMC that balances a half.
-fet MCR5 pfet_01v8 {vcr5 VBP VDD VDD} {W 150 L 1.5 nf 16} "16 of the 48 fingers of M5"
+fet MCR5 pfet_01v8 {vcr5 VBP VDD VDD} {W 300 L 3 nf 32} "32 of the 96 fingers of M5"
 fet MCR3 pfet_01v8_lvt {VCMB xr vcr5 VDD} {W 40 L 1 nf 8} "8 of the 24 fingers of M3"
 fet MCR7 nfet_01v8 {VCMB VBNC vcr1 VSS} {W 18 L 1.5 nf 6} "6 of the 18 fingers of M7"
 fet MCR1L nfet_01v8_lvt {vcr5 VBNC vct VSS} {W 8 L 0.5 nf 2} "stands for M1, draws on the fold node"
-fet MCR1 nfet_01v8 {vct VBN VSS VSS} {W 8 L 1 nf 4} "4 of the 24 fingers of M11, the input device's share"
-fet MCR9A nfet_01v8 {vcr1 VBN VSS VSS} {W 8 L 5 nf 4} "4 of the 12 fingers of M9a"
+fet MCR1 nfet_01v8 {vct VBN VSS VSS} {W 16 L 1 nf 8} "8 of the 48 fingers of M11, the input device's share"
+fet MCR9A nfet_01v8 {vcr1 VBN VSS VSS} {W 18 L 5 nf 9} "9 of the 24 fingers of M9a, one above a third, which centres VCMB between the slow and the fast corners of the drawn core"
 fet MCR9B nfet_01v8 {vcr1 VCMB VSS VSS} {W 8 L 1 nf 4} "4 of the 12 fingers of M9b, its gate closes the replica loop"
 
 # a third of the sense current that M9 also sinks, from 18 master copies in series
@@ -48,9 +44,15 @@ for {set i 1} {$i <= 18} {incr i} {
 mim CCR {VCMB VSS} {W 10 L 10} "0.2 pF holds VCMB while the CMFB draws on it in PH1"
 
 # cascode bias VBNC
-fet MPK pfet_01v8 {VBNC vbpk VDD VDD} {W 1 L 2} "2.5 uA in both modes, so n1 keeps its room at 1.25 MS/s"
+# Four master copies in series keep MP0's model bin, and their current scales with RATE, so n1 falls
+# with the sinks' Vdsat at 1.25 MS/s and the sinks leave saturation as soon as M7 does at the bottom
+# of the swing.
+fet MPK1 pfet_01v8 {kc1 vbpm VDD VDD} {W 4 L 2} "VBNC current, about 2.5 uA at 5 MS/s"
+fet MPK2 pfet_01v8 {kc2 vbpm kc1 VDD} {W 4 L 2} "stack"
+fet MPK3 pfet_01v8 {kc3 vbpm kc2 VDD} {W 4 L 2} "stack"
+fet MPK4 pfet_01v8 {VBNC vbpm kc3 VDD} {W 4 L 2} "stack"
 fet MNK nfet_01v8 {VBNC VBNC vbs VSS} {W 3.15 L 1.5} "M7 density, so n1 sits where vbs does"
-fet MNS nfet_01v8 {vbs VBNC VSS VSS} {W 1.0 L 5} "M9a length in triode, its drop follows the sink's Vdsat over temperature and process"
+fet MNS nfet_01v8 {vbs VBNC VSS VSS} {W 1.1 L 5} "M9a length in triode, its drop follows the sink's Vdsat over temperature and process"
 
 # sense bias VBPF from a replica of n1
 # Six copies of the master device in series keep the same model bin as MP0, so the sense
@@ -63,7 +65,7 @@ fet MPF5 pfet_01v8 {pf5 vbpm pf4 VDD} {W 4 L 2} "stack"
 fet MPF6 pfet_01v8 {VBPF vbpm pf5 VDD} {W 4 L 2} "stack"
 fet MF12 nfet_01v8 {VBPF VBPF n1r VSS} {W 1.5 L 2} "replica of M12, diode"
 fet MF7 nfet_01v8 {VDD VBNC n1r VSS} {W 3.8 L 1.5} "replica of M7 at its density"
-fet MF9 nfet_01v8 {n1r VBN VSS VSS} {W 4 L 2} "replica of the sinks at a tenth of one side"
+fet MF9 nfet_01v8 {n1r VBN VSS VSS} {W 8 L 2 nf 2} "replica of the sinks at a tenth of one side"
 
 # wire loads
 wire_cap CWN {VBN VSS} 10f "routing to the core"
@@ -78,8 +80,6 @@ place MP0 260 -280
 place MR1 260 280
 place MRS 500 200
 place MR2 500 280
-place MP1 760 -280
-place MR3 760 280
 place MPN 1020 -280
 place MNB 1020 280
 place CWN 1140 80
@@ -105,10 +105,12 @@ place MCR9A 680 1180
 place CCR 840 840
 place MCR1L 1000 1100
 place MCR1 1000 1180
-place MPK 1260 620
+for {set i 1} {$i <= 4} {incr i} {
+    place MPK$i 1260 [expr {540 + 80 * $i}]
+}
 place MNK 1260 1100
 place MNS 1260 1180
-place CWK 1380 920
+place CWK 1380 1040
 for {set i 1} {$i <= 6} {incr i} {
     place MPF$i 1600 [expr {540 + 80 * $i}]
 }
@@ -124,13 +126,13 @@ port RATE 460 200 1
 port VBN 1220 20
 port VBP 1800 20
 port VCMB 900 780
-port VBNC 1460 860
+port VBNC 1460 980
 port VBPF 1820 1060
 
 # supplies
-rail VDD y -360 VDD MP0.S MP1.S MPN.S RX14.P MPB.S
-rail VSS y 360 VSS MR0.S MR1.S MR2.S MR3.S MNB.S MXS.S MNP.S
-rail VDD y 540 MCRS1.S MCR5.S MPK.S MPF1.S
+rail VDD y -360 VDD MP0.S MPN.S RX14.P MPB.S
+rail VSS y 360 VSS MR0.S MR1.S MR2.S MNB.S MXS.S MNP.S
+rail VDD y 540 MCRS1.S MCR5.S MPK1.S MPF1.S
 rail VSS y 1260 MCR9B.S MCR9A.S MCR1.S MNS.S MF9.S
 
 # reference and master leg
@@ -141,10 +143,6 @@ wire vbpm MP0.D MR1.D
 wire vbpm MRS.D |- {280 140}
 wire nsw MRS.S MR2.D
 wire RATE RATE MRS.G
-
-# fixed leg
-wire vbpk MP1.G {MP1.G -20 0} {720 -220} {780 -220}
-wire vbpk MP1.D MR3.D
 
 # VBN
 wire VBN MPN.D MNB.D
@@ -185,12 +183,16 @@ wire vcr5 {700 660} -| MCR1L.D
 wire vct MCR1L.S MCR1.D
 
 # VBNC
-wire VBNC MPK.D MNK.D
+for {set i 1} {$i < 4} {incr i} {
+    wire kc$i MPK$i.D MPK[expr {$i + 1}].S
+}
+rail vbpm x 1200 MPK1.G MPK2.G MPK3.G MPK4.G
+wire VBNC MPK4.D MNK.D
 wire VBNC MNS.G {MNS.G -20 0} {MNK.G -20 0} {1220 1040} {1280 1040}
 wire VBNC MNK.G {MNK.G -20 0}
 wire vbs MNK.S MNS.D
-wire VBNC {1280 860} VBNC
-wire VBNC {1380 860} CWK.p
+wire VBNC {1280 980} VBNC
+wire VBNC {1380 980} CWK.p
 
 # VBPF
 for {set i 1} {$i < 6} {incr i} {
