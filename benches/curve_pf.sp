@@ -35,8 +35,12 @@ vic inc 0 0.9
 eip inp inc vd 0 0.5
 ein inn inc vd 0 -0.5
 
+* outputs started at the servos' targets, as in ota_pf
+bstart_outp 0 outp i=v(start)*1e3*(v(ocmt)+v(target)/2-v(outp))
+bstart_outn 0 outn i=v(start)*1e3*(v(ocmt)-v(target)/2-v(outn))
+
 .control
-save outp outn pfp pfn cgp cgn
+save outp outn pfp pfn cgp cgn vbn vbnc vbp vbpf vcmb
 set wr_singlescale
 set wr_vecnames
 
@@ -54,6 +58,20 @@ foreach level 1 0
     set rate = "1m25"
   end
   alter erate gain=$level
+
+  * start every later operating point at this rate's bias levels, as ota_pf does
+  alter vtarget dc=0
+  op
+  let level_vbn = v(vbn)
+  let level_vbnc = v(vbnc)
+  let level_vbp = v(vbp)
+  let level_vbpf = v(vbpf)
+  let level_vcmb = v(vcmb)
+  alter vstart_vbn dc = level_vbn
+  alter vstart_vbnc dc = level_vbnc
+  alter vstart_vbp dc = level_vbp
+  alter vstart_vbpf dc = level_vbpf
+  alter vstart_vcmb dc = level_vcmb
 
   * return ratio at 1 Hz and 10 Hz, centre common modes, Vod from -0.8 V to 0.8 V
   let point = 0

@@ -39,7 +39,9 @@ common mode at VCM in PH2.
 The positive feedback works as follows. A small common-gate device (M12, M13) senses each output
 through its NMOS cascode and drives a PMOS diode (M14, M15) with a poly resistor in its source. Each
 diode node drives the cascode gate on the opposite side, so the loop gain L raises the output
-resistance by 1/(1 - L). L is held below 0.9 at every corner and swing.
+resistance by 1/(1 - L). L is at most 0.78 at mid-scale and at both ends of the swing at every
+corner and skewed corner, and stays below 1 along the whole open-loop DC sweep, so the sweeps show no
+hysteresis.
 
 .. image:: genfold_ota_schematic.png
    :width: 100%
@@ -215,7 +217,7 @@ At 1.25 MS/s the hold window is 300 ns longer, 397.3 to 398.4 ns.
 Results over the corners
 ------------------------
 
-Every figure below comes from the CI run of ``make check`` on commit 6eacad4 (a fresh clone with an
+Every figure below comes from the CI run of ``make check`` on commit 54110fa (a fresh clone with an
 empty HOME; ``signoff run`` on signoff/genfold.toml). "Extracted" means the benches ran the core's
 C-only extraction from its Magic layout, with the bias, switches and clock generator as schematics.
 "Model" means the real-number model, with its parameters fitted in the same run at the same corner.
@@ -236,316 +238,316 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
      - Source
      - Bench
    * - staircase error, worst of nine levels, 5 MS/s (% of 1.6 V)
-     - 0.025
-     - 0.027
-     - 0.086
      - 0.020
-     - 0.016
+     - 0.024
+     - 0.084
+     - 0.015
+     - 0.020
      - at most 0.1
      - extracted
      - sh_levels
    * - end-of-hold error, -FS to +FS, 5 MS/s (% of 1.6 V)
-     - 0.023
-     - 0.027
-     - 0.090
-     - 0.016
-     - 0.016
+     - 0.017
+     - 0.019
+     - 0.083
+     - 0.009
+     - 0.017
      - at most 0.1
      - extracted
      - sh_5m
    * - end-of-hold error, +FS to -FS, 5 MS/s (% of 1.6 V)
-     - 0.015
-     - 0.022
-     - 0.081
-     - 0.007
-     - 0.007
+     - 0.009
+     - 0.013
+     - 0.072
+     - 0.002
+     - 0.008
      - at most 0.1
      - extracted
      - sh_5m
    * - end-of-hold error, -FS to +FS, 1.25 MS/s (% of 1.6 V)
-     - 0.012
      - 0.014
-     - 0.039
-     - 0.007
-     - 0.007
+     - 0.016
+     - 0.042
+     - 0.009
+     - 0.012
      - at most 0.1
      - extracted
      - sh_1m25
    * - end-of-hold error, +FS to -FS, 1.25 MS/s (% of 1.6 V)
-     - 0.010
-     - 0.014
-     - 0.037
-     - 0.004
-     - 0.005
+     - 0.013
+     - 0.015
+     - 0.039
+     - 0.007
+     - 0.012
      - at most 0.1
      - extracted
      - sh_1m25
    * - output common-mode error in hold, 5 MS/s (mV)
-     - 9.6
-     - 9.7
-     - 14.5
-     - 13.8
-     - 18.8
+     - 13.3
+     - 17.9
+     - 22.4
+     - 19.8
+     - 23.7
      - at most 30
      - extracted
      - sh_5m
    * - output common-mode error in hold, 1.25 MS/s (mV)
-     - 6.3
-     - 10.8
-     - 15.3
-     - 11.4
-     - 10.9
+     - 9.8
+     - 17.4
+     - 22.6
+     - 12.3
+     - 13.1
      - at most 30
      - extracted
      - sh_1m25
    * - held offset at mid-scale, 5 MS/s (mV)
-     - 0.30
-     - 0.25
-     - 0.29
+     - 0.37
      - 0.31
      - 0.37
+     - 0.42
+     - 0.49
      - reported
      - extracted
      - sh_5m
    * - DC gain at mid-scale, 5 MS/s (dB)
-     - 75.3
-     - 74.1
-     - 72.8
-     - 76.2
-     - 76.9
+     - 75.8
+     - 75.4
+     - 73.1
+     - 77.0
+     - 76.0
      - at least 72
      - extracted
      - ota_dc
    * - DC gain at mid-scale, 1.25 MS/s (dB)
-     - 76.3
-     - 74.7
-     - 74.6
-     - 77.1
-     - 78.0
+     - 74.2
+     - 73.8
+     - 72.7
+     - 75.0
+     - 74.2
      - at least 72
      - extracted
      - ota_dc
    * - hysteresis of the DC sweep, 5 MS/s (mV)
-     - 0.0003
-     - 0.0002
+     - 0.0005
+     - 0.0005
      - 0.0006
-     - 0.0002
+     - 0.0005
      - 0.0007
      - at most 1
      - extracted
      - ota_dc
    * - hysteresis of the DC sweep, 1.25 MS/s (mV)
-     - 0.0003
-     - 0.0003
+     - 0.0005
+     - 0.0004
      - 0.0006
-     - 0.0003
+     - 0.0005
      - 0.0006
      - at most 1
      - extracted
      - ota_dc
    * - pf loop gain L, mid-scale, 5 MS/s
-     - 0.678
-     - 0.656
-     - 0.678
-     - 0.696
-     - 0.752
+     - 0.665
+     - 0.670
+     - 0.647
+     - 0.694
+     - 0.689
      - at most 0.9
      - extracted
      - ota_pf
    * - pf loop gain L, Vod = +/-0.8 V, 5 MS/s
-     - 0.532
-     - 0.485
-     - 0.443
-     - 0.680
-     - 0.641
+     - 0.518
+     - 0.456
+     - 0.173
+     - 0.698
+     - 0.656
      - at most 0.9
      - extracted
      - ota_pf
    * - pf loop gain L, mid-scale, 1.25 MS/s
-     - 0.693
-     - 0.670
-     - 0.707
-     - 0.716
-     - 0.767
+     - 0.604
+     - 0.617
+     - 0.600
+     - 0.632
+     - 0.617
      - at most 0.9
      - extracted
      - ota_pf
    * - pf loop gain L, Vod = +/-0.8 V, 1.25 MS/s
-     - 0.638
-     - 0.571
-     - 0.555
-     - 0.729
-     - 0.815
+     - 0.542
+     - 0.498
+     - 0.246
+     - 0.643
+     - 0.627
      - at most 0.9
      - extracted
      - ota_pf
    * - pf node time constant, 5 MS/s (ns)
-     - 74.3
-     - 71.4
-     - 133.7
-     - 62.8
-     - 79.8
+     - 90.3
+     - 87.2
+     - 155.9
+     - 77.0
+     - 97.1
      - at most 12, not met
      - extracted
      - ota_pf
    * - pf node time constant, 1.25 MS/s (ns)
-     - 85.7
-     - 80.3
-     - 120.9
-     - 74.5
-     - 95.0
+     - 102.8
+     - 97.0
+     - 144.2
+     - 89.5
+     - 113.9
      - at most 49, not met
      - extracted
      - ota_pf
    * - phase margin, hold loop, 5 MS/s (deg)
-     - 71.6
-     - 72.8
-     - 72.0
-     - 71.4
-     - 68.4
+     - 63.4
+     - 64.5
+     - 64.7
+     - 62.4
+     - 60.2
      - at least 55
      - extracted
      - hold_pm
    * - phase margin, hold loop, 1.25 MS/s (deg)
-     - 72.3
-     - 73.7
-     - 72.8
-     - 72.1
-     - 69.3
+     - 63.6
+     - 64.7
+     - 65.1
+     - 62.4
+     - 60.8
      - at least 55
      - extracted
      - hold_pm
    * - phase margin, common-mode loop, 5 MS/s (deg)
-     - 79.4
-     - 74.2
-     - 77.2
-     - 79.0
-     - 79.0
+     - 81.3
+     - 77.0
+     - 80.9
+     - 79.7
+     - 82.8
      - at least 45
      - extracted
      - cm_pm
    * - phase margin, common-mode loop, 1.25 MS/s (deg)
-     - 77.5
-     - 76.9
-     - 75.5
-     - 79.6
-     - 77.2
+     - 79.4
+     - 76.6
+     - 79.8
+     - 78.1
+     - 80.0
      - at least 45
      - extracted
      - cm_pm
    * - start-up from a supply ramp, 5 MS/s (us)
-     - 1.8
-     - 2.2
-     - 1.8
-     - 1.8
-     - 1.6
+     - 4.2
+     - 5.0
+     - 4.2
+     - 4.2
+     - 3.6
      - at most 10
      - extracted
      - start_5m
    * - start-up from a supply ramp, 1.25 MS/s (us)
-     - 5.4
-     - 6.2
-     - 5.4
-     - 5.4
-     - 5.4
+     - 8.6
+     - 10.2
+     - 8.6
+     - 8.6
+     - 7.8
      - at most 20
      - extracted
      - start_1m25
    * - M12 headroom at the swing ends, 5 MS/s (mV)
-     - 570
-     - 401
-     - 413
-     - 737
-     - 751
+     - 590
+     - 408
+     - 446
+     - 757
+     - 803
      - at least 50
      - extracted
      - ota_dc
    * - M3/M4 headroom at the swing ends, 5 MS/s (mV)
-     - 52.0
-     - 36.0
-     - **-105.2**
-     - 200.1
-     - 55.8
+     - 52.7
+     - 35.9
+     - **-103.0**
+     - 203.7
+     - 62.7
      - at least 20, pending
      - extracted
      - ota_dc
    * - M3/M4 headroom at the swing ends, 1.25 MS/s (mV)
-     - 108.1
-     - 78.9
-     - **-40.1**
-     - 251.0
-     - 132.6
+     - 104.3
+     - 74.8
+     - **-42.6**
+     - 249.3
+     - 133.0
      - at least 20, pending
      - extracted
      - ota_dc
    * - M7/M8 headroom at the swing ends, 5 MS/s (mV)
-     - 174.1
-     - 233.8
-     - 88.2
-     - 230.9
-     - 83.4
+     - 190.7
+     - 238.7
+     - 113.5
+     - 244.8
+     - 121.9
      - at least 20
      - extracted
      - ota_dc
    * - M7/M8 headroom at the swing ends, 1.25 MS/s (mV)
-     - 170.7
-     - 230.7
-     - 84.5
-     - 227.2
-     - 79.2
+     - 220.4
+     - 260.4
+     - 152.2
+     - 268.9
+     - 163.8
      - at least 20
      - extracted
      - ota_dc
    * - M5 headroom at mid-scale, 1.25 MS/s (mV)
-     - 168
-     - 139
-     - 178
-     - 155
-     - 189
+     - 174
+     - 146
+     - 183
+     - 161
+     - 192
      - at least 50
      - extracted
      - ota_dc
    * - SFDR, tone near Nyquist, 5 MS/s (dB)
-     - 89.1
+     - 89.0
      - 72.0
-     - 71.8
-     - 90.2
-     - 87.4
+     - 73.4
+     - 90.1
+     - 87.3
      - at least 66
      - model
      - model
    * - SFDR, tone near Nyquist, 1.25 MS/s (dB)
-     - 89.2
+     - 89.1
      - 83.9
-     - 79.3
-     - 90.3
-     - 87.6
+     - 79.9
+     - 90.2
+     - 87.5
      - at least 66
      - model
      - model
    * - model against transistors, 5 MS/s (% of 1.6 V)
+     - 0.0083
+     - 0.0075
+     - 0.0108
      - 0.0080
-     - 0.0054
-     - 0.0111
-     - 0.0106
-     - 0.0071
+     - 0.0075
      - at most 0.02
      - model and extracted
      - model
    * - model against transistors, 1.25 MS/s (% of 1.6 V)
+     - 0.0025
      - 0.0021
-     - 0.0016
-     - 0.0043
-     - 0.0043
-     - 0.0013
+     - 0.0051
+     - 0.0049
+     - 0.0008
      - at most 0.02
      - model and extracted
      - model
 
 The step benches run each full-scale step at input common modes of 0.8, 0.9 and 1.0 V and give the
-worst, judged on the value that the next stage captures when PH2E falls. The DC, L and headroom
-figures are the worst of five common-mode cases (output at 0.87, 0.90 and 0.93 V against the
-amplifier's input at 0.81, 0.90 and 0.99 V).
+worst, judged on the value that the next stage captures when PH2E falls.
+The DC, L and headroom figures are the worst of five common-mode cases (output at 0.87, 0.90 and 0.93
+V against the amplifier's input at 0.81, 0.90 and 0.99 V).
 
 The same run gives these figures at tt alone, from the extracted core:
 
@@ -559,26 +561,30 @@ The same run gives these figures at tt alone, from the extracted core:
      - Limit
    * - supply current
      - 0.259 mA
-     - 0.188 mA
+     - 0.186 mA
      - 1.2 mA, 0.35 mA
    * - held noise, estimate, 27 C
+     - 178 uV
      - 175 uV
-     - 173 uV
      - 250 uV
    * - held noise, estimate, 125 C
+     - 209 uV
      - 206 uV
-     - 203 uV
      - 250 uV
    * - DC gain, worst of 16 mismatch samples
+     - 74.6 dB
      - 73.0 dB
-     - 74.8 dB
      - 72 dB
    * - L at mid-scale, worst of 16 mismatch samples
-     - 0.717
-     - 0.722
+     - 0.695
+     - 0.642
+     - 0.9
+   * - L at Vod = +/-0.8 V, worst of 16 mismatch samples
+     - 0.632
+     - 0.620
      - 0.9
    * - input-referred offset of the core, sigma of 16 samples
-     - 1.78 mV
+     - 2.02 mV
      -
      - reported
 
@@ -586,11 +592,13 @@ The held noise is an estimate: ngspice has no periodic noise analysis, so the no
 the .noise density of the hold configuration and adds the sampled 2kT/(beta Cs).
 
 The skewed corners (sf and fs, at -40 C and 1.7 V and at 125 C and 1.9 V) hold L, gain, hysteresis
-and the headroom rows in signoff/genfold_skew.toml, which the same run judged: L at most 0.873
-(sf_hot, swing end, 1.25 MS/s) and gain at least 74.1 dB (fs_cold, 5 MS/s). Every row there is met
-except the M3/M4 headroom at fs_cold and 5 MS/s (-20.9 mV, pending). The stretch rows are
-printed and gate nothing: DC gain reaches 72.8 to 77.9 dB against the stretch aim of 82 dB, and the
-model's SFDR at 5 MS/s is 71.8 dB at ss_hot and 72.0 dB at ss_cold against 72 dB.
+and the headroom rows in signoff/genfold_skew.toml, which the same run judged: L at most 0.776
+(sf_hot, swing end, 5 MS/s), gain at least 72.6 dB (fs_hot, 1.25 MS/s) and hysteresis at most 0.026
+mV (sf_hot). Every row there is met except the M3/M4 headroom at fs_cold and 5 MS/s (-24.0 mV,
+pending). Eight fixed-seed mismatch samples at sf_hot, run outside CI with ``signoff sim
+--samples 8``, give L at most 0.873 at the swing ends at 5 MS/s. The stretch rows are printed and
+gate nothing: DC gain reaches 72.7 to 77.0 dB against the stretch aim of 82 dB, and the model's SFDR
+is at least 72.0 dB (ss_cold, 5 MS/s) against 72 dB.
 
 Curves
 ------
@@ -611,8 +619,9 @@ subtracted. The error grows at the swing ends, where the amplifier's gain falls.
    :width: 80%
 
 One hold after a -FS to +FS step at an input common mode of 0.9 V (sh_5m, tt and ss_hot). The output
-slews for about 25 ns and comes within 0.1 % of 1.6 V near 35 ns at tt and 40 ns at ss_hot. The
-kick at the right is S2 opening, after the next stage has taken its sample.
+slews for about 25 ns, overshoots by 34 mV at tt and 14 mV at ss_hot, and stays within 0.1 % of 1.6 V
+from 48 ns at tt and 51 ns at ss_hot. The kick at the right is S2 opening, after the next stage has
+taken its sample.
 
 .. image:: curve_loop.png
    :width: 80%
@@ -733,40 +742,40 @@ params_1m25.txt) and spectrum into its run folder, where you can take them for y
      - ff_cold
      - ff_hot
    * - SFDR, 5 MS/s (dB)
-     - 89.1
+     - 89.0
      - 72.0
-     - 71.8
-     - 90.2
-     - 87.4
+     - 73.4
+     - 90.1
+     - 87.3
    * - SFDR, 1.25 MS/s (dB)
-     - 89.2
+     - 89.1
      - 83.9
-     - 79.3
-     - 90.3
-     - 87.6
+     - 79.9
+     - 90.2
+     - 87.5
    * - agreement, 5 MS/s (% of 1.6 V)
+     - 0.0083
+     - 0.0075
+     - 0.0108
      - 0.0080
-     - 0.0054
-     - 0.0111
-     - 0.0106
-     - 0.0071
+     - 0.0075
    * - agreement, 1.25 MS/s (% of 1.6 V)
+     - 0.0025
      - 0.0021
-     - 0.0016
-     - 0.0043
-     - 0.0043
-     - 0.0013
+     - 0.0051
+     - 0.0049
+     - 0.0008
    * - slew rate, 5 MS/s, +0.8 V step (V/us)
-     - 31.1
-     - 27.5
-     - 27.9
-     - 34.1
-     - 34.4
+     - 30.1
+     - 25.9
+     - 27.2
+     - 32.4
+     - 33.3
    * - beta
      - 0.876
      - 0.889
      - 0.891
-     - 0.859
+     - 0.858
      - 0.862
    * - S1 at most over 0.3 to 1.5 V, and S3 at 0.9 V (ohm)
      - 34, 694
@@ -776,15 +785,14 @@ params_1m25.txt) and spectrum into its run folder, where you can take them for y
      - 26, 474
 
 These are from the same CI run (model bench, extracted core, limits 66 dB and 0.02 %). Both rows hold
-at every corner. The model bench took 189 to 213 s a corner in that run, with the other benches
-sharing the 8 cores, and 2 min 44 s at tt run alone with ``signoff sim``. The SFDR is set mostly by the amplifier's gain, which falls at the swing ends
+at every corner. The SFDR is set mostly by the amplifier's gain, which falls at the swing ends
 (the held error curve above), and is lowest at the slow corners at 5 MS/s.
 
 The model has no memory from one sample to the next apart from the tracking start, and its step
 deck starts each step from mid-scale. The transistors hold a smaller error for an +FS to -FS step,
-which follows a +FS sample, than for a -FS to +FS step: by about 0.008 % at ss_hot and 0.009 % at
+which follows a +FS sample, than for a -FS to +FS step: by about 0.011 % at ss_hot and 0.009 % at
 ff_hot at 5 MS/s. The model holds both alike, so this is most of its disagreement at 5 MS/s. The cause
-is not isolated. A likely one is the positive-feedback nodes, whose time constant (63 to 134 ns by
+is not isolated. A likely one is the positive-feedback nodes, whose time constant (77 to 156 ns by
 ota_pf) is close to the track phase, so they may not return to mid-scale before the next hold.
 
 The planted fault tests/faults/sampling_switch_nmos_only.patch builds S1 from its NMOS alone. The ron
@@ -800,8 +808,8 @@ Layout
    :width: 40%
 
 The core (the OTA with its positive-feedback devices and the CMFB) is drawn in Magic by
-layout/genfold_core.tcl from the same block descriptions as the schematics. It measures 60.5 um by
-444.8 um (26,924 um2). The input pair is common-centroid, the sense pairs, diodes and their resistors
+layout/genfold_core.tcl from the same block descriptions as the schematics. It measures 57.9 um by
+671.6 um (38,870 um2), most of it the PMOS sources M5 and M6 (900 um by 3 um each). The input pair is common-centroid, the sense pairs, diodes and their resistors
 are interleaved, and the inputs are routed under ground, so that the input-to-output coupling is at
 most 0.016 fF (INN to OUTP in the extraction of the CI run on commit 790b839). The core passes DRC and LVS in signoff/genfold_core.toml, and every row above that names the
 extracted core is simulated on its C-only extraction.
@@ -826,26 +834,26 @@ README):
    * - Item
      - Figure and reason
    * - m34_headroom_5m, m34_headroom_1m25
-     - Vsd - Vdsat of M4 at Vod = +0.8 V with the output common mode at 0.93 V is -105.2 mV at 5 MS/s
-       and -40.1 mV at 1.25 MS/s at ss_hot against 20 mV, and -20.9 mV at fs_cold (5 MS/s, skewed
+     - Vsd - Vdsat of M4 at Vod = +0.8 V with the output common mode at 0.93 V is -103.0 mV at 5 MS/s
+       and -42.6 mV at 1.25 MS/s at ss_hot against 20 mV, and -24.0 mV at fs_cold (5 MS/s, skewed
        corner). The pf diode spends the top of the swing on M5, and every trial that gives M4 its room
        sends the loop gain at the swing ends past 1.2 (doc/failures.rst, "Cascode headroom at the top
        of the swing", with three attempts and a review).
    * - tau_pf_5m
-     - 133.7 ns at ss_hot against 12 ns (62.8 ns at the best corner). The loop gain fixes the pf node
-       impedance near 225 kohm, and the node's largest share is M3's gate (Cgg 385 fF at ss_hot, of
-       which 269 fF shows at mid-scale), then about 150 fF of wiring. Four attempts are in
-       doc/failures.rst. The end-of-hold error rows are met.
+     - 155.9 ns at ss_hot against 12 ns (77.0 ns at the best corner). The loop gain fixes the pf node
+       impedance, and the node's largest share is M3's gate, then about 150 fF of wiring, on a
+       fold-node conductance that M5 at 3 um halves. Four attempts are in doc/failures.rst. The
+       end-of-hold error rows are met.
    * - tau_pf_1m25
-     - 120.9 ns at ss_hot against 49 ns (74.5 ns at the best corner), same cause.
-   * - ota_dc_cm_servo
-     - With the common-mode servo acting through the DC sweeps, the 1.25 MS/s sweeps fold beyond Vod =
-       0.9 V at four corners (577 mV at ff_cold). ota_dc holds CMC through its sweeps until the circuit
-       is changed (doc/failures.rst, "DC sweeps fold with the common mode held").
-   * - crossing_ff_hot_lowv
-     - 0.105 % end-of-hold error with ff devices at 125 C and 1.7 V, outside the specification's
-       corners (doc/crossings.rst, run by ``make crossings`` outside CI). Compression at the top of the
-       swing is its largest term.
+     - 144.2 ns at ss_hot against 49 ns (89.5 ns at the best corner), same cause.
+   * - crossing_vcm
+     - The output common-mode error in the second half of each hold misses 30 mV at three crossings
+       outside the specification's corners: 48.3 mV with sf devices at -40 C and 1.7 V, 41.0 mV with fs
+       devices at 125 C and 1.9 V, and 32.9 mV with ff devices at 125 C and 1.7 V (doc/crossings.rst,
+       run by ``make crossings`` outside CI).
+   * - crossing_fs_hot_lowv_gain
+     - DC gain 71.0 dB at 5 MS/s and 71.2 dB at 1.25 MS/s with fs devices at 125 C and 1.7 V, outside
+       the specification's corners.
    * - genfold_sampler
      - The drawn sampling network, whose locked row sampler_err_5m is in
        signoff/genfold_sampler.limits.toml, is not built yet.

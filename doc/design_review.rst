@@ -214,11 +214,11 @@ and signoff/genfold_skew.toml (commit noted in the README) unless it names anoth
    * - V5
      - The planted pf fault and pf_double assumed a wider M12 raises L.
      - Makes a fault meaningless
-     - The slip follows the expression: R14 and R15 three times too long (tests/faults). pf_double
+     - The slip follows the expression: R14 and R15 two and a half times too long (tests/faults). pf_double
        places a netlist copy of the core with R14 and R15 twice as long, written by tools/variant.tcl,
        beside the drawn core, so it needs no device names.
-     - faults check of the CI run: the slip is caught by pf_mid_5m. pf_known_answer: L rises by 0.080
-       to 0.164 at the five corners.
+     - faults check of the CI run: the slip is caught by pf_mid_5m. pf_known_answer: L rises by 0.093
+       to 0.182 at the five corners.
    * - V6
      - The OTA's RATE port was connected to nothing.
      - Remark
@@ -304,8 +304,8 @@ hunting faults at the worst corner. The findings and what became of them:
        PH2L is low (README). A next stage that keeps its residue is outside that specification.
      - sh_5m at ss_hot with both plates reset: 0.090 %.
 
-Review of the held-value error, W1 to W3 and W7
------------------------------------------------
+Review of the held-value error, W1 to W3, W7 and W10
+----------------------------------------------------
 
 These cases came from a fresh-clone CI run of commit 60b242c, transistor runs of the whole circuit and
 operating points of the extracted core. The split of W1 is printed by ``make split`` (sh_5m's steps
@@ -346,14 +346,10 @@ of 60b242c, whose netlists and layout this one keeps).
      - ota_dc held CMC fixed through its sweeps, so the output common mode sagged to about 0.86 V at
        Vod = +0.8 V and the gain was read away from the held common mode.
      - Moderate
-     - Open. With the common-mode servo acting through every sweep, each case's common mode holds,
-       but the 1.25 MS/s sweeps fold beyond Vod = 0.9 V at ff_cold, ff_hot, fs_hot and sf_hot, where
-       the low output's sense current grows (doc/failures.rst, "DC sweeps fold with the common mode
-       held"). The locked hysteresis rows would fail, so ota_dc holds CMC through the sweeps until the
-       circuit is changed, and ota_dc_cm_servo stays in signoff/pending.
-     - ota_dc with the servo on (extracted core, a working copy, not kept): 577 mV of hysteresis at
-       ff_cold and 373 mV at fs_hot at 1.25 MS/s; the input at Vod = +0.8 V reads 0.51 to 1.05 mV at
-       ss_hot against 0.41 to 0.52 mV with CMC held. With CMC held, ota_dc reads at most 0.0006 mV.
+     - Closed. ota_dc keeps the common-mode servo acting through every sweep. The sweeps then folded
+       at 1.25 MS/s until the sinks, VBNC and M5 were changed (W10).
+     - ota_dc in the CI run of commit 54110fa: at most 0.026 mV of hysteresis (sf_hot), and at most
+       0.0009 mV at the specification's corners.
    * - W7
      - CI took 521 CPU minutes on an 8-core machine, and 190 CPU minutes (41.6 min wall) on this one
        (fresh-clone run of 60b242c, user time of ``time bash .ci/run``); ota_dc and ota_pf at five
@@ -371,6 +367,11 @@ of 60b242c, whose netlists and layout this one keeps).
        same levels, which took it from 37 to 18 s a run with identical curves: 83.5 CPU minutes and
        18.1 min on commit db25799, 44 % of the CPU time of 60b242c, with the model's figures equal to
        the 6eacad4 run's within 1e-8 of each.
+   * - W10
+     - ota_pf grounded CMC at AC and hid L = 1.034 in hold (ff_hot, 1.25 MS/s, swing end).
+     - Risk of latch
+     - Half-density sinks, RATE-scaled VBNC, M5 3 um, R14 80 um.
+     - ota_pf, CI of 54110fa: L at most 0.776.
 
 Review of the headroom analysis
 -------------------------------
@@ -431,3 +432,74 @@ checks/headroom.tcl, and its extra corners are in checks/headroom.toml.
      - Confirms the records
      - None.
      - make headroom, trials half_r10, half_r30, wide_8_1_190, wide_4_1_170, r5_sink2 and r5_sink3.
+
+Review of the sink and VBNC change, Z1 to Z7
+--------------------------------------------
+
+The change of W10 was written up and read by a reviewer who was given only the specification and
+that text, hunting faults at the worst corner with ``signoff sim`` on the drawn core in a copy of the
+project (decks not kept). It read the first of the three attempts in doc/failures.rst ("Loop gain
+past 1 at the swing ends in hold"), with R14 at 90 um and M5 at 1.5 um. The third attempt answers
+its findings as below. Unless a row names another run, the results come from ``signoff sim`` on the
+circuit of commit 54110fa, extracted core, which the CI run of that commit repeats.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - Z1
+     - At sf_hot, output common mode 0.87 V, input 0.99 V, the servoed sweeps folded (321 mV at 5
+       MS/s, 257 mV at 1.25 MS/s), because L passed 1 from about Vod = 0.95 to 1.15 V (1.106 at 1.0 V).
+       The schematic read 0.848 there.
+     - High
+     - M5 and M6 at 900 um by 3 um halve the fold-node conductance, and with it K, and R14 is 80 um.
+       Sizes are judged on the drawn core.
+     - ota_dc at sf_hot: 0.024 mV (5 MS/s) and 0.026 mV (1.25 MS/s); L on the same case at Vod up
+       to 1.2 V at most 0.987 (a copy of the ota_pf deck over a sweep of Vod, not kept).
+   * - Z2
+     - The M3/M4 room at fs_cold and 1.25 MS/s fell from 28.4 to 5.2 mV, a row met before.
+     - Medium
+     - R14 at 80 um, which the lower fold-node conductance allows.
+     - ota_dc at fs_cold: 20.8 mV at 1.25 MS/s; at ss_cold 35.9 mV (5 MS/s).
+   * - Z3
+     - L at Vod = +/-0.8 V at sf_hot and 5 MS/s reached 0.922 in one of eight mismatch samples
+       (nominal 0.862).
+     - Medium
+     - As Z1. The nominal figure there is now 0.776.
+     - ota_pf at sf_hot, eight fixed-seed samples (--samples 8): L at Vod = +/-0.8 V at most 0.873
+       (sample 7), mid-scale at most 0.720.
+   * - Z4
+     - The 1.25 MS/s gain fell by 1.5 to 2.9 dB, and with fs devices at 125 C and 1.7 V it read 71.4
+       dB (1.25 MS/s) and 71.0 dB (5 MS/s, 70.9 dB before the change).
+     - Medium
+     - None beyond Z1's sizing, which keeps every corner above 72 dB (72.6 dB at fs_hot and 72.7 dB
+       at ss_hot, 1.25 MS/s). The crossing is outside the specification's corners and is listed as
+       crossing_fs_hot_lowv_gain.
+     - ota_dc at the nine corners; fs_hot_lowv: 71.0 and 71.2 dB.
+   * - Z5
+     - The output common-mode error rose at ff_hot from 18.8 to 24.4 mV and passed 30 mV at three
+       crossings (37.7, 32.1 and 30.2 mV).
+     - Medium
+     - MCR9A takes 9 of the 24 fingers of M9a, which centres VCMB between the slow and fast corners.
+       The crossings still miss and are listed as crossing_vcm.
+     - sh_5m: 23.7 mV at ff_hot and 22.4 mV at ss_hot; make crossings: 48.3, 41.0 and 32.9 mV
+       (doc/crossings.rst).
+   * - Z6
+     - tau_pf at ss_hot rose to 157.2 ns and the end-of-hold error to 0.0948 %.
+     - Low
+     - The pending figures follow the run. With R14 at 80 um the error fell.
+     - ota_pf: 155.9 ns; sh_5m at ss_hot: 0.083 %.
+   * - Z7
+     - The written change claimed that the sinks leave saturation with M7, and gave schematic figures.
+     - Low, documents
+     - The claim is dropped. The documents give figures of the drawn core.
+     - This table, doc/failures.rst and the README.
+
+Checked and found sound by the reviewer: bias start-up with the VBNC stack (it mirrors vbpm, which
+IREF drives, so there is no zero-current state), the hold and common-mode phase margins, the noise,
+and the layout's DRC and LVS.

@@ -9,8 +9,9 @@ PMOS source in triode
 
 The first OTA had M5 and M6 as 40 um by 1 um regular PMOS devices. At 100 uA their Vdsat was 0.24 V,
 the fold node sat within 0.11 V of the supply and M5 ran in triode, so the amplifier could not hold
-its output common mode. M5 and M6 are now 300 um by 1.5 um at 70 uA, with a Vdsat of 0.10 V, and M3
-and M4 were widened to 120 um for a Vdsat of 0.11 V at the top of the swing.
+its output common mode. M5 and M6 became 300 um by 1.5 um at 70 uA, with a Vdsat of 0.10 V, and M3
+and M4 were widened to 120 um for a Vdsat of 0.11 V at the top of the swing. M5 and M6 are now 900 um
+by 3 um (see "Loop gain past 1 at the swing ends in hold").
 
 Positive feedback latched at the swing ends
 -------------------------------------------
@@ -26,8 +27,10 @@ Cascode bias collapsed at 1.25 MS/s
 -----------------------------------
 
 VBNC first came from a weak diode fed by the scaled master leg. At a quarter of the current VBNC fell
-by 0.25 V, n1 fell to 0.18 V and the sinks M9 and M10 left saturation. The VBNC leg is now fed from a
-fixed leg that RATE does not scale, so n1 sits near 0.25 V at 5 MS/s and 0.31 V at 1.25 MS/s.
+by 0.25 V, n1 fell to 0.18 V and the sinks M9 and M10 left saturation. The VBNC leg was then fed from
+a fixed leg that RATE does not scale, so n1 sat near 0.25 V at 5 MS/s and 0.31 V at 1.25 MS/s. With
+the 1.25 MS/s bias at three quarters rather than a quarter, the leg now scales with RATE again (see
+"Loop gain past 1 at the swing ends in hold").
 
 Sense current held constant broke the replica
 ---------------------------------------------
@@ -292,6 +295,17 @@ the static output common mode by up to 9 mV at ff_hot, because the replica that 
 from multi-finger devices and the drawn core from single fingers. MCR9A now takes 9 of the 24
 fingers of M9a, one above a third, which took the common-mode error in hold at ff_hot from 29.0 to
 23.7 mV and at ss_hot from 16.4 to 22.4 mV (sh_5m on the drawn core).
+
+Planted pf slip left a corner unmeasured
+----------------------------------------
+
+With R14 and R15 three times too long (240 um against 80 um), the planted fault lifted L at
+mid-scale to 0.96 to 1.06 at four corners, but at ss_cold the loop came so near 1 that ota_pf
+refused the pf node's time constant (its capacitances moved by 1.5 to 3.4 % between 10 kHz and 100
+kHz). The bench's post then gave no figures at that corner, and signoff counts a run with no value as
+an error rather than a caught fault, so the faults check of the CI run of commit 54110fa failed. The
+slip is now two and a half times (200 um), which gives L = 0.909 to 0.971 at tt, ss_cold, ff_cold and
+ff_hot with every figure measured (ota_pf on a patched copy).
 
 Time constant of the positive-feedback node
 -------------------------------------------

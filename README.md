@@ -62,30 +62,30 @@ both plates of its capacitors while PH2L is low.
 
 The datasheet, doc/datasheet.rst, gives these results at every corner with the model's SFDR and
 agreement, the timing, the curves and the pending rows. Every figure comes from the CI run of `make
-check` on commit 6eacad4 (`signoff run` on signoff/genfold.toml and signoff/genfold_skew.toml), with
+check` on commit 54110fa (`signoff run` on signoff/genfold.toml and signoff/genfold_skew.toml), with
 the core extracted from its layout and the other blocks as schematics. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
 The limits are the specification's. Figures at tt are at 1.8 V and 27 C.
 
 | figure | 5 MS/s, tt | 5 MS/s, worst | 1.25 MS/s, tt | 1.25 MS/s, worst | limit | bench |
 |---|---|---|---|---|---|---|
-| staircase error, worst of nine levels | 0.025 % | 0.086 % (ss_hot) | | | 0.1 % | sh_levels |
-| end-of-hold error, -FS to +FS | 0.023 % | 0.090 % (ss_hot) | 0.012 % | 0.039 % (ss_hot) | 0.1 % | sh_5m, sh_1m25 |
-| end-of-hold error, +FS to -FS | 0.015 % | 0.081 % (ss_hot) | 0.012 % | 0.037 % (ss_hot) | 0.1 % | sh_5m, sh_1m25 |
-| output common-mode error in hold | 9.6 mV | 18.8 mV (ff_hot) | 6.3 mV | 15.3 mV (ss_hot) | 30 mV | sh_5m, sh_1m25 |
-| supply current | 0.259 mA | | 0.188 mA | | 1.2 mA, 0.35 mA | sh_5m, sh_1m25 |
-| DC gain at mid-scale | 75.3 dB | 72.8 dB (ss_hot) | 76.3 dB | 74.6 dB (ss_hot) | 72 dB | ota_dc |
-| DC gain, 16 mismatch samples at tt | | 73.0 dB | | 74.8 dB | 72 dB | ota_dc |
-| hysteresis of the DC sweep | 0.0003 mV | 0.0007 mV (ff_hot) | 0.0003 mV | 0.0006 mV (ff_hot) | 1 mV | ota_dc |
-| Vsd - Vdsat of M3/M4 at Vod = +/-0.8 V | 52.0 mV | **-105.2 mV (ss_hot)** | 108.1 mV | **-40.1 mV (ss_hot)** | 20 mV, pending | ota_dc |
-| Vds - Vdsat of M7/M8 at Vod = +/-0.8 V | 174.1 mV | 83.4 mV (ff_hot) | 170.7 mV | 79.2 mV (ff_hot) | 20 mV | ota_dc |
-| pf loop gain L, mid-scale | 0.678 | 0.752 (ff_hot) | 0.693 | 0.767 (ff_hot) | 0.9 | ota_pf |
-| pf loop gain L, Vod = +/-0.8 V | 0.532 | 0.680 (ff_cold) | 0.638 | 0.815 (ff_hot) | 0.9 | ota_pf |
-| phase margin, hold | 71.6 deg | 68.4 deg (ff_hot) | 72.3 deg | 69.3 deg (ff_hot) | 55 deg | hold_pm |
-| phase margin, common mode | 79.4 deg | 74.2 deg (ss_cold) | 77.5 deg | 75.5 deg (ss_hot) | 45 deg | cm_pm |
-| held noise, estimate, 27 C and 125 C | 175, 206 uV | | 173, 203 uV | | 250 uV | noise |
-| start-up from a supply ramp | 1.8 us | 2.2 us (ss_cold) | 5.4 us | 6.2 us (ss_cold) | 10 us, 20 us | start_5m, start_1m25 |
-| SFDR, full-scale tone near Nyquist, from the model | 89.1 dB | 71.8 dB (ss_hot) | 89.2 dB | 79.3 dB (ss_hot) | 66 dB | model |
-| model against transistors, end-of-hold error | 0.0080 % | 0.0111 % (ss_hot) | 0.0021 % | 0.0043 % (ss_hot) | 0.02 % | model |
+| staircase error, worst of nine levels | 0.020 % | 0.084 % (ss_hot) | | | 0.1 % | sh_levels |
+| end-of-hold error, -FS to +FS | 0.017 % | 0.083 % (ss_hot) | 0.014 % | 0.042 % (ss_hot) | 0.1 % | sh_5m, sh_1m25 |
+| end-of-hold error, +FS to -FS | 0.009 % | 0.072 % (ss_hot) | 0.013 % | 0.039 % (ss_hot) | 0.1 % | sh_5m, sh_1m25 |
+| output common-mode error in hold | 13.3 mV | 23.7 mV (ff_hot) | 9.8 mV | 22.6 mV (ss_hot) | 30 mV | sh_5m, sh_1m25 |
+| supply current | 0.259 mA | | 0.186 mA | | 1.2 mA, 0.35 mA | sh_5m, sh_1m25 |
+| DC gain at mid-scale | 75.8 dB | 73.1 dB (ss_hot) | 74.2 dB | 72.7 dB (ss_hot) | 72 dB | ota_dc |
+| DC gain, 16 mismatch samples at tt | | 74.6 dB | | 73.0 dB | 72 dB | ota_dc |
+| hysteresis of the DC sweep | 0.0005 mV | 0.0007 mV (ff_hot) | 0.0005 mV | 0.0006 mV (ff_hot) | 1 mV | ota_dc |
+| Vsd - Vdsat of M3/M4 at Vod = +/-0.8 V | 52.7 mV | **-103.0 mV (ss_hot)** | 104.3 mV | **-42.6 mV (ss_hot)** | 20 mV, pending | ota_dc |
+| Vds - Vdsat of M7/M8 at Vod = +/-0.8 V | 190.7 mV | 113.5 mV (ss_hot) | 220.4 mV | 152.2 mV (ss_hot) | 20 mV | ota_dc |
+| pf loop gain L, mid-scale | 0.665 | 0.694 (ff_cold) | 0.604 | 0.632 (ff_cold) | 0.9 | ota_pf |
+| pf loop gain L, Vod = +/-0.8 V | 0.518 | 0.698 (ff_cold) | 0.542 | 0.643 (ff_cold) | 0.9 | ota_pf |
+| phase margin, hold | 63.4 deg | 60.2 deg (ff_hot) | 63.6 deg | 60.8 deg (ff_hot) | 55 deg | hold_pm |
+| phase margin, common mode | 81.3 deg | 77.0 deg (ss_cold) | 79.4 deg | 76.6 deg (ss_cold) | 45 deg | cm_pm |
+| held noise, estimate, 27 C and 125 C | 178, 209 uV | | 175, 206 uV | | 250 uV | noise |
+| start-up from a supply ramp | 4.2 us | 5.0 us (ss_cold) | 8.6 us | 10.2 us (ss_cold) | 10 us, 20 us | start_5m, start_1m25 |
+| SFDR, full-scale tone near Nyquist, from the model | 89.0 dB | 72.0 dB (ss_cold) | 89.1 dB | 79.9 dB (ss_hot) | 66 dB | model |
+| model against transistors, end-of-hold error | 0.0083 % | 0.0108 % (ss_hot) | 0.0025 % | 0.0051 % (ss_hot) | 0.02 % | model |
 
 L, gain and hysteresis are the worst of five common-mode cases: the output common mode at 0.87, 0.90
 and 0.93 V against the amplifier's input common mode at 0.81, 0.90 and 0.99 V. The step benches run
@@ -93,30 +93,31 @@ each full-scale step at input common modes of 0.8, 0.9 and 1.0 V and report the 
 error is judged on the value that the next stage captures when PH2E falls.
 
 The skewed corners (sf and fs, -40 C at 1.7 V and 125 C at 1.9 V) hold L, gain, hysteresis and the
-headroom rows in signoff/genfold_skew.toml: L at most 0.873 (sf_hot, swing end, 1.25 MS/s) and gain
-at least 74.1 dB (fs_cold, 5 MS/s), except the M3/M4 headroom at fs_cold and 5 MS/s (-20.9 mV).
+headroom rows in signoff/genfold_skew.toml: L at most 0.776 (sf_hot, swing end, 5 MS/s), gain at
+least 72.6 dB (fs_hot, 1.25 MS/s) and hysteresis at most 0.026 mV (sf_hot), except the M3/M4 headroom
+at fs_cold and 5 MS/s (-24.0 mV).
 
 The rows still open, with their figures, are in signoff/pending. M4 is in triode at the top of the
 swing at ss_hot (and at fs_cold), because the diode that sets the cascode gates spends the room on
 M5. That compression is the largest term of the worst end-of-hold error (`make split`, W1 in
-doc/design_review.rst: 0.045 % of the 0.090 % at ss_hot), and every sizing that gives M4 its room sends the loop gain at the swing ends past
-1.2 (doc/failures.rst, with three attempts and a review in doc/design_review.rst). The time constant
-of the positive-feedback node is 134 ns at ss_hot against a budget of 12 ns. Fast devices at 125 C
-and 1.7 V, outside the specification's corners, give an end-of-hold error of 0.105 %
-(doc/crossings.rst). With the common-mode servo kept on through ota_dc's sweeps, the 1.25 MS/s sweeps
-fold beyond Vod = 0.9 V at four corners, so the bench holds CMC through its sweeps for now. The drawn
-sampling network is not built yet.
+doc/design_review.rst, 0.045 % of 0.090 % at ss_hot on the circuit of commit 60b242c), and every
+sizing that gives M4 its room sends the loop gain at the swing ends past 1.2 (doc/failures.rst, with
+three attempts and a review in doc/design_review.rst). The time constant of the positive-feedback
+node is 156 ns at ss_hot against a budget of 12 ns. Outside the specification's corners, the output
+common-mode error misses 30 mV at three crossings (48.3 mV at the worst) and the DC gain with fs
+devices at 125 C and 1.7 V is 71.0 dB (doc/crossings.rst). The drawn sampling network is not built
+yet.
 
-The drawn core measures 60.5 um by 444.8 um (26,924 um2). The extracted core against the schematic,
+The drawn core measures 57.9 um by 671.6 um (38,870 um2). The extracted core against the schematic,
 in runs of the same benches with `signoff sim` and `signoff sim --schematic` on the circuit of commit
-793ea6d, whose netlists and layout this one keeps:
+54110fa:
 
 | figure | schematic, tt | extracted, tt | schematic, worst | extracted, worst |
 |---|---|---|---|---|
-| DC gain, 5 MS/s | 75.1 dB | 75.3 dB | 73.4 dB (ss_hot) | 72.8 dB (ss_hot) |
-| L at the swing ends, 1.25 MS/s | 0.635 | 0.638 | 0.775 (ff_hot) | 0.815 (ff_hot) |
-| phase margin, hold, 5 MS/s | 74.6 deg | 71.6 deg | 71.9 deg (ff_hot) | 68.4 deg (ff_hot) |
-| end-of-hold error, -FS to +FS, 5 MS/s | 0.009 % | 0.023 % | 0.058 % (ss_hot) | 0.090 % (ss_hot) |
+| DC gain, 5 MS/s | 75.5 dB | 75.8 dB | 73.8 dB (ss_hot) | 73.1 dB (ss_hot) |
+| L at the swing ends, 1.25 MS/s | 0.539 | 0.542 | 0.595 (ff_cold) | 0.643 (ff_cold) |
+| phase margin, hold, 5 MS/s | 66.0 deg | 63.4 deg | 63.5 deg (ff_hot) | 60.2 deg (ff_hot) |
+| end-of-hold error, -FS to +FS, 5 MS/s | 0.006 % | 0.017 % | 0.052 % (ss_hot) | 0.083 % (ss_hot) |
 
 ![The drawn core](doc/genfold_core_layout.png)
 
