@@ -282,7 +282,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
      - at most 0.1
      - extracted
      - sh_1m25
-   * - output common-mode error in hold, 5 MS/s (mV)
+   * - output common-mode error, second half of each hold, 5 MS/s (mV)
      - 13.3
      - 17.9
      - 22.4
@@ -291,7 +291,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
      - at most 30
      - extracted
      - sh_5m
-   * - output common-mode error in hold, 1.25 MS/s (mV)
+   * - output common-mode error, second half of each hold, 1.25 MS/s (mV)
      - 9.8
      - 17.4
      - 22.6
@@ -435,7 +435,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
      - at least 45
      - extracted
      - cm_pm
-   * - start-up from a supply ramp, 5 MS/s (us)
+   * - start-up from the end of a 1 us supply ramp, CLK and IREF running, 5 MS/s (us)
      - 4.2
      - 5.0
      - 4.2
@@ -444,7 +444,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
      - at most 10
      - extracted
      - start_5m
-   * - start-up from a supply ramp, 1.25 MS/s (us)
+   * - start-up from the end of a 1 us supply ramp, CLK and IREF running, 1.25 MS/s (us)
      - 8.6
      - 10.2
      - 8.6
@@ -507,7 +507,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
      - at least 50
      - extracted
      - ota_dc
-   * - SFDR, tone near Nyquist, 5 MS/s (dB)
+   * - SFDR, tone near Nyquist, 5 MS/s (dB; model, not compared with a transistor tone)
      - 89.0
      - 72.0
      - 73.4
@@ -516,7 +516,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
      - at least 66
      - model
      - model
-   * - SFDR, tone near Nyquist, 1.25 MS/s (dB)
+   * - SFDR, tone near Nyquist, 1.25 MS/s (dB; model, not compared with a transistor tone)
      - 89.1
      - 83.9
      - 79.9
@@ -545,7 +545,9 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
      - model
 
 The step benches run each full-scale step at input common modes of 0.8, 0.9 and 1.0 V and give the
-worst, judged on the value that the next stage captures when PH2E falls.
+worst, judged on the value that the next stage captures when PH2E falls. The output common mode
+leaves the 30 mV band at the start of each hold, while the outputs slew and the next stage's input
+switches close, and is back inside it over the second half of the hold, where its row is judged.
 The DC, L and headroom figures are the worst of five common-mode cases (output at 0.87, 0.90 and 0.93
 V against the amplifier's input at 0.81, 0.90 and 0.99 V).
 
@@ -661,8 +663,10 @@ The model
 ---------
 
 The model, model/genfold_sh_model.sv, is one SystemVerilog module with real-valued inputs and
-output. It runs in Icarus Verilog (``iverilog -g2012``). Use it in a converter testbench in place of the
-transistors, at a corner and rate whose parameters the model bench has fitted. Its ports are CLK (high
+output. It runs in Icarus Verilog (``iverilog -g2012``). Use it in a converter testbench for the held
+value of each step in place of the transistors, at a corner and rate whose parameters the model bench
+has fitted: its agreement rows judge that value on steps, and its SFDR has not been compared with a
+transistor tone. Its ports are CLK (high
 tracks, the fall samples), VINP and VINN in volts, NOISE_ON and SEED for the held noise, and VOUT, the
 differential value that the next stage captures at the end of each hold. The module reads its
 parameters from a text file (parameter PARAMS, one line NAME COUNT VALUE... an entry) and stops with

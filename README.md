@@ -71,7 +71,7 @@ The limits are the specification's. Figures at tt are at 1.8 V and 27 C.
 | staircase error, worst of nine levels | 0.020 % | 0.084 % (ss_hot) | | | 0.1 % | sh_levels |
 | end-of-hold error, -FS to +FS | 0.017 % | 0.083 % (ss_hot) | 0.014 % | 0.042 % (ss_hot) | 0.1 % | sh_5m, sh_1m25 |
 | end-of-hold error, +FS to -FS | 0.009 % | 0.072 % (ss_hot) | 0.013 % | 0.039 % (ss_hot) | 0.1 % | sh_5m, sh_1m25 |
-| output common-mode error in hold | 13.3 mV | 23.7 mV (ff_hot) | 9.8 mV | 22.6 mV (ss_hot) | 30 mV | sh_5m, sh_1m25 |
+| output common-mode error, second half of each hold | 13.3 mV | 23.7 mV (ff_hot) | 9.8 mV | 22.6 mV (ss_hot) | 30 mV | sh_5m, sh_1m25 |
 | supply current | 0.259 mA | | 0.186 mA | | 1.2 mA, 0.35 mA | sh_5m, sh_1m25 |
 | DC gain at mid-scale | 75.8 dB | 73.1 dB (ss_hot) | 74.2 dB | 72.7 dB (ss_hot) | 72 dB | ota_dc |
 | DC gain, 16 mismatch samples at tt | | 74.6 dB | | 73.0 dB | 72 dB | ota_dc |
@@ -83,8 +83,8 @@ The limits are the specification's. Figures at tt are at 1.8 V and 27 C.
 | phase margin, hold | 63.4 deg | 60.2 deg (ff_hot) | 63.6 deg | 60.8 deg (ff_hot) | 55 deg | hold_pm |
 | phase margin, common mode | 81.3 deg | 77.0 deg (ss_cold) | 79.4 deg | 76.6 deg (ss_cold) | 45 deg | cm_pm |
 | held noise, estimate, 27 C and 125 C | 178, 209 uV | | 175, 206 uV | | 250 uV | noise |
-| start-up from a supply ramp | 4.2 us | 5.0 us (ss_cold) | 8.6 us | 10.2 us (ss_cold) | 10 us, 20 us | start_5m, start_1m25 |
-| SFDR, full-scale tone near Nyquist, from the model | 89.0 dB | 72.0 dB (ss_cold) | 89.1 dB | 79.9 dB (ss_hot) | 66 dB | model |
+| start-up, from the end of a 1 us supply ramp with CLK and IREF running | 4.2 us | 5.0 us (ss_cold) | 8.6 us | 10.2 us (ss_cold) | 10 us, 20 us | start_5m, start_1m25 |
+| SFDR, full-scale tone near Nyquist (model; not compared with a transistor tone) | 89.0 dB | 72.0 dB (ss_cold) | 89.1 dB | 79.9 dB (ss_hot) | 66 dB | model |
 | model against transistors, end-of-hold error | 0.0083 % | 0.0108 % (ss_hot) | 0.0025 % | 0.0051 % (ss_hot) | 0.02 % | model |
 
 L, gain and hysteresis are the worst of five common-mode cases: the output common mode at 0.87, 0.90
