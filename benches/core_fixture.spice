@@ -46,9 +46,3 @@ bstart_vbp 0 vbp i=v(start)*1e3*(v(start_vbp)-v(vbp))
 bstart_vbpf 0 vbpf i=v(start)*1e3*(v(start_vbpf)-v(vbpf))
 bstart_vcmb 0 vcmb i=v(start)*1e3*(v(start_vcmb)-v(vcmb))
 
-* fold nodes started near their level, 0.3 V under the supply
-* From 0 V, Newton does not reach the fold nodes of the wide M5 and M6 at the swing ends and falls
-* back to gmin stepping, several seconds an operating point.
-bstart_n3 0 xc.xota.n3 i=v(start)*1e3*(v(vdd)-0.3-v(xc.xota.n3))
-bstart_n4 0 xc.xota.n4 i=v(start)*1e3*(v(vdd)-0.3-v(xc.xota.n4))
-

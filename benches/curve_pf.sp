@@ -39,6 +39,13 @@ ein inn inc vd 0 -0.5
 bstart_outp 0 outp i=v(start)*1e3*(v(ocmt)+v(target)/2-v(outp))
 bstart_outn 0 outn i=v(start)*1e3*(v(ocmt)-v(target)/2-v(outn))
 
+* fold nodes started near their level, 0.3 V under the supply
+* From 0 V, Newton does not reach the fold nodes of the wide M5 and M6 at the swing ends and falls
+* back to gmin stepping, several seconds an operating point. The pulls sit in the decks that signoff
+* runs itself, which map the schematic's node names onto the drawn core's.
+bstart_n3 0 xc.xota.n3 i=v(start)*1e3*(v(vdd)-0.3-v(xc.xota.n3))
+bstart_n4 0 xc.xota.n4 i=v(start)*1e3*(v(vdd)-0.3-v(xc.xota.n4))
+
 .control
 save outp outn pfp pfn cgp cgn vbn vbnc vbp vbpf vcmb
 set wr_singlescale
