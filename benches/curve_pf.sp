@@ -46,6 +46,9 @@ bstart_outn 0 outn i=v(start)*1e3*(v(ocmt)-v(target)/2-v(outn))
 bstart_n3 0 xc.xota.n3 i=v(start)*1e3*(v(vdd)-0.3-v(xc.xota.n3))
 bstart_n4 0 xc.xota.n4 i=v(start)*1e3*(v(vdd)-0.3-v(xc.xota.n4))
 
+* KLU for the AC readings, as in ota_pf (benches/ota_pf.sp says why)
+.option klu
+
 .control
 save outp outn pfp pfn cgp cgn vbn vbnc vbp vbpf vcmb
 set wr_singlescale

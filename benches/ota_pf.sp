@@ -53,6 +53,12 @@ bstart_outn 0 outn i=v(start)*1e3*(v(ocmt)-v(target)/2-v(outn))
 bstart_n3 0 xc.xota.n3 i=v(start)*1e3*(v(vdd)-0.3-v(xc.xota.n3))
 bstart_n4 0 xc.xota.n4 i=v(start)*1e3*(v(vdd)-0.3-v(xc.xota.n4))
 
+* KLU in place of Sparse 1.3 for this deck's AC readings. With the 1 F and 1 GH elements of the
+* readings, Sparse left 1.3 to 2.8 % of spread between 10 kHz and 100 kHz in four tau readings of a
+* patched copy (R14 at 190 um, tt), where KLU left every reading inside the 1 % below. The other
+* decks keep Sparse, under which every operating point of ota_dc converges at every corner.
+.option klu
+
 .control
 save outp outn pfp pfn cgp cgn vbn vbnc vbp vbpf vcmb vinjp#branch vinjn#branch
 

@@ -300,12 +300,24 @@ Planted pf slip left a corner unmeasured
 ----------------------------------------
 
 With R14 and R15 three times too long (240 um against 80 um), the planted fault lifted L at
-mid-scale to 0.96 to 1.06 at four corners, but at ss_cold the loop came so near 1 that ota_pf
+mid-scale to 0.96 to 1.06 at four corners, but at ss_cold ota_pf
 refused the pf node's time constant (its capacitances moved by 1.5 to 3.4 % between 10 kHz and 100
 kHz). The bench's post then gave no figures at that corner, and signoff counts a run with no value as
 an error rather than a caught fault, so the faults check of the CI run of commit 54110fa failed. The
 slip is now two and a half times (200 um), which gives L = 0.909 to 0.971 at tt, ss_cold, ff_cold and
 ff_hot with every figure measured (ota_pf on a patched copy).
+
+In the CI run of commit 3d68b6b the same slip left ss_hot unmeasured: at o900_i900 the tau readings
+moved by 1.17 % between 10 kHz and 100 kHz. Shorter slips did no better (180 um left ss_hot
+unmeasured, 190 um tt), and the spread came and went with the length rather than growing with it.
+The cause was the solver. Sparse 1.3 solves ota_pf's matrix, whose 1 F and 1 GH elements span many
+decades, less closely than KLU: on the unpatched core at tt the two agree on L to six digits but
+differ in tau by up to 0.14 %. With KLU, the 190 um copy that Sparse left unmeasured
+at tt gives every reading, and so does the 200 um slip at all five corners, with L at mid-scale of
+0.915 (tt), 0.940 (ss_cold), 0.909 (ff_hot) and 0.971 (ff_cold), and 0.744 at ss_hot (ota_pf on a
+patched copy). ota_pf and curve_pf now run KLU. The other decks keep Sparse: under KLU the first
+operating point of ota_dc failed every homotopy at ss_cold and ff_cold (signoff's unmerged
+extraction), and ngspice 45 has no noise analysis under KLU.
 
 Time constant of the positive-feedback node
 -------------------------------------------
