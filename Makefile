@@ -10,7 +10,7 @@ SOURCES := $(BLOCKS:%=xschem/src/%.tcl)
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all schematics netlists main test signoff check clean layout layout-png crossings curves curves-model schematic-png headroom split
+.PHONY: all schematics netlists main test signoff check clean layout extracted layout-png crossings curves curves-model schematic-png headroom split
 
 all: netlists
 
@@ -45,6 +45,15 @@ build/layout/genfold_core.mag: layout/genfold_core.tcl xschem/src/genfold_core.t
 	  status=$$?; grep -E '^(read|[0-9]+ (rows|trunks)|row |genfold_core is|wrote)' genfold_core.log; \
 	  if [ $$status -ne 0 ] || ! grep -q '^wrote' genfold_core.log; then tail -20 genfold_core.log; echo "layout failed"; exit 1; fi
 
+# The netlist that the benches of genfold and genfold_skew simulate: signoff's extraction of the drawn
+# core (its own match against the schematic included), with each set of identical parallel fingers
+# written once with m. The circuit is the same; ngspice runs it four times faster.
+extracted: build/extracted/genfold_core_merged.spice
+
+build/extracted/genfold_core_merged.spice: build/layout/genfold_core.mag build/netlist/genfold_core.spice tools/merge.tcl
+	@signoff extract signoff/genfold_core.toml genfold_core > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	@tclsh tools/merge.tcl build/extracted/genfold_core.spice $@
+
 # Picture of the layout for the datasheet, drawn by KLayout's Python module
 PYTHON_EXE ?= python3
 
@@ -78,7 +87,7 @@ schematic-png: $(BLOCKS:%=xschem/%.sch) $(BLOCKS:%=xschem/%.sym)
 	done
 
 # Whole circuit at typical, 5 MS/s: held values against the input
-main: netlists
+main: netlists layout extracted
 	signoff sim signoff/genfold.toml sh_levels --corner tt
 	@cat build/signoff/genfold.sim.sh_levels/spec/sh_levels/tt/post.log
 
@@ -87,7 +96,7 @@ test:
 	tclsh tests/run.tcl
 
 # The skewed-corner rows and the drawn core first, so that the last verdict is the specification's
-signoff: netlists layout
+signoff: netlists layout extracted
 	signoff run signoff/genfold_skew.toml
 	signoff run signoff/genfold_core.toml
 	signoff run signoff/genfold.toml
@@ -96,7 +105,7 @@ signoff: netlists layout
 CROSSINGS := ss_cold ff_hot_lowv sf_cold_x fs_hot_x ss_low_rc ff_high_rc
 CROSSING_BENCHES := clk ron ota_pf cm_pm hold_pm sh_5m
 
-crossings: netlists layout
+crossings: netlists layout extracted
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$corner $$bench"; done; done | \
 	  xargs -P 6 -n 2 sh -c 'signoff sim checks/crossings.toml $$1 --corner $$0 --samples 0 --out build/crossings/$$0_$$1 \
@@ -109,7 +118,7 @@ crossings: netlists layout
 # Split of the worst end-of-hold error into its terms, at ss_hot and tt, outside CI, one run folder each
 SPLIT_CORNERS := ss_hot tt
 
-split: netlists layout
+split: netlists layout extracted
 	@mkdir -p build/split
 	@for corner in $(SPLIT_CORNERS); do echo $$corner; done | xargs -P 2 -n 1 sh -c 'echo "run split at $$0"; \
 	  signoff sim checks/split.toml split --corner $$0 --samples 0 --out build/split/$$0 > build/split/$$0.log 2>&1; true'
@@ -136,7 +145,7 @@ GNUPLOT_READY := command -v gnuplot > /dev/null || { apt-get update && apt-get i
   || { echo "gnuplot is missing and could not be installed"; exit 1; }; \
   [ -z "$$(gnuplot -e 'set terminal pngcairo' 2>&1)" ] || { echo "gnuplot has no pngcairo terminal"; exit 1; }
 
-curves: netlists layout
+curves: netlists layout extracted
 	@$(GNUPLOT_READY)
 	@mkdir -p $(CURVES) && rm -rf $(CURVES)/data
 	@tclsh tools/curves_test.tcl > $(CURVES)/test.log 2>&1 || { cat $(CURVES)/test.log; echo "the curve data script fails its tests"; exit 1; }
@@ -157,7 +166,7 @@ curves: netlists layout
 	@$(MAKE) --no-print-directory schematic-png
 
 # The model's spectrum at each rate, from the files that the model bench leaves in its run folder
-curves-model: netlists layout
+curves-model: netlists layout extracted
 	@$(GNUPLOT_READY)
 	@mkdir -p $(CURVES)
 	@echo "run model at $(MODEL_CORNER)"; log=$(CURVES)/$(MODEL_CORNER)_model.log; \

@@ -219,7 +219,8 @@ Results over the corners
 
 Every figure below comes from the CI run of ``make check`` on commit 54110fa (a fresh clone with an
 empty HOME; ``signoff run`` on signoff/genfold.toml). "Extracted" means the benches ran the core's
-C-only extraction from its Magic layout, with the bias, switches and clock generator as schematics.
+C-only extraction from its Magic layout, with each set of identical parallel fingers written once
+with m (tools/merge.tcl), and the bias, switches and clock generator as schematics.
 "Model" means the real-number model, with its parameters fitted in the same run at the same corner.
 The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C), ff_cold (1.9 V,
 -40 C) and ff_hot (1.9 V, 125 C). The limits are the specification's.
@@ -816,7 +817,7 @@ layout/genfold_core.tcl from the same block descriptions as the schematics. It m
 671.6 um (38,870 um2), most of it the PMOS sources M5 and M6 (900 um by 3 um each). The input pair is common-centroid, the sense pairs, diodes and their resistors
 are interleaved, and the inputs are routed under ground, so that the input-to-output coupling is at
 most 0.016 fF (INN to OUTP in the extraction of the CI run on commit 790b839). The core passes DRC and LVS in signoff/genfold_core.toml, and every row above that names the
-extracted core is simulated on its C-only extraction.
+extracted core is simulated on its C-only extraction, with its parallel fingers merged.
 
 What was run and what was not
 -----------------------------

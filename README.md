@@ -9,7 +9,10 @@ gate through a PMOS diode with a poly resistor in its source. The IP runs at 5 M
 pin) from 1.7 to 1.9 V over -40 to 125 C.
 
 The core (the OTA with its positive-feedback devices and the CMFB) is drawn in Magic, and every row
-below is simulated with its extracted netlist. The bias, switches and clock generator are schematics.
+below is simulated with its extracted netlist: signoff's C-only extraction, in which tools/merge.tcl
+writes each set of identical parallel fingers once with m (`make extracted`), and which signoff
+matches against the schematic before it simulates it. The bias, switches and clock generator are
+schematics.
 A real-number SystemVerilog model (model/genfold_sh_model.sv) takes its parameters from block decks at
 each corner and gives the SFDR. The datasheet, doc/datasheet.rst, is the user guide, with the results
 over the corners, the curves and the model. signoff/pending lists every row that is not met yet.
@@ -172,7 +175,7 @@ bench where the specification's ranges cross, outside CI; doc/crossings.rst reco
 | benches/ | ngspice testbenches, one for each row group, and the fixtures that they include; benches/model holds the model bench's block decks |
 | meas/ | measurement scripts that the benches' post steps run, and the spectrum measurement |
 | model/ | the real-number model and its testbench, the model bench and its parameter fits |
-| tools/ | the schematic writer, the netlist variant writer for the known-answer bench, and the curve scripts with their tests |
+| tools/ | the schematic writer, the netlist variant writer for the known-answer bench, the finger merge of the extracted core, and the curve scripts with their tests |
 | tests/ | tests of the measurement scripts and writers, and the planted faults |
 | signoff/ | the sign-off configurations (the specification's, the skewed corners' and the drawn core's, with shared parts in signoff/include), the locked limits (exact copies) and the pending list |
 | checks/ | the configurations, decks and scripts that `make crossings`, `make curves`, `make split` and `make headroom` run, outside CI |
