@@ -217,7 +217,7 @@ At 1.25 MS/s the hold window is 300 ns longer, 397.3 to 398.4 ns.
 Results over the corners
 ------------------------
 
-Every figure below comes from the CI run of ``make check`` on commit 54110fa (a fresh clone with an
+Every figure below comes from the CI run of ``make check`` on commit 3f15f42 (a fresh clone with an
 empty HOME; ``signoff run`` on signoff/genfold.toml). "Extracted" means the benches ran the core's
 C-only extraction from its Magic layout, with each set of identical parallel fingers written once
 with m (tools/merge.tcl), and the bias, switches and clock generator as schematics.
@@ -329,26 +329,26 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
      - extracted
      - ota_dc
    * - hysteresis of the DC sweep, 5 MS/s (mV)
-     - 0.0005
-     - 0.0005
-     - 0.0006
-     - 0.0005
-     - 0.0007
+     - 0.0002
+     - 0.0002
+     - 0.0004
+     - 0.0001
+     - 0.0002
      - at most 1
      - extracted
      - ota_dc
    * - hysteresis of the DC sweep, 1.25 MS/s (mV)
-     - 0.0005
+     - 0.0001
+     - 0.0001
+     - 0.0002
+     - 0.0001
      - 0.0004
-     - 0.0006
-     - 0.0005
-     - 0.0006
      - at most 1
      - extracted
      - ota_dc
    * - pf loop gain L, mid-scale, 5 MS/s
      - 0.665
-     - 0.670
+     - 0.672
      - 0.647
      - 0.694
      - 0.689
@@ -360,7 +360,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
      - 0.456
      - 0.173
      - 0.698
-     - 0.656
+     - 0.655
      - at most 0.9
      - extracted
      - ota_pf
@@ -383,19 +383,19 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
      - extracted
      - ota_pf
    * - pf node time constant, 5 MS/s (ns)
-     - 90.3
+     - 90.2
      - 87.2
-     - 155.9
-     - 77.0
+     - 155.7
+     - 76.9
      - 97.1
      - at most 12, not met
      - extracted
      - ota_pf
    * - pf node time constant, 1.25 MS/s (ns)
-     - 102.8
-     - 97.0
+     - 102.7
+     - 96.9
      - 144.2
-     - 89.5
+     - 89.4
      - 113.9
      - at most 49, not met
      - extracted
@@ -579,15 +579,15 @@ The same run gives these figures at tt alone, from the extracted core:
      - 73.0 dB
      - 72 dB
    * - L at mid-scale, worst of 16 mismatch samples
-     - 0.695
-     - 0.642
+     - 0.690
+     - 0.631
      - 0.9
    * - L at Vod = +/-0.8 V, worst of 16 mismatch samples
-     - 0.632
-     - 0.620
+     - 0.592
+     - 0.587
      - 0.9
    * - input-referred offset of the core, sigma of 16 samples
-     - 2.02 mV
+     - 1.35 mV
      -
      - reported
 
@@ -598,8 +598,9 @@ The skewed corners (sf and fs, at -40 C and 1.7 V and at 125 C and 1.9 V) hold L
 and the headroom rows in signoff/genfold_skew.toml, which the same run judged: L at most 0.776
 (sf_hot, swing end, 5 MS/s), gain at least 72.6 dB (fs_hot, 1.25 MS/s) and hysteresis at most 0.026
 mV (sf_hot). Every row there is met except the M3/M4 headroom at fs_cold and 5 MS/s (-24.0 mV,
-pending). Eight fixed-seed mismatch samples at sf_hot, run outside CI with ``signoff sim
---samples 8``, give L at most 0.873 at the swing ends at 5 MS/s. The stretch rows are printed and
+pending). Eight fixed-seed mismatch samples at sf_hot on commit 3f15f42, run outside CI with
+``signoff sim --samples 8`` and mismatch rows added to that configuration, give L at most 0.829 at
+the swing ends and 0.709 at mid-scale at 5 MS/s. The stretch rows are printed and
 gate nothing: DC gain reaches 72.7 to 77.0 dB against the stretch aim of 82 dB, and the model's SFDR
 is at least 72.0 dB (ss_cold, 5 MS/s) against 72 dB.
 
@@ -845,12 +846,12 @@ README):
        sends the loop gain at the swing ends past 1.2 (doc/failures.rst, "Cascode headroom at the top
        of the swing", with three attempts and a review).
    * - tau_pf_5m
-     - 155.9 ns at ss_hot against 12 ns (77.0 ns at the best corner). The loop gain fixes the pf node
+     - 155.7 ns at ss_hot against 12 ns (76.9 ns at the best corner). The loop gain fixes the pf node
        impedance, and the node's largest share is M3's gate, then about 150 fF of wiring, on a
        fold-node conductance that M5 at 3 um halves. Four attempts are in doc/failures.rst. The
        end-of-hold error rows are met.
    * - tau_pf_1m25
-     - 144.2 ns at ss_hot against 49 ns (89.5 ns at the best corner), same cause.
+     - 144.2 ns at ss_hot against 49 ns (89.4 ns at the best corner), same cause.
    * - crossing_vcm
      - The output common-mode error in the second half of each hold misses 30 mV at three crossings
        outside the specification's corners: 48.3 mV with sf devices at -40 C and 1.7 V, 41.0 mV with fs

@@ -319,6 +319,23 @@ patched copy). ota_pf and curve_pf now run KLU. The other decks keep Sparse: und
 operating point of ota_dc failed every homotopy at ss_cold and ff_cold (signoff's unmerged
 extraction), and ngspice 45 has no noise analysis under KLU.
 
+CI time tripled with the doubled fingers
+---------------------------------------
+
+Commit 54110fa doubled the fingers of M5, M6, M11, M9a and M10a. The extraction of the drawn core
+then held 504 transistors, one for each finger, and ngspice spent most of every run evaluating them:
+at tt, sh_5m took 68 s on the extraction against 11 s on the schematic (one thread). The CI run of
+commit 54110fa took 67 min and 310 CPU minutes on this project's 8-core machine, beside other runs,
+and the CI run of commit 3d68b6b took 64 min on CI's own machine. Wider fingers were tried on
+copies and not taken, because the kit's models are binned by finger width: M5 and M6 at 24 fingers
+(MCR5 with them) moved the common-mode error in hold at ff_hot from 23.7 to 31.8 mV (sh_5m), and with
+M3, M4 and M11 at half their fingers too, L at ff_cold rose from 0.698 to 0.881 (ota_pf). The layout
+is as it was. The benches now simulate signoff's extraction with each set of identical parallel
+fingers written once with m and mult (tools/merge.tcl, make extracted): 504 transistors as 60
+instances, with every set's mismatch drawn for its whole area. At tt sh_5m's waveforms then agree
+with the unmerged run within 8 nV of Vod, in 15.5 s. The CI run of commit 3f15f42 took 18.1 min and
+65.2 CPU minutes on the same 8-core machine, with the machine to itself.
+
 Time constant of the positive-feedback node
 -------------------------------------------
 

@@ -65,7 +65,7 @@ both plates of its capacitors while PH2L is low.
 
 The datasheet, doc/datasheet.rst, gives these results at every corner with the model's SFDR and
 agreement, the timing, the curves and the pending rows. Every figure comes from the CI run of `make
-check` on commit 54110fa (`signoff run` on signoff/genfold.toml and signoff/genfold_skew.toml), with
+check` on commit 3f15f42 (`signoff run` on signoff/genfold.toml and signoff/genfold_skew.toml), with
 the core extracted from its layout and the other blocks as schematics. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
 The limits are the specification's. Figures at tt are at 1.8 V and 27 C.
 
@@ -78,7 +78,7 @@ The limits are the specification's. Figures at tt are at 1.8 V and 27 C.
 | supply current | 0.259 mA | | 0.186 mA | | 1.2 mA, 0.35 mA | sh_5m, sh_1m25 |
 | DC gain at mid-scale | 75.8 dB | 73.1 dB (ss_hot) | 74.2 dB | 72.7 dB (ss_hot) | 72 dB | ota_dc |
 | DC gain, 16 mismatch samples at tt | | 74.6 dB | | 73.0 dB | 72 dB | ota_dc |
-| hysteresis of the DC sweep | 0.0005 mV | 0.0007 mV (ff_hot) | 0.0005 mV | 0.0006 mV (ff_hot) | 1 mV | ota_dc |
+| hysteresis of the DC sweep | 0.0002 mV | 0.0004 mV (ss_hot) | 0.0001 mV | 0.0004 mV (ff_hot) | 1 mV | ota_dc |
 | Vsd - Vdsat of M3/M4 at Vod = +/-0.8 V | 52.7 mV | **-103.0 mV (ss_hot)** | 104.3 mV | **-42.6 mV (ss_hot)** | 20 mV, pending | ota_dc |
 | Vds - Vdsat of M7/M8 at Vod = +/-0.8 V | 190.7 mV | 113.5 mV (ss_hot) | 220.4 mV | 152.2 mV (ss_hot) | 20 mV | ota_dc |
 | pf loop gain L, mid-scale | 0.665 | 0.694 (ff_cold) | 0.604 | 0.632 (ff_cold) | 0.9 | ota_pf |
@@ -140,12 +140,14 @@ last):
 
     make check
 
-On the 8-core machine of this project's kind that built it, a fresh-clone CI run of commit db25799
-took 18.1 min and 83.5 CPU minutes (the user time of `time bash .ci/run`), against 41.6 min and 190.2
-CPU minutes for commit 60b242c in the same session. CI's limit is 120 minutes.
+On the 8-core machine of this project's kind that built it, a fresh-clone CI run of commit 3f15f42
+took 18.1 min and 65.2 CPU minutes (the user time of `time bash .ci/run`), with the machine to
+itself. The benches simulate the drawn core with its identical parallel fingers merged (`make
+extracted`); on signoff's unmerged extraction the CI run of commit 54110fa took 67 min and 310 CPU
+minutes on the same machine, beside other runs. CI's limit is 120 minutes.
 
 Run the model bench at one corner (block decks, the fitted model against the whole circuit's steps,
-and the model's SFDR; about four minutes):
+and the model's SFDR; about two minutes):
 
     signoff sim signoff/genfold.toml model --corner tt
 
