@@ -334,7 +334,8 @@ is as it was. The benches now simulate signoff's extraction with each set of ide
 fingers written once with m and mult (tools/merge.tcl, make extracted): 504 transistors as 60
 instances, with every set's mismatch drawn for its whole area. At tt sh_5m's waveforms then agree
 with the unmerged run within 8 nV of Vod, in 15.5 s. The CI run of commit 3f15f42 took 18.1 min and
-65.2 CPU minutes on the same 8-core machine, with the machine to itself.
+65.2 CPU minutes on the same 8-core machine, with the machine to itself, and a run of commit 4458bd9
+(documents only, the same figures) 24.7 min and 89.7 CPU minutes.
 
 Time constant of the positive-feedback node
 -------------------------------------------
