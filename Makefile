@@ -47,11 +47,12 @@ build/layout/genfold_core.mag: layout/genfold_core.tcl xschem/src/genfold_core.t
 
 # The netlist that the benches of genfold and genfold_skew simulate: signoff's extraction of the drawn
 # core (its own match against the schematic included), with each set of identical parallel fingers
-# written once with m. The circuit is the same; ngspice runs it four times faster.
+# written once with m and mult (tools/merge.tcl says why both). ngspice runs it four times faster.
 extracted: build/extracted/genfold_core_merged.spice
 
 build/extracted/genfold_core_merged.spice: build/layout/genfold_core.mag build/netlist/genfold_core.spice tools/merge.tcl
-	@signoff extract signoff/genfold_core.toml genfold_core > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	@mkdir -p build/extracted
+	@signoff extract signoff/genfold_core.toml genfold_core > build/extracted/extract.log 2>&1 || { cat build/extracted/extract.log; exit 1; }
 	@tclsh tools/merge.tcl build/extracted/genfold_core.spice $@
 
 # Picture of the layout for the datasheet, drawn by KLayout's Python module

@@ -220,7 +220,7 @@ Results over the corners
 Every figure below comes from the CI run of ``make check`` on commit 3f15f42 (a fresh clone with an
 empty HOME; ``signoff run`` on signoff/genfold.toml). "Extracted" means the benches ran the core's
 C-only extraction from its Magic layout, with each set of identical parallel fingers written once
-with m (tools/merge.tcl), and the bias, switches and clock generator as schematics.
+with m and mult (tools/merge.tcl), and the bias, switches and clock generator as schematics.
 "Model" means the real-number model, with its parameters fitted in the same run at the same corner.
 The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C), ff_cold (1.9 V,
 -40 C) and ff_hot (1.9 V, 125 C). The limits are the specification's.
@@ -803,9 +803,10 @@ ota_pf) is close to the track phase, so they may not return to mid-scale before 
 
 The planted fault tests/faults/sampling_switch_nmos_only.patch builds S1 from its NMOS alone. The ron
 deck then reads S1 at up to 6.5 Gohm near the top of the range at ss_cold, the top plates no longer
-track, and the model's SFDR falls to 20.0 dB at 5 MS/s and 19.2 dB at 1.25 MS/s (model bench on a
-patched copy, ss_cold). In the CI run the fault was caught at every corner: the model's SFDR at 5 MS/s lay between 20.0 dB
-(ss_cold) and 63.6 dB against its 66 dB row.
+track, and the model's SFDR falls to 20.0 dB at 5 MS/s and 19.2 dB at 1.25 MS/s (model bench on the
+patched copy of the faults check of the CI run of commit 3f15f42, ss_cold). In that run the fault
+was caught at every corner: the model's SFDR at 5 MS/s lay between 20.0 dB (ss_cold) and 63.6 dB
+(ff_hot) against its 66 dB row.
 
 Layout
 ------

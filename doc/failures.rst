@@ -300,42 +300,45 @@ Planted pf slip left a corner unmeasured
 ----------------------------------------
 
 With R14 and R15 three times too long (240 um against 80 um), the planted fault lifted L at
-mid-scale to 0.96 to 1.06 at four corners, but at ss_cold ota_pf
-refused the pf node's time constant (its capacitances moved by 1.5 to 3.4 % between 10 kHz and 100
-kHz). The bench's post then gave no figures at that corner, and signoff counts a run with no value as
-an error rather than a caught fault, so the faults check of the CI run of commit 54110fa failed. The
-slip is now two and a half times (200 um), which gives L = 0.909 to 0.971 at tt, ss_cold, ff_cold and
-ff_hot with every figure measured (ota_pf on a patched copy).
+mid-scale to 0.96 to 1.06 at four corners, but at ss_cold ota_pf refused the pf node's time
+constant (its capacitances moved by 1.5 to 3.4 % between 10 kHz and 100 kHz). The bench's post then
+gave no figures at that corner, and signoff counts a run with no value as an error rather than a
+caught fault, so the faults check of the CI run of commit 54110fa failed. The slip is now two and a
+half times (200 um), which gives L = 0.909 to 0.971 at tt, ss_cold, ff_cold and ff_hot with every
+figure measured (ota_pf on a patched copy of the circuit of commit 54110fa).
 
 In the CI run of commit 3d68b6b the same slip left ss_hot unmeasured: at o900_i900 the tau readings
 moved by 1.17 % between 10 kHz and 100 kHz. Shorter slips did no better (180 um left ss_hot
-unmeasured, 190 um tt), and the spread came and went with the length rather than growing with it.
-The cause was the solver. Sparse 1.3 solves ota_pf's matrix, whose 1 F and 1 GH elements span many
-decades, less closely than KLU: on the unpatched core at tt the two agree on L to six digits but
-differ in tau by up to 0.14 %. With KLU, the 190 um copy that Sparse left unmeasured
-at tt gives every reading, and so does the 200 um slip at all five corners, with L at mid-scale of
-0.915 (tt), 0.940 (ss_cold), 0.909 (ff_hot) and 0.971 (ff_cold), and 0.744 at ss_hot (ota_pf on a
-patched copy). ota_pf and curve_pf now run KLU. The other decks keep Sparse: under KLU the first
-operating point of ota_dc failed every homotopy at ss_cold and ff_cold (signoff's unmerged
-extraction), and ngspice 45 has no noise analysis under KLU.
+unmeasured, 190 um tt; ota_pf on patched copies of commit 3d68b6b, extracted core), and the spread
+came and went with the length rather than growing with it. The cause was the solver. Sparse 1.3
+solves ota_pf's matrix, whose 1 F and 1 GH elements span many decades, less closely than KLU: on
+the unpatched core at tt the two agree on L to six digits but differ in tau by up to 0.14 % (the
+deck of that CI run, rerun with each). With KLU the 190 um copy gives every reading at tt, and in
+the faults check of the CI run of commit 3f15f42 the 200 um slip measures at all five corners, with
+L at mid-scale of 0.915 (tt), 0.940 (ss_cold), 0.909 (ff_hot) and 0.971 (ff_cold), and 0.744 at
+ss_hot. ota_pf and curve_pf now run KLU. The other decks keep Sparse: with KLU in every deck, the
+first operating point of ota_dc failed every homotopy at ss_cold and ff_cold on signoff's unmerged
+extraction (a CI run of that trial, stopped there), and ngspice 45 has no noise analysis under KLU.
 
 CI time tripled with the doubled fingers
 ---------------------------------------
 
 Commit 54110fa doubled the fingers of M5, M6, M11, M9a and M10a. The extraction of the drawn core
 then held 504 transistors, one for each finger, and ngspice spent most of every run evaluating them:
-at tt, sh_5m took 68 s on the extraction against 11 s on the schematic (one thread). The CI run of
-commit 54110fa took 67 min and 310 CPU minutes on this project's 8-core machine, beside other runs,
-and the CI run of commit 3d68b6b took 64 min on CI's own machine. Wider fingers were tried on
-copies and not taken, because the kit's models are binned by finger width: M5 and M6 at 24 fingers
-(MCR5 with them) moved the common-mode error in hold at ff_hot from 23.7 to 31.8 mV (sh_5m), and with
-M3, M4 and M11 at half their fingers too, L at ff_cold rose from 0.698 to 0.881 (ota_pf). The layout
-is as it was. The benches now simulate signoff's extraction with each set of identical parallel
-fingers written once with m and mult (tools/merge.tcl, make extracted): 504 transistors as 60
-instances, with every set's mismatch drawn for its whole area. At tt sh_5m's waveforms then agree
-with the unmerged run within 8 nV of Vod, in 15.5 s. The CI run of commit 3f15f42 took 18.1 min and
-65.2 CPU minutes on the same 8-core machine, with the machine to itself, and a run of commit 4458bd9
-(documents only, the same figures) 24.7 min and 89.7 CPU minutes.
+at tt, sh_5m took 68 s on the extraction against 11 s on the schematic (one thread, commit
+3d68b6b). The CI run of commit 54110fa took 67 min and 310 CPU minutes on this project's 8-core
+machine, beside other runs, and the CI run of commit 3d68b6b took 64 min on CI's own machine. Wider
+fingers were tried and not taken, because the kit's models are binned by finger width: M5 and M6 at
+24 fingers (MCR5 with them) moved the common-mode error in hold at ff_hot from 23.7 to 31.8 mV
+(sh_5m), and with M3, M4 and M11 at half their fingers too, L at ff_cold rose from 0.698 to 0.881
+(ota_pf; both on patched copies of commit 3d68b6b, extracted core). The layout is as it was. The
+benches now simulate signoff's extraction with each set of identical parallel fingers written once
+with m and mult (tools/merge.tcl, make extracted): 504 transistors as 60 instances, with every set's
+mismatch drawn for its whole area. At tt, sh_5m's waveforms then agree with the unmerged run within
+8 nV of Vod, in 15.5 s (the deck of the CI run of commit 3d68b6b, its netlist merged). The CI run of
+commit 3f15f42 took 18.1 min and 65.2 CPU minutes on the same 8-core machine, with the machine to
+itself, and a run of commit 4458bd9 (documents only, the same figures) 24.7 min and 89.7 CPU
+minutes.
 
 Time constant of the positive-feedback node
 -------------------------------------------

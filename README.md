@@ -10,9 +10,9 @@ pin) from 1.7 to 1.9 V over -40 to 125 C.
 
 The core (the OTA with its positive-feedback devices and the CMFB) is drawn in Magic, and every row
 below is simulated with its extracted netlist: signoff's C-only extraction, in which tools/merge.tcl
-writes each set of identical parallel fingers once with m (`make extracted`), and which signoff
-matches against the schematic before it simulates it. The bias, switches and clock generator are
-schematics.
+writes each set of identical parallel fingers once with m and mult (`make extracted`), and which
+signoff matches against the schematic before it simulates it. The bias, switches and clock generator
+are schematics.
 A real-number SystemVerilog model (model/genfold_sh_model.sv) takes its parameters from block decks at
 each corner and gives the SFDR. The datasheet, doc/datasheet.rst, is the user guide, with the results
 over the corners, the curves and the model. signoff/pending lists every row that is not met yet.
