@@ -45,9 +45,10 @@ build/layout/genfold_core.mag: layout/genfold_core.tcl xschem/src/genfold_core.t
 	  status=$$?; grep -E '^(read|[0-9]+ (rows|trunks)|row |genfold_core is|wrote)' genfold_core.log; \
 	  if [ $$status -ne 0 ] || ! grep -q '^wrote' genfold_core.log; then tail -20 genfold_core.log; echo "layout failed"; exit 1; fi
 
-# The netlist that the benches of genfold and genfold_skew simulate: signoff's extraction of the drawn
-# core (its own match against the schematic included), with each set of identical parallel fingers
-# written once with m and mult (tools/merge.tcl says why both). ngspice runs it four times faster.
+# The netlist that the benches of genfold, genfold_skew and genfold_lowv simulate: signoff's extraction
+# of the drawn core (its own match against the schematic included), with each set of identical
+# parallel fingers written once with m and mult (tools/merge.tcl says why both). ngspice runs it four
+# times faster.
 extracted: build/extracted/genfold_core_merged.spice
 
 build/extracted/genfold_core_merged.spice: build/layout/genfold_core.mag build/netlist/genfold_core.spice tools/merge.tcl
@@ -96,9 +97,11 @@ main: netlists layout extracted
 test:
 	tclsh tests/run.tcl
 
-# The skewed-corner rows and the drawn core first, so that the last verdict is the specification's
+# The skewed-corner rows, the low-supply fast rows and the drawn core first, so that the last verdict is
+# the specification's
 signoff: netlists layout extracted
 	signoff run signoff/genfold_skew.toml
+	signoff run signoff/genfold_lowv.toml
 	signoff run signoff/genfold_core.toml
 	signoff run signoff/genfold.toml
 
