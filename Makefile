@@ -106,7 +106,7 @@ signoff: netlists layout extracted
 	signoff run signoff/genfold.toml
 
 # Each block's shortest bench where the specification's ranges cross, outside CI, one run folder each
-CROSSINGS := ss_cold ff_hot_lowv sf_cold_x fs_hot_x ss_low_rc ff_high_rc
+CROSSINGS := ss_cold ff_hot_lowv ff_cold_lowv sf_cold_x fs_hot_x ss_low_rc ff_high_rc
 CROSSING_BENCHES := clk ron ota_pf cm_pm hold_pm sh_5m
 
 crossings: netlists layout extracted

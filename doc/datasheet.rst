@@ -818,7 +818,10 @@ The core (the OTA with its positive-feedback devices and the CMFB) is drawn in M
 layout/genfold_core.tcl from the same block descriptions as the schematics. It measures 57.9 um by
 671.6 um (38,870 um2), most of it the PMOS sources M5 and M6 (900 um by 3 um each). The input pair is common-centroid, the sense pairs, diodes and their resistors
 are interleaved, and the inputs are routed under ground, so that the input-to-output coupling is at
-most 0.016 fF (INN to OUTP in the extraction of the CI run on commit 790b839). The core passes DRC and LVS in signoff/genfold_core.toml, and every row above that names the
+most 0.016 fF (INN to OUTP in the extraction of the CI run on commit 790b839). The clock trunks run
+on the left, behind VBP and the tail node, and CMC and VCMB on the right, behind VCM, so that no
+clock couples more than 0.9 fF into CMC, VCMB, PFP, PFN or an output (signoff extract of the drawn
+core). The core passes DRC and LVS in signoff/genfold_core.toml, and every row above that names the
 extracted core is simulated on its C-only extraction, with its parallel fingers merged.
 
 What was run and what was not

@@ -616,10 +616,14 @@ proc takeColumn {pool} {
     return $x
 }
 
-# pairs from the axis out, with the supplies between the outputs and the cascode gates, and
-# PFN beside CGP and PFP beside CGN
-set pairs {{n3 n4} {OUTN OUTP} {VDD VSS} {CGP CGN} {PFN PFP} {pfsn pfsp} {rp rn} {rcp rcn} {PH1 PH2} {PH1B PH2B}}
+# Pairs from the axis out, with the supplies between the outputs and the cascode gates, and PFN
+# beside CGP and PFP beside CGN, then single trunks on each side. The ports' trunks run the core's
+# whole height, and PH2B beside CMC moved the output common mode by 0.22 V between the phases, so the
+# clocks go on the left behind VBP and the CMFB's nodes on the right behind VCM.
+set pairs {{n3 n4} {OUTN OUTP} {VDD VSS} {CGP CGN} {PFN PFP} {pfsn pfsp} {rp rn} {rcp rcn} {VBP VCM}}
 set innerPairs {{n1 n2}}
+set outerLeft {tail PH1 PH1B PH2 PH2B}
+set outerRight {CMC VCMB}
 set trunkX [dict create]
 foreach pool {inner outer} list [list $innerPairs $pairs] {
     foreach pair $list {
@@ -633,6 +637,15 @@ foreach pool {inner outer} list [list $innerPairs $pairs] {
         dict set trunkX $right $x
     }
 }
+set free [dict get $pools outer]
+foreach sign {-1 1} nets [list $outerLeft $outerRight] {
+    if {[llength $nets] > [llength $free]} {error "no outer trunk column left for $nets"}
+    foreach net $nets x [lrange $free 0 [llength $nets]-1] {
+        if {$net ni $trunkNets} {error "$net has no trunk to place"}
+        dict set trunkX $net [expr {$sign * $x}]
+    }
+}
+dict set pools outer [lrange $free [expr {max([llength $outerLeft], [llength $outerRight])}] end]
 set spares [dict create]
 foreach net $trunkNets {
     if {[dict exists $trunkX $net]} continue

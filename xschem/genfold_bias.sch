@@ -126,9 +126,9 @@ nf=8}
 C {sky130_fd_pr/nfet_01v8.sym} 680 1180 0 0 {name=MCR9A
 model=nfet_01v8
 spiceprefix=X
-W=18
+W=16
 L=5
-nf=9}
+nf=8}
 C {sky130_fd_pr/nfet_01v8.sym} 440 1180 0 0 {name=MCR9B
 model=nfet_01v8
 spiceprefix=X
@@ -719,8 +719,8 @@ T {8 of the 24 fingers of M3
 6 of the 18 fingers of M7
 stands for M1, draws on the fold node
 8 of the 48 fingers of M11, the input device's share
-9 of the 24 fingers of M9a, one above a third, which centres VCMB
-between the slow and the fast corners of the drawn core
+8 of the 24 fingers of M9a, a third, which centres the held common
+mode between the slow and the fast corners of the drawn core
 4 of the 12 fingers of M9b, its gate closes the replica loop
 stack, 0.48 uA at 5 MS/s
 stack, 0.48 uA at 5 MS/s

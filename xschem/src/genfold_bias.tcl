@@ -32,7 +32,7 @@ fet MCR3 pfet_01v8_lvt {VCMB xr vcr5 VDD} {W 40 L 1 nf 8} "8 of the 24 fingers o
 fet MCR7 nfet_01v8 {VCMB VBNC vcr1 VSS} {W 18 L 1.5 nf 6} "6 of the 18 fingers of M7"
 fet MCR1L nfet_01v8_lvt {vcr5 VBNC vct VSS} {W 8 L 0.5 nf 2} "stands for M1, draws on the fold node"
 fet MCR1 nfet_01v8 {vct VBN VSS VSS} {W 16 L 1 nf 8} "8 of the 48 fingers of M11, the input device's share"
-fet MCR9A nfet_01v8 {vcr1 VBN VSS VSS} {W 18 L 5 nf 9} "9 of the 24 fingers of M9a, one above a third, which centres VCMB between the slow and the fast corners of the drawn core"
+fet MCR9A nfet_01v8 {vcr1 VBN VSS VSS} {W 16 L 5 nf 8} "8 of the 24 fingers of M9a, a third, which centres the held common mode between the slow and the fast corners of the drawn core"
 fet MCR9B nfet_01v8 {vcr1 VCMB VSS VSS} {W 8 L 1 nf 4} "4 of the 12 fingers of M9b, its gate closes the replica loop"
 
 # a third of the sense current that M9 also sinks, from 18 master copies in series
