@@ -217,8 +217,8 @@ At 1.25 MS/s the hold window is 300 ns longer, 397.3 to 398.4 ns.
 Results over the corners
 ------------------------
 
-Every figure below comes from the CI run of ``make check`` on commit 3f15f42 (a fresh clone with an
-empty HOME; ``signoff run`` on signoff/genfold.toml). "Extracted" means the benches ran the core's
+Every figure below comes from ``make signoff`` on commit da63a36 (``signoff run`` on
+signoff/genfold.toml); the CI run named in the README gave the same figures. "Extracted" means the benches ran the core's
 C-only extraction from its Magic layout, with each set of identical parallel fingers written once
 with m and mult (tools/merge.tcl), and the bias, switches and clock generator as schematics.
 "Model" means the real-number model, with its parameters fitted in the same run at the same corner.
@@ -239,74 +239,74 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
      - Source
      - Bench
    * - staircase error, worst of nine levels, 5 MS/s (% of 1.6 V)
-     - 0.020
+     - 0.021
      - 0.024
-     - 0.084
-     - 0.015
-     - 0.020
+     - 0.083
+     - 0.014
+     - 0.022
      - at most 0.1
      - extracted
      - sh_levels
    * - end-of-hold error, -FS to +FS, 5 MS/s (% of 1.6 V)
-     - 0.017
-     - 0.019
-     - 0.083
-     - 0.009
+     - 0.018
+     - 0.020
+     - 0.084
+     - 0.011
      - 0.017
      - at most 0.1
      - extracted
      - sh_5m
    * - end-of-hold error, +FS to -FS, 5 MS/s (% of 1.6 V)
      - 0.009
-     - 0.013
-     - 0.072
+     - 0.014
+     - 0.077
      - 0.002
-     - 0.008
+     - 0.009
      - at most 0.1
      - extracted
      - sh_5m
    * - end-of-hold error, -FS to +FS, 1.25 MS/s (% of 1.6 V)
      - 0.014
      - 0.016
-     - 0.042
+     - 0.043
      - 0.009
      - 0.012
      - at most 0.1
      - extracted
      - sh_1m25
    * - end-of-hold error, +FS to -FS, 1.25 MS/s (% of 1.6 V)
-     - 0.013
-     - 0.015
-     - 0.039
+     - 0.011
+     - 0.014
+     - 0.040
      - 0.007
-     - 0.012
+     - 0.011
      - at most 0.1
      - extracted
      - sh_1m25
    * - output common-mode error, second half of each hold, 5 MS/s (mV)
-     - 13.3
-     - 17.9
-     - 22.4
-     - 19.8
-     - 23.7
+     - 10.4
+     - 16.4
+     - 18.8
+     - 12.9
+     - 13.5
      - at most 30
      - extracted
      - sh_5m
    * - output common-mode error, second half of each hold, 1.25 MS/s (mV)
-     - 9.8
-     - 17.4
-     - 22.6
-     - 12.3
-     - 13.1
+     - 7.7
+     - 13.7
+     - 16.3
+     - 14.5
+     - 9.9
      - at most 30
      - extracted
      - sh_1m25
    * - held offset at mid-scale, 5 MS/s (mV)
-     - 0.37
-     - 0.31
-     - 0.37
-     - 0.42
-     - 0.49
+     - 0.09
+     - 0.07
+     - 0.07
+     - 0.10
+     - 0.09
      - reported
      - extracted
      - sh_5m
@@ -342,7 +342,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
      - 0.0001
      - 0.0002
      - 0.0001
-     - 0.0004
+     - 0.0001
      - at most 1
      - extracted
      - ota_dc
@@ -357,10 +357,10 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
      - ota_pf
    * - pf loop gain L, Vod = +/-0.8 V, 5 MS/s
      - 0.518
-     - 0.456
+     - 0.455
      - 0.173
      - 0.698
-     - 0.655
+     - 0.654
      - at most 0.9
      - extracted
      - ota_pf
@@ -375,28 +375,28 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
      - ota_pf
    * - pf loop gain L, Vod = +/-0.8 V, 1.25 MS/s
      - 0.542
-     - 0.498
-     - 0.246
-     - 0.643
+     - 0.497
+     - 0.245
+     - 0.642
      - 0.627
      - at most 0.9
      - extracted
      - ota_pf
    * - pf node time constant, 5 MS/s (ns)
-     - 90.2
-     - 87.2
-     - 155.7
-     - 76.9
-     - 97.1
+     - 90.4
+     - 87.4
+     - 156.3
+     - 77.0
+     - 97.3
      - at most 12, not met
      - extracted
      - ota_pf
    * - pf node time constant, 1.25 MS/s (ns)
-     - 102.7
-     - 96.9
-     - 144.2
-     - 89.4
-     - 113.9
+     - 102.8
+     - 97.0
+     - 144.6
+     - 89.5
+     - 114.0
      - at most 49, not met
      - extracted
      - ota_pf
@@ -413,41 +413,41 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
      - 63.6
      - 64.7
      - 65.1
-     - 62.4
+     - 62.5
      - 60.8
      - at least 55
      - extracted
      - hold_pm
    * - phase margin, common-mode loop, 5 MS/s (deg)
-     - 81.3
-     - 77.0
-     - 80.9
-     - 79.7
-     - 82.8
+     - 81.4
+     - 77.1
+     - 80.6
+     - 79.9
+     - 83.0
      - at least 45
      - extracted
      - cm_pm
    * - phase margin, common-mode loop, 1.25 MS/s (deg)
-     - 79.4
-     - 76.6
-     - 79.8
-     - 78.1
-     - 80.0
+     - 79.6
+     - 76.7
+     - 79.9
+     - 78.3
+     - 80.2
      - at least 45
      - extracted
      - cm_pm
    * - start-up from the end of a 1 us supply ramp, CLK and IREF running, 5 MS/s (us)
-     - 4.2
-     - 5.0
-     - 4.2
-     - 4.2
-     - 3.6
+     - 4.0
+     - 4.8
+     - 4.0
+     - 4.0
+     - 3.4
      - at most 10
      - extracted
      - start_5m
    * - start-up from the end of a 1 us supply ramp, CLK and IREF running, 1.25 MS/s (us)
      - 8.6
-     - 10.2
+     - 9.4
      - 8.6
      - 8.6
      - 7.8
@@ -527,20 +527,20 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
      - model
      - model
    * - model against transistors, 5 MS/s (% of 1.6 V)
+     - 0.0091
+     - 0.0073
+     - 0.0105
+     - 0.0101
      - 0.0083
-     - 0.0075
-     - 0.0108
-     - 0.0080
-     - 0.0075
      - at most 0.02
      - model and extracted
      - model
    * - model against transistors, 1.25 MS/s (% of 1.6 V)
-     - 0.0025
+     - 0.0028
      - 0.0021
      - 0.0051
-     - 0.0049
-     - 0.0008
+     - 0.0041
+     - 0.0016
      - at most 0.02
      - model and extracted
      - model
@@ -548,7 +548,12 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C),
 The step benches run each full-scale step at input common modes of 0.8, 0.9 and 1.0 V and give the
 worst, judged on the value that the next stage captures when PH2E falls. The output common mode
 leaves the 30 mV band at the start of each hold, while the outputs slew and the next stage's input
-switches close, and is back inside it over the second half of the hold, where its row is judged.
+switches close. Over the second half of the hold, where its row is judged, it is back inside the
+band at the five corners above and with fast devices at 1.7 V, hot and cold (signoff/genfold_lowv.toml,
+at most 21.7 mV at 125 C and 5 MS/s, where the end-of-hold error is at most 0.097 %). It is not with
+skewed devices: 35.8 mV with sf devices at -40 C and 1.7 V, and 36.5 mV with fs devices at 125 C and
+1.9 V (crossing_vcm below). Other conditions inside the operating range, such as slow devices at 1.9
+V, were not run.
 The DC, L and headroom figures are the worst of five common-mode cases (output at 0.87, 0.90 and 0.93
 V against the amplifier's input at 0.81, 0.90 and 0.99 V).
 
@@ -583,8 +588,8 @@ The same run gives these figures at tt alone, from the extracted core:
      - 0.631
      - 0.9
    * - L at Vod = +/-0.8 V, worst of 16 mismatch samples
-     - 0.592
-     - 0.587
+     - 0.593
+     - 0.588
      - 0.9
    * - input-referred offset of the core, sigma of 16 samples
      - 1.35 mV
@@ -595,21 +600,22 @@ The held noise is an estimate: ngspice has no periodic noise analysis, so the no
 the .noise density of the hold configuration and adds the sampled 2kT/(beta Cs).
 
 The skewed corners (sf and fs, at -40 C and 1.7 V and at 125 C and 1.9 V) hold L, gain, hysteresis
-and the headroom rows in signoff/genfold_skew.toml, which the same run judged: L at most 0.776
+and the headroom rows in signoff/genfold_skew.toml, which the same run judged: L at most 0.775
 (sf_hot, swing end, 5 MS/s), gain at least 72.6 dB (fs_hot, 1.25 MS/s) and hysteresis at most 0.026
 mV (sf_hot). Every row there is met except the M3/M4 headroom at fs_cold and 5 MS/s (-24.0 mV,
-pending). Eight fixed-seed mismatch samples at sf_hot on commit 3f15f42, run outside CI with
-``signoff sim --samples 8`` and mismatch rows added to that configuration, give L at most 0.829 at
-the swing ends and 0.709 at mid-scale at 5 MS/s. The stretch rows are printed and
+pending). Eight fixed-seed mismatch samples at sf_hot on commit da63a36, run outside CI with
+``signoff sim --samples 8`` in a configuration that adds the sf_hot corner to signoff/genfold.toml,
+give L at most 0.830 at the swing ends and 0.710 at mid-scale at 5 MS/s. The stretch rows are printed and
 gate nothing: DC gain reaches 72.7 to 77.0 dB against the stretch aim of 82 dB, and the model's SFDR
-is at least 72.0 dB (ss_cold, 5 MS/s) against 72 dB.
+is 71.99 dB at ss_cold and 5 MS/s, just under the stretch aim of 72 dB, and at least 73.4 dB
+elsewhere.
 
 Curves
 ------
 
 Each curve is drawn by ``make curves`` (gnuplot, scripts in tools/curves) from the data that
-tools/curves.tcl takes out of named runs of ``signoff sim`` at tt (1.8 V, 27 C) and ss_hot (1.7 V,
-125 C), each with the core extracted and the other blocks as schematics. Each picture names its run
+tools/curves.tcl takes out of named runs of ``signoff sim`` on commit da63a36 at tt (1.8 V, 27 C) and
+ss_hot (1.7 V, 125 C), each with the core extracted and the other blocks as schematics. Each picture names its run
 at its foot. The DC, gain and L curves are the centre common-mode case (output and amplifier input at
 0.9 V); the tables above give the worst of five cases.
 
@@ -623,8 +629,8 @@ subtracted. The error grows at the swing ends, where the amplifier's gain falls.
    :width: 80%
 
 One hold after a -FS to +FS step at an input common mode of 0.9 V (sh_5m, tt and ss_hot). The output
-slews for about 25 ns, overshoots by 34 mV at tt and 14 mV at ss_hot, and stays within 0.1 % of 1.6 V
-from 48 ns at tt and 51 ns at ss_hot. The kick at the right is S2 opening, after the next stage has
+slews for about 25 ns, overshoots by 29 mV at tt and 24 mV at ss_hot, and stays within 0.1 % of 1.6 V
+from 48 ns at tt and 43 ns at ss_hot. The kick at the right is S2 opening, after the next stage has
 taken its sample.
 
 .. image:: curve_loop.png
@@ -760,23 +766,23 @@ params_1m25.txt) and spectrum into its run folder, where you can take them for y
      - 90.2
      - 87.5
    * - agreement, 5 MS/s (% of 1.6 V)
+     - 0.0091
+     - 0.0073
+     - 0.0105
+     - 0.0101
      - 0.0083
-     - 0.0075
-     - 0.0108
-     - 0.0080
-     - 0.0075
    * - agreement, 1.25 MS/s (% of 1.6 V)
-     - 0.0025
+     - 0.0028
      - 0.0021
      - 0.0051
-     - 0.0049
-     - 0.0008
+     - 0.0041
+     - 0.0016
    * - slew rate, 5 MS/s, +0.8 V step (V/us)
-     - 30.1
-     - 25.9
-     - 27.2
-     - 32.4
-     - 33.3
+     - 30.3
+     - 26.2
+     - 27.3
+     - 32.6
+     - 33.6
    * - beta
      - 0.876
      - 0.889
@@ -790,21 +796,21 @@ params_1m25.txt) and spectrum into its run folder, where you can take them for y
      - 22, 342
      - 26, 474
 
-These are from the same CI run (model bench, extracted core, limits 66 dB and 0.02 %). Both rows hold
+These are from the same run (model bench, extracted core, limits 66 dB and 0.02 %). Both rows hold
 at every corner. The SFDR is set mostly by the amplifier's gain, which falls at the swing ends
 (the held error curve above), and is lowest at the slow corners at 5 MS/s.
 
 The model has no memory from one sample to the next apart from the tracking start, and its step
 deck starts each step from mid-scale. The transistors hold a smaller error for an +FS to -FS step,
-which follows a +FS sample, than for a -FS to +FS step: by about 0.011 % at ss_hot and 0.009 % at
-ff_hot at 5 MS/s. The model holds both alike, so this is most of its disagreement at 5 MS/s. The cause
+which follows a +FS sample, than for a -FS to +FS step: by about 0.006 % at ss_hot and 0.008 % at
+ff_hot at 5 MS/s. The model holds both alike, so this is much of its disagreement at 5 MS/s. The cause
 is not isolated. A likely one is the positive-feedback nodes, whose time constant (77 to 156 ns by
 ota_pf) is close to the track phase, so they may not return to mid-scale before the next hold.
 
 The planted fault tests/faults/sampling_switch_nmos_only.patch builds S1 from its NMOS alone. The ron
 deck then reads S1 at up to 6.5 Gohm near the top of the range at ss_cold, the top plates no longer
 track, and the model's SFDR falls to 20.0 dB at 5 MS/s and 19.2 dB at 1.25 MS/s (model bench on the
-patched copy of the faults check of the CI run of commit 3f15f42, ss_cold). In that run the fault
+patched copy of the faults check of ``make signoff`` on commit da63a36, ss_cold). In that run the fault
 was caught at every corner: the model's SFDR at 5 MS/s lay between 20.0 dB (ss_cold) and 63.6 dB
 (ff_hot) against its 66 dB row.
 
@@ -828,10 +834,11 @@ What was run and what was not
 -----------------------------
 
 CI (``.ci/run``) builds the netlists and the layout, runs the project's own tests in tests/, then
-``signoff run`` on signoff/genfold_skew.toml, signoff/genfold_core.toml and signoff/genfold.toml.
-genfold_core ends SIGNOFF PASS (DRC, LVS, extraction, the core's own gain row and the LVS fault).
-genfold_skew and genfold end SIGNOFF OPEN: every row is met at every corner except the rows below,
-which stand in signoff/pending. Both planted faults in signoff/genfold.toml (the pf resistor slip and
+``signoff run`` on signoff/genfold_skew.toml, signoff/genfold_lowv.toml, signoff/genfold_core.toml and
+signoff/genfold.toml. genfold_lowv holds the common-mode and end-of-hold error rows with fast devices
+at 1.7 V, at 125 C and at -40 C, and ends SIGNOFF PASS. genfold_core ends SIGNOFF PASS (DRC, LVS,
+extraction, the core's own gain row and the LVS fault). genfold_skew and genfold end SIGNOFF OPEN:
+every row is met at every corner except the rows below, which stand in signoff/pending. Both planted faults in signoff/genfold.toml (the pf resistor slip and
 the NMOS-only sampling switch) are caught. Only a last line of SIGNOFF PASS is signed off.
 
 These rows and items are not met, with their best figures (extracted core, CI run named in the
@@ -857,10 +864,10 @@ README):
    * - tau_pf_1m25
      - 144.2 ns at ss_hot against 49 ns (89.4 ns at the best corner), same cause.
    * - crossing_vcm
-     - The output common-mode error in the second half of each hold misses 30 mV at three crossings
-       outside the specification's corners: 48.3 mV with sf devices at -40 C and 1.7 V, 41.0 mV with fs
-       devices at 125 C and 1.9 V, and 32.9 mV with ff devices at 125 C and 1.7 V (doc/crossings.rst,
-       run by ``make crossings`` outside CI).
+     - The output common-mode error in the second half of each hold misses 30 mV with skewed devices:
+       35.8 mV with sf devices at -40 C and 1.7 V, and 36.5 mV with fs devices at 125 C and 1.9 V
+       (doc/crossings.rst, run by ``make crossings`` outside CI). 13 to 25 mV of it is static: VCMB's
+       multi-finger replica is off the drawn core's single fingers when the NMOS and PMOS corners part.
    * - crossing_fs_hot_lowv_gain
      - DC gain 71.0 dB at 5 MS/s and 71.2 dB at 1.25 MS/s with fs devices at 125 C and 1.7 V, outside
        the specification's corners.

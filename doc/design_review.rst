@@ -470,7 +470,7 @@ circuit of commit 54110fa, extracted core, which the CI run of that commit repea
      - L at Vod = +/-0.8 V at sf_hot and 5 MS/s reached 0.922 in one of eight mismatch samples
        (nominal 0.862).
      - Medium
-     - As Z1. The nominal figure there is now 0.776.
+     - As Z1. The nominal figure there is 0.775.
      - ota_pf at sf_hot, eight fixed-seed samples (--samples 8): L at Vod = +/-0.8 V at most 0.873
        (sample 7), mid-scale at most 0.720.
    * - Z4
@@ -485,7 +485,7 @@ circuit of commit 54110fa, extracted core, which the CI run of that commit repea
      - The output common-mode error rose at ff_hot from 18.8 to 24.4 mV and passed 30 mV at three
        crossings (37.7, 32.1 and 30.2 mV).
      - Medium
-     - MCR9A takes 9 of the 24 fingers of M9a, which centres VCMB between the slow and fast corners.
+     - MCR9A took 9 of the 24 fingers of M9a, which centred VCMB between the slow and fast corners.
        The crossings still miss and are listed as crossing_vcm.
      - sh_5m: 23.7 mV at ff_hot and 22.4 mV at ss_hot; make crossings: 48.3, 41.0 and 32.9 mV
        (doc/crossings.rst).
@@ -499,6 +499,12 @@ circuit of commit 54110fa, extracted core, which the CI run of that commit repea
      - Low, documents
      - The claim is dropped. The documents give figures of the drawn core.
      - This table, doc/failures.rst and the README.
+   * - Z8
+     - Found later: with ff devices at 1.7 V the held common mode missed 30 mV (32.9 mV hot, 31.7 mV
+       cold).
+     - High
+     - Clock trunks moved off CMC; MCR9A back to 8 fingers.
+     - genfold_lowv in CI: 21.7 and 18.1 mV.
 
 Checked and found sound by the reviewer: bias start-up with the VBNC stack (it mirrors vbpm, which
 IREF drives, so there is no zero-current state), the hold and common-mode phase margins, the noise,

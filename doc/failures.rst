@@ -331,7 +331,10 @@ Without the pump the held common mode settled higher at every corner, by up to 2
 and 42.8 mV at fs_hot, and the end-of-hold error at ff_hot_lowv rose from 0.0956 % to 0.1038 %,
 because the high output sat closer to the top of the swing (sh_5m with the first reordering). The
 pump had been offsetting VCMB's replica, so MCR9A went back from 9 to 8 of M9a's 24 fingers, which
-raises VCMB by about 5 mV and lowers the held common mode by about 8 mV.
+raises VCMB by about 5 mV and lowers the held common mode by about 8 mV. With both, ``make signoff``
+on commit da63a36 gives a common-mode error in hold of at most 21.7 mV with fast devices at 1.7 V
+(125 C, 5 MS/s) and 18.8 mV at the five corners (ss_hot, 5 MS/s), and an end-of-hold error of 0.097 %
+at ff_hot_lowv. The skewed crossings still miss (crossing_vcm in signoff/pending).
 
 Planted pf slip left a corner unmeasured
 ----------------------------------------
@@ -519,3 +522,13 @@ three in that band, and stopped the model bench. The main pole is now read from 
 the error last leaves 1 % and 0.2 % of the step, which for a ringing step is the time constant of its
 envelope, and the slow tail is fitted from a third of the window on, after the ringing (model bench,
 ff_hot, extracted core).
+
+Curve script refused the merged extraction
+------------------------------------------
+
+Every curve is labelled as drawn from the extracted core, so tools/curves.tcl stops on a run whose
+cells do not head genfold_core as extracted. It looked for "extracted by Magic", which signoff writes
+for its own extraction. Since the benches simulate the merged netlist that the configurations name,
+signoff heads the core "extracted by the project", and ``make curves`` on commit da63a36 stopped at its
+first run. The script now takes either heading, and its tests hold a case of each beside the
+schematic's, which must still fail.

@@ -102,10 +102,12 @@ proc curves::supply {dir} {
     return [lindex $values 0]
 }
 
-# Every curve is labelled as drawn from the extracted core, so a run on its schematic must stop here
+# Every curve is labelled as drawn from the extracted core, so a run on its schematic must stop here.
+# signoff heads the core "extracted by Magic" for its own extraction and "extracted by the project"
+# for the merged one that the configurations name.
 proc curves::requireExtracted {dir} {
     set cells [readText [file join $dir cells.spice]]
-    if {![regexp -line {^\* genfold_core, extracted by Magic$} $cells]} {
+    if {![regexp -line {^\* genfold_core, extracted by (Magic|the project)$} $cells]} {
         wave::fail "[file join $dir cells.spice] does not hold the extracted genfold_core"
     }
 }

@@ -14,7 +14,8 @@ proc scratch {name {vdd 1.8} {extracted 1}} {
     file delete -force $dir
     file mkdir $dir
     writeFile [file join $dir run.sp] "* run at tt, $vdd V, 27 C\n.param vdd=$vdd\n.end\n.param vdd=$vdd\n"
-    set core [expr {$extracted ? "* genfold_core, extracted by Magic" : "* genfold_core"}]
+    set core [dict get {0 "* genfold_core" 1 "* genfold_core, extracted by Magic"
+        project "* genfold_core, extracted by the project"} $extracted]
     writeFile [file join $dir cells.spice] "* The cells of bench test\n$core\n.subckt genfold_core VDD VSS\n.ends\n"
     return $dir
 }
@@ -192,6 +193,11 @@ test levels-disagree "a level that post.log prints otherwise fails" -body {
     set dir [levelsCase levels_disagree {0.0300 0.0200 0.0100 0.0050 0.0000 0.0040 0.0120 0.0400 0.0600}]
     fails [curves levels $dir {} [file join $dir levels.dat]] "level 8"
 } -result fails
+
+test levels-project "a run on the merged extraction that the configuration names passes" -body {
+    set dir [levelsCase levels_project {} 1.8 project]
+    passes [curves levels $dir {} [file join $dir levels.dat]]
+} -result passes
 
 test levels-schematic "a run on the core's schematic fails" -body {
     set dir [levelsCase levels_schematic {} 1.8 0]

@@ -64,39 +64,44 @@ both plates of its capacitors while PH2L is low.
 ## Results
 
 The datasheet, doc/datasheet.rst, gives these results at every corner with the model's SFDR and
-agreement, the timing, the curves and the pending rows. Every figure comes from the CI run of `make
-check` on commit 3f15f42 (`signoff run` on signoff/genfold.toml and signoff/genfold_skew.toml), with
-the core extracted from its layout and the other blocks as schematics. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
+agreement, the timing, the curves and the pending rows. Every figure comes from `make signoff` on
+commit da63a36 (`signoff run` on signoff/genfold.toml, signoff/genfold_skew.toml and
+signoff/genfold_lowv.toml), with the core extracted from its layout and the other blocks as
+schematics. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
 The limits are the specification's. Figures at tt are at 1.8 V and 27 C.
 
 | figure | 5 MS/s, tt | 5 MS/s, worst | 1.25 MS/s, tt | 1.25 MS/s, worst | limit | bench |
 |---|---|---|---|---|---|---|
-| staircase error, worst of nine levels | 0.020 % | 0.084 % (ss_hot) | | | 0.1 % | sh_levels |
-| end-of-hold error, -FS to +FS | 0.017 % | 0.083 % (ss_hot) | 0.014 % | 0.042 % (ss_hot) | 0.1 % | sh_5m, sh_1m25 |
-| end-of-hold error, +FS to -FS | 0.009 % | 0.072 % (ss_hot) | 0.013 % | 0.039 % (ss_hot) | 0.1 % | sh_5m, sh_1m25 |
-| output common-mode error, second half of each hold | 13.3 mV | 23.7 mV (ff_hot) | 9.8 mV | 22.6 mV (ss_hot) | 30 mV | sh_5m, sh_1m25 |
+| staircase error, worst of nine levels | 0.021 % | 0.083 % (ss_hot) | | | 0.1 % | sh_levels |
+| end-of-hold error, -FS to +FS | 0.018 % | 0.084 % (ss_hot) | 0.014 % | 0.043 % (ss_hot) | 0.1 % | sh_5m, sh_1m25 |
+| end-of-hold error, +FS to -FS | 0.009 % | 0.077 % (ss_hot) | 0.011 % | 0.040 % (ss_hot) | 0.1 % | sh_5m, sh_1m25 |
+| output common-mode error, second half of each hold | 10.4 mV | 18.8 mV (ss_hot) | 7.7 mV | 16.3 mV (ss_hot) | 30 mV | sh_5m, sh_1m25 |
 | supply current | 0.259 mA | | 0.186 mA | | 1.2 mA, 0.35 mA | sh_5m, sh_1m25 |
 | DC gain at mid-scale | 75.8 dB | 73.1 dB (ss_hot) | 74.2 dB | 72.7 dB (ss_hot) | 72 dB | ota_dc |
 | DC gain, 16 mismatch samples at tt | | 74.6 dB | | 73.0 dB | 72 dB | ota_dc |
-| hysteresis of the DC sweep | 0.0002 mV | 0.0004 mV (ss_hot) | 0.0001 mV | 0.0004 mV (ff_hot) | 1 mV | ota_dc |
+| hysteresis of the DC sweep | 0.0002 mV | 0.0004 mV (ss_hot) | 0.0001 mV | 0.0002 mV (ss_hot) | 1 mV | ota_dc |
 | Vsd - Vdsat of M3/M4 at Vod = +/-0.8 V | 52.7 mV | **-103.0 mV (ss_hot)** | 104.3 mV | **-42.6 mV (ss_hot)** | 20 mV, pending | ota_dc |
 | Vds - Vdsat of M7/M8 at Vod = +/-0.8 V | 190.7 mV | 113.5 mV (ss_hot) | 220.4 mV | 152.2 mV (ss_hot) | 20 mV | ota_dc |
 | pf loop gain L, mid-scale | 0.665 | 0.694 (ff_cold) | 0.604 | 0.632 (ff_cold) | 0.9 | ota_pf |
-| pf loop gain L, Vod = +/-0.8 V | 0.518 | 0.698 (ff_cold) | 0.542 | 0.643 (ff_cold) | 0.9 | ota_pf |
+| pf loop gain L, Vod = +/-0.8 V | 0.518 | 0.698 (ff_cold) | 0.542 | 0.642 (ff_cold) | 0.9 | ota_pf |
 | phase margin, hold | 63.4 deg | 60.2 deg (ff_hot) | 63.6 deg | 60.8 deg (ff_hot) | 55 deg | hold_pm |
-| phase margin, common mode | 81.3 deg | 77.0 deg (ss_cold) | 79.4 deg | 76.6 deg (ss_cold) | 45 deg | cm_pm |
+| phase margin, common mode | 81.4 deg | 77.1 deg (ss_cold) | 79.6 deg | 76.7 deg (ss_cold) | 45 deg | cm_pm |
 | held noise, estimate, 27 C and 125 C | 178, 209 uV | | 175, 206 uV | | 250 uV | noise |
-| start-up, from the end of a 1 us supply ramp with CLK and IREF running | 4.2 us | 5.0 us (ss_cold) | 8.6 us | 10.2 us (ss_cold) | 10 us, 20 us | start_5m, start_1m25 |
+| start-up, from the end of a 1 us supply ramp with CLK and IREF running | 4.0 us | 4.8 us (ss_cold) | 8.6 us | 9.4 us (ss_cold) | 10 us, 20 us | start_5m, start_1m25 |
 | SFDR, full-scale tone near Nyquist (model; not compared with a transistor tone) | 89.0 dB | 72.0 dB (ss_cold) | 89.1 dB | 79.9 dB (ss_hot) | 66 dB | model |
-| model against transistors, end-of-hold error | 0.0083 % | 0.0108 % (ss_hot) | 0.0025 % | 0.0051 % (ss_hot) | 0.02 % | model |
+| model against transistors, end-of-hold error | 0.0091 % | 0.0105 % (ss_hot) | 0.0028 % | 0.0051 % (ss_hot) | 0.02 % | model |
 
 L, gain and hysteresis are the worst of five common-mode cases: the output common mode at 0.87, 0.90
 and 0.93 V against the amplifier's input common mode at 0.81, 0.90 and 0.99 V. The step benches run
 each full-scale step at input common modes of 0.8, 0.9 and 1.0 V and report the worst. The end-of-hold
 error is judged on the value that the next stage captures when PH2E falls.
 
+With fast devices at 1.7 V, which the supply range takes in, signoff/genfold_lowv.toml holds the
+step benches to the same limits at 125 C and at -40 C: the output common-mode error is at most 21.7
+mV (125 C, 5 MS/s) and the end-of-hold error at most 0.097 % (125 C, 5 MS/s, -FS to +FS).
+
 The skewed corners (sf and fs, -40 C at 1.7 V and 125 C at 1.9 V) hold L, gain, hysteresis and the
-headroom rows in signoff/genfold_skew.toml: L at most 0.776 (sf_hot, swing end, 5 MS/s), gain at
+headroom rows in signoff/genfold_skew.toml: L at most 0.775 (sf_hot, swing end, 5 MS/s), gain at
 least 72.6 dB (fs_hot, 1.25 MS/s) and hysteresis at most 0.026 mV (sf_hot), except the M3/M4 headroom
 at fs_cold and 5 MS/s (-24.0 mV).
 
@@ -106,21 +111,24 @@ M5. That compression is the largest term of the worst end-of-hold error (`make s
 doc/design_review.rst, 0.045 % of 0.090 % at ss_hot on the circuit of commit 60b242c), and every
 sizing that gives M4 its room sends the loop gain at the swing ends past 1.2 (doc/failures.rst, with
 three attempts and a review in doc/design_review.rst). The time constant of the positive-feedback
-node is 156 ns at ss_hot against a budget of 12 ns. Outside the specification's corners, the output
-common-mode error misses 30 mV at three crossings (48.3 mV at the worst) and the DC gain with fs
-devices at 125 C and 1.7 V is 71.0 dB (doc/crossings.rst). The drawn sampling network is not built
+node is 156 ns at ss_hot against a budget of 12 ns. With skewed devices, the output common-mode
+error misses 30 mV at two crossings (36.5 mV at the worst) and the DC gain with fs devices at 125 C
+and 1.7 V is 71.0 dB (doc/crossings.rst). The drawn sampling network is not built
 yet.
 
 The drawn core measures 57.9 um by 671.6 um (38,870 um2). The extracted core against the schematic,
-in runs of the same benches with `signoff sim` and `signoff sim --schematic` on the circuit of commit
-54110fa:
+in runs of the same benches with `signoff sim` and `signoff sim --schematic` on commit da63a36 (the
+extracted figures are those of `make signoff` above):
 
 | figure | schematic, tt | extracted, tt | schematic, worst | extracted, worst |
 |---|---|---|---|---|
 | DC gain, 5 MS/s | 75.5 dB | 75.8 dB | 73.8 dB (ss_hot) | 73.1 dB (ss_hot) |
-| L at the swing ends, 1.25 MS/s | 0.539 | 0.542 | 0.595 (ff_cold) | 0.643 (ff_cold) |
+| L at the swing ends, 1.25 MS/s | 0.539 | 0.542 | no figure (ff_cold) | 0.642 (ff_cold) |
 | phase margin, hold, 5 MS/s | 66.0 deg | 63.4 deg | 63.5 deg (ff_hot) | 60.2 deg (ff_hot) |
-| end-of-hold error, -FS to +FS, 5 MS/s | 0.006 % | 0.017 % | 0.052 % (ss_hot) | 0.083 % (ss_hot) |
+| end-of-hold error, -FS to +FS, 5 MS/s | 0.006 % | 0.018 % | 0.049 % (ss_hot) | 0.084 % (ss_hot) |
+
+On the schematic at ff_cold, ota_pf's operating point fails under KLU, the solver that the bench runs
+since the extracted core's tau readings needed it, so that cell has no figure.
 
 ![The drawn core](doc/genfold_core_layout.png)
 
@@ -135,8 +143,8 @@ Run the whole circuit at typical and 5 MS/s, printing each held value against it
     make main
 
 Run everything that CI runs (netlists from the schematics, the layout, the project's own tests, then
-`signoff run` on the skewed corners, on the drawn core and on the whole configuration, the latter
-last):
+`signoff run` on the skewed corners, on fast devices at 1.7 V, on the drawn core and on the whole
+configuration, the latter last):
 
     make check
 
@@ -180,6 +188,6 @@ bench where the specification's ranges cross, outside CI; doc/crossings.rst reco
 | model/ | the real-number model and its testbench, the model bench and its parameter fits |
 | tools/ | the schematic writer, the netlist variant writer for the known-answer bench, the finger merge of the extracted core, and the curve scripts with their tests |
 | tests/ | tests of the measurement scripts and writers, and the planted faults |
-| signoff/ | the sign-off configurations (the specification's, the skewed corners' and the drawn core's, with shared parts in signoff/include), the locked limits (exact copies) and the pending list |
+| signoff/ | the sign-off configurations (the specification's, the skewed corners', fast devices at 1.7 V and the drawn core's, with shared parts in signoff/include), the locked limits (exact copies) and the pending list |
 | checks/ | the configurations, decks and scripts that `make crossings`, `make curves`, `make split` and `make headroom` run, outside CI |
 | doc/ | the datasheet with its curves and pictures, the design review table, the design failures and the crossings |
