@@ -5,9 +5,9 @@ The specification's five named corners pair each process corner with one supply,
 of passive corners, but its rows bind over the whole supply and temperature range. ``make crossings``
 runs each block's shortest bench where the ranges cross in other ways, once and outside CI, with the
 rows of signoff/genfold.toml judging the figures. The core is the extracted one, the other blocks are
-schematics. The configuration is checks/crossings.toml. Fast devices at 1.7 V, hot and cold, lie
-inside the specification's ranges, so the step benches also run there in CI, in
-signoff/genfold_lowv.toml, which holds the common-mode and end-of-hold error rows to their limits.
+schematics. The configuration is checks/crossings.toml. With fast devices at 1.7 V, hot and cold,
+the step benches also run in CI, in signoff/genfold_lowv.toml, which holds the common-mode and
+end-of-hold error rows to their limits there.
 
 .. list-table::
    :header-rows: 1

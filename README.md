@@ -148,12 +148,11 @@ configuration, the latter last):
 
     make check
 
-On the 8-core machine of this project's kind that built it, a fresh-clone CI run of commit 3f15f42
-took 18.1 min and 65.2 CPU minutes (the user time of `time bash .ci/run`), with the machine to
-itself, and one of commit 4458bd9, which changed only documents and gave the same figures, took
-24.7 min and 89.7 CPU minutes. The benches simulate the drawn core with its identical parallel fingers merged (`make
-extracted`); on signoff's unmerged extraction the CI run of commit 54110fa took 67 min and 310 CPU
-minutes on the same machine, beside other runs. CI's limit is 120 minutes.
+On the 8-core machine of this project's kind that built it, a fresh-clone CI run of commit d68b62a,
+with an empty HOME, took 14.6 min and 54.2 CPU minutes (the user time of `time bash .ci/run`), with
+the machine to itself, and gave the figures above to the last digit. The benches simulate the drawn
+core with its identical parallel fingers merged (`make extracted`); on signoff's unmerged extraction
+the CI run of commit 54110fa took 67 min and 310 CPU minutes on the same machine, beside other runs. CI's limit is 120 minutes.
 
 Run the model bench at one corner (block decks, the fitted model against the whole circuit's steps,
 and the model's SFDR; about two minutes):
