@@ -166,8 +166,9 @@ start of each hold, most of which is the channel charge of the next stage's inpu
 cases stand in signoff/pending as crossing_vcm.
 
 The headroom trials' hot crossings (checks/headroom.toml) also hold fs devices at 125 C and 1.7 V,
-where the DC gain is 71.0 dB at 5 MS/s and 71.2 dB at 1.25 MS/s (ota_dc, extracted core of commit
-54110fa, whose DC operating point this layout keeps); this is listed as crossing_fs_hot_lowv_gain.
+where the DC gain is 71.0 dB at 5 MS/s and 71.2 dB at 1.25 MS/s (ota_dc on the extracted core of
+commit da63a36, with that corner added to signoff/genfold.toml); this is listed as
+crossing_fs_hot_lowv_gain.
 
 Before these runs, the same crossings found the resistor under the first VBNC diode at fault: with
 high resistors and ff devices at 125 C, n1 rose to 0.39 V and L reached 0.93 at mid-scale and 1.02

@@ -824,10 +824,9 @@ The core (the OTA with its positive-feedback devices and the CMFB) is drawn in M
 layout/genfold_core.tcl from the same block descriptions as the schematics. It measures 57.9 um by
 671.6 um (38,870 um2), most of it the PMOS sources M5 and M6 (900 um by 3 um each). The input pair is common-centroid, the sense pairs, diodes and their resistors
 are interleaved, and the inputs are routed under ground, so that the input-to-output coupling is at
-most 0.016 fF (INN to OUTP in the extraction of the CI run on commit 790b839). The clock trunks run
+most 0.016 fF (INN to OUTP in signoff's extraction on commit da63a36). The clock trunks run
 on the left, behind VBP and the tail node, and CMC and VCMB on the right, behind VCM, so that no
-clock couples more than 0.9 fF into CMC, VCMB, PFP, PFN or an output (signoff extract of the drawn
-core). The core passes DRC and LVS in signoff/genfold_core.toml, and every row above that names the
+clock couples more than 0.9 fF into CMC, VCMB, PFP, PFN or an output (the same extraction). The core passes DRC and LVS in signoff/genfold_core.toml, and every row above that names the
 extracted core is simulated on its C-only extraction, with its parallel fingers merged.
 
 What was run and what was not
@@ -870,7 +869,7 @@ README):
        multi-finger replica is off the drawn core's single fingers when the NMOS and PMOS corners part.
    * - crossing_fs_hot_lowv_gain
      - DC gain 71.0 dB at 5 MS/s and 71.2 dB at 1.25 MS/s with fs devices at 125 C and 1.7 V, outside
-       the specification's corners.
+       the specification's corners (ota_dc on commit da63a36, outside CI).
    * - genfold_sampler
      - The drawn sampling network, whose locked row sampler_err_5m is in
        signoff/genfold_sampler.limits.toml, is not built yet.

@@ -304,7 +304,8 @@ With fast devices at 1.7 V the output common-mode error over the second half of 
 at 125 C and 31.7 mV at -40 C at 5 MS/s (signoff/genfold_lowv.toml on commit 63c7864, extracted core
 of commit c8764a4), in the hold after the step from mid-scale to -FS at 0.8 V input common mode. The
 common mode fell by 240 mV at the start of that hold and came back inside 30 mV only 51 ns in. It
-started the hold from 0.667 V, because it sat 0.23 V below VCM through the whole track phase.
+started the hold from 0.667 V, because it sat 0.23 V below VCM through the whole track phase (the deck
+of that run at ff_hot_lowv, rerun with the core's nodes saved).
 
 The cause was in the layout. Every port's metal3 trunk runs from the pin line at the bottom of the
 core to its devices, and CMC's ran beside PH2B over the core's whole height, 39.5 fF between them in
@@ -317,24 +318,24 @@ started 0.23 V low and the common-mode loop pulled it back up with the sinks hal
 
 The first reordering put the clock trunks outermost on both sides, behind VCMB, CMC, VCM, VBP and the
 tail node. CMC's coupling to the clocks fell under 0.2 fF, but PFP then faced CMC and PFN faced VCMB
-across 8 um of empty metal3 (5.7 and 5.5 fF), so the pf node's readings in ota_pf moved by 1.4 to
-1.6 % between 10 kHz and 100 kHz at ff_cold and in one mismatch sample at tt, and the bench refused
-them (a signoff run in a working copy). The layout script now puts every clock on the left, behind
-VBP and the tail node, and CMC and VCMB on the right, behind VCM. The pf nodes then face only VBP
-and VCM, and no clock couples more than 0.9 fF into CMC, VCMB, PFP, PFN or an output. Through the
-track phase the common mode then sits within 23 mV of VCM at ff_hot_lowv, ss_hot and ff_hot. The
-start-of-hold kick is at most 182 mV at ff_hot_lowv, most of it the channel charge of the next
-stage's input switch, and the common mode is back inside 30 mV 19 to 41 ns into the hold (sh_5m,
-signoff sim in a working copy).
+across 8 um of empty metal3 (5.7 and 5.5 fF), so the pf node's readings in ota_pf moved by 1.4 to 1.6
+% between 10 kHz and 100 kHz at ff_cold and in one mismatch sample at tt, and the bench refused them
+(make signoff in a working copy of commit 63c7864 with that order). The layout script now puts every
+clock on the left, behind VBP and the tail node, and CMC and VCMB on the right, behind VCM. The pf
+nodes then face only VBP and VCM, and no clock couples more than 0.9 fF into CMC, VCMB, PFP, PFN or an
+output. Through the track phase the common mode then sits within 23 mV of VCM at ff_hot_lowv, ss_hot
+and ff_hot. The start-of-hold kick is at most 182 mV at ff_hot_lowv, most of it the channel charge of
+the next stage's input switch, and the common mode is back inside 30 mV 19 to 41 ns into the hold
+(sh_5m, signoff sim on the circuit of commit da63a36).
 
-Without the pump the held common mode settled higher at every corner, by up to 26.1 mV at ss_hot
-and 42.8 mV at fs_hot, and the end-of-hold error at ff_hot_lowv rose from 0.0956 % to 0.1038 %,
-because the high output sat closer to the top of the swing (sh_5m with the first reordering). The
+Without the pump the held common mode settled higher at every corner, by up to 26.1 mV at ss_hot and
+42.8 mV at fs_hot, and the end-of-hold error at ff_hot_lowv rose from 0.0956 % to 0.1038 %, because
+the high output sat closer to the top of the swing (sh_5m, signoff sim in the same working copy). The
 pump had been offsetting VCMB's replica, so MCR9A went back from 9 to 8 of M9a's 24 fingers, which
 raises VCMB by about 5 mV and lowers the held common mode by about 8 mV. With both, ``make signoff``
-on commit da63a36 gives a common-mode error in hold of at most 21.7 mV with fast devices at 1.7 V
-(125 C, 5 MS/s) and 18.8 mV at the five corners (ss_hot, 5 MS/s), and an end-of-hold error of 0.097 %
-at ff_hot_lowv. The skewed crossings still miss (crossing_vcm in signoff/pending).
+on commit da63a36 gives a common-mode error in hold of at most 21.7 mV with fast devices at 1.7 V (125
+C, 5 MS/s) and 18.8 mV at the five corners (ss_hot, 5 MS/s), and an end-of-hold error of 0.097 % at
+ff_hot_lowv. The skewed crossings still miss (crossing_vcm in signoff/pending).
 
 Planted pf slip left a corner unmeasured
 ----------------------------------------

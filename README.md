@@ -52,9 +52,10 @@ The next stage runs from PH2E, PH2EB, PH2L and PH2LB alone. A rising PH2L closes
 so that its capacitors track OUTP and OUTN through the hold phase. A falling PH2L opens them, and
 PH2LB then resets both plates of each capacitor to VCM until the next hold. PH2E is high only in the
 hold phase and closes the bottom-plate switches to VCM. Its falling edge is the sampling edge. It
-comes 0.61 to 1.07 ns before PH2 falls and S2 opens, and 0.78 to 1.32 ns before PH2L falls (clk, every
-corner), so the output is still held when the next stage takes it. PH2L follows PH2 by 0.15 to 0.26
-ns through its own drivers, so its load does not slow S2 or the CMFB.
+comes 0.61 to 1.07 ns before PH2 falls and S2 opens, and 0.78 to 1.32 ns before PH2L falls, so the
+output is still held when the next stage takes it. PH2L follows PH2 by 0.16 to 0.26 ns through its
+own drivers, so its load does not slow S2 or the CMFB (clk at the five corners, `make signoff` on
+commit da63a36).
 
 The pins are specified for this load: the gates of two genfold_tg_in and four genfold_tg_cm on PH2L
 and PH2LB (at most about 0.25 pF and 1.7 pF), and the gates of two genfold_tg_cm on PH2E and PH2EB
